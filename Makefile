@@ -1,0 +1,53 @@
+# Hauvra: 3-bit, 100 MS/s source-shifted flash quantizer (SKY130, 1.8 V).
+#   make schematics  cell descriptions (design/xschem/CELL.cell) -> xschem schematics (design/xschem/CELL.sch)
+#   make netlist     xschem leaf cells -> build/xschem/CELL.spice
+#   make cosim       the calibration logic for ngspice's d_cosim (Icarus)
+#   make sim         the quantizer bench at typical, its figures printed
+#   make unit        the Python and logic unit tests
+#   make test        unit tests, then `signoff run` on every configuration in signoff/
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON      ?= python3
+CELLS       := $(basename $(notdir $(wildcard design/xschem/*.sch)))
+NETLISTS    := $(CELLS:%=build/xschem/%.spice)
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all schematics netlist cosim sim test unit signoff clean
+all: netlist cosim
+
+# The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
+schematics:
+	$(PYTHON) design/xschem/schgen.py $(wildcard design/xschem/*.cell)
+
+netlist: $(NETLISTS)
+
+# xschem wants a user folder; an empty HOME has none.
+build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym)
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem --netlist_filename $*.spice $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+
+# The calibration logic, compiled for ngspice's d_cosim (Icarus, simulation="ivlng").
+RTL := rtl/hauvra_cal.sv rtl/hauvra_cal_cosim.sv
+cosim: build/cosim/hauvra_cal.vvp
+build/cosim/hauvra_cal.vvp: $(RTL)
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ -s hauvra_cal_cosim $(RTL)
+
+sim: netlist cosim
+	signoff sim signoff/hauvra.toml quantizer --corner tt
+
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+
+# The sign-off: every configuration, whole. Its last line is the verdict; only SIGNOFF PASS is signed off.
+signoff: netlist cosim
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""trim: the start-up trim search and the calibrated thresholds of one comparator (rows threshold_error and
+threshold_error_uncal).
+
+The circuit is the whole quantizer: the slice under test (comparator 3) with the real phase generator and mux, and
+the six other slices active at their nominal codes on the shared input and phase lines (R2). The search follows
+architecture section 7 step for step with one transistor decision a step (R5): the inputs are tied to vcm by the
+mux (cal = 1) while a full-scale input is held on inp, inn behind 1 kOhm (R1). Each decision forces the opposite
+answer in the cycle before (R7). Then the slice under test takes each comparator's role in turn: its threshold at
+code c_off + n_i is found by bisection to 0.1 mV and compared with the target (i - 3) * VDD/36. The error before
+calibration uses the nominal codes n_i alone, bisected to 0.4 mV. Brackets start at +-12.8 mV for role 3 and at
++-3.2 mV about the value the residual offset predicts for the others; a bracket that misses is widened (R5).
+
+Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off and
+each threshold; exits non-zero when a simulation or a decision fails.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
+from hauvra.trimsearch import nominal, saturate             # noqa: E402
+
+UNDER_TEST = 3
+HELD_INPUT = -0.225     # the ramp's start, held through the sources during calibration (R1)
+
+
+def main():
+    with QuantizerBench() as bench:
+        vdd = bench.vdd
+        others = {i: nominal(i) for i in range(COUNT)}
+        c_off = bench.trim_search([UNDER_TEST], others, HELD_INPUT)[UNDER_TEST]
+        print(f"c_off = {c_off}")
+        errors, calibrated = [], {}
+        # role 3 first: its threshold is the residual offset, which predicts the others to within the gain error
+        for i in sorted(range(COUNT), key=lambda i: abs(i - 3)):
+            goal = target(i, vdd)
+            code, clipped = saturate(c_off + nominal(i))
+            if clipped:
+                print(f"# role {i}: c_off + n_i = {c_off + nominal(i)} is clipped to {code}")
+            expected, half_width = (goal, 12.8e-3) if i == 3 else (goal + calibrated[3], 3.2e-3)
+            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.1e-3)
+            errors.append(abs(calibrated[i] - goal))
+        uncal = []
+        step = vdd / 360
+        for i in range(COUNT):
+            goal = target(i, vdd)
+            expected = calibrated[i] - c_off * step     # the same slice without its trim
+            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 0.4e-3)
+            uncal.append(abs(th - goal))
+            print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
+        for i in range(COUNT):
+            print(f"threshold_{i}_mv = {calibrated[i] * 1e3:.2f}")
+        print(f"error_mv = {max(errors) * 1e3:.3f}")
+        print(f"uncal_error_mv = {max(uncal) * 1e3:.3f}")
+        print(f"decisions = {bench.decisions}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""tuning: threshold against trim code, decision delay and the quantizer's timing slack (rows tuning_range,
+tuning_step, decision_delay, delay_ratio, and the project's gain_error and timing_slack).
+
+The circuit is the same as the trim bench's: the whole quantizer, comparator 3 under test, the other six active at
+their nominal codes (R2). Thresholds are found by bisection to 0.1 mV:
+- at codes 0 and +-63 (range_mv: the smaller of th(+63) - th(0) and th(0) - th(-63));
+- on both sides of every binary carry of both signs (1|2, 3|4, 7|8, 15|16, 31|32) and across -1|0|+1
+  (step_mv: the largest step between adjacent codes);
+- at c_off and c_off -+ 30 after the start-up search (gain_error_mv, R3: the larger of
+  |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6).
+Delay is measured at 1 mV overdrive on both sides of th(+63) and th(-63) (delay_ns, the worst) and of th(0)
+(delay_ratio = delay_ns over the mid-code worst), from dres at the slice falling through vdd/2 to the later of q and
+the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7).
+timing_slack_ns = half the period - (clk fall to dres at the slice) - delay_ns - SETUP_NS (architecture section 4).
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
+from hauvra.trimsearch import FULL, nominal, saturate       # noqa: E402
+
+UNDER_TEST = 3
+HELD_INPUT = -0.225
+CARRIES = (1, 3, 7, 15, 31)   # each with the code above it
+SETUP_NS = 0.3                # the logic's setup: a budget until the logic is timed by its own flow (cal_flow)
+
+
+def main():
+    with QuantizerBench() as bench:
+        vdd, step = bench.vdd, bench.vdd / 360
+        others = {i: nominal(i) for i in range(COUNT)}
+        th = {}
+
+        def at(code, expected, half_width=3e-3):
+            if code not in th:
+                th[code] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.1e-3)
+                print(f"th_{code}_mv = {th[code] * 1e3:.2f}".replace("th_-", "th_m"))
+            return th[code]
+
+        zero = at(0, 0.0, 12.8e-3)
+        slope = {+1: (at(FULL, zero + FULL * step, 12.8e-3) - zero) / FULL,
+                 -1: (zero - at(-FULL, zero - FULL * step, 12.8e-3)) / FULL}
+        for sign in (+1, -1):
+            for low in (1, *CARRIES):
+                for code in (low, low + 1):
+                    at(sign * code, zero + sign * code * slope[sign])
+        at(-1, zero - slope[-1])
+        steps = [abs(at(c + 1, 0) - at(c, 0)) for c in (-1, 0)]
+        for sign in (+1, -1):
+            steps += [abs(th[sign * (c + 1)] - th[sign * c]) for c in CARRIES]
+            steps.append(abs(th[sign * 2] - th[sign * 1]))
+        range_mv = min(th[FULL] - zero, zero - th[-FULL]) * 1e3
+
+        c_off = bench.trim_search([UNDER_TEST], others, HELD_INPUT)[UNDER_TEST]
+        print(f"c_off = {c_off}")
+        base = at(c_off, zero + c_off * slope[1 if c_off >= 0 else -1])
+        gains = []
+        for i in (0, 6):
+            code, _ = saturate(c_off + nominal(i))
+            sign = 1 if code >= 0 else -1
+            value = at(code, zero + code * slope[sign])
+            gains.append(abs(value - base - target(i, vdd)))
+
+        delays, mid, dres = [], [], []
+        for code, group in ((FULL, delays), (-FULL, delays), (0, mid)):
+            for answer in (True, False):
+                vd = th[code] + (1e-3 if answer else -1e-3)
+                delay, clk_to_dres = bench.delay(UNDER_TEST, others | {UNDER_TEST: code}, vd, answer)
+                group.append(delay)
+                dres.append(clk_to_dres)
+                print(f"delay_{'p' if code > 0 else 'm' if code < 0 else 'z'}{int(answer)}_ns = {delay * 1e9:.4f}")
+        delay_ns, mid_ns = max(delays) * 1e9, max(mid) * 1e9
+        slack = bench.timing.tcyc / 2 * 1e9 - max(dres) * 1e9 - delay_ns - SETUP_NS
+
+        print(f"range_mv = {range_mv:.2f}")
+        print(f"step_mv = {max(steps) * 1e3:.3f}")
+        print(f"delay_ns = {delay_ns:.4f}")
+        print(f"delay_mid_ns = {mid_ns:.4f}")
+        print(f"delay_ratio = {delay_ns / mid_ns:.4f}")
+        print(f"gain_error_mv = {max(gains) * 1e3:.3f}")
+        print(f"clk_to_dres_ns = {max(dres) * 1e9:.4f}")
+        print(f"timing_slack_ns = {slack:.4f}")
+        print(f"decisions = {bench.decisions}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+"""Threshold of a comparator by bisection on its input (architecture section 7, R5 and R7).
+
+decide(v) -> q, where q = 1 means the input v is above the threshold. The search starts from a bracket about an
+expected threshold and halves it until it is no wider than the resolution. The answer is the middle of the last
+interval whose lower end was seen to give q = 0 and whose upper end was seen to give q = 1, so the polarity is
+proved by the decisions themselves. Where every decision went one way, the bracket is widened on that side,
+doubling each time, up to the widest input allowed; if the answer still has not changed there, the other end is
+tried: q = 1 below and q = 0 above is a swapped output, one answer at both ends a comparator that never toggles.
+"""
+
+
+class BisectionError(RuntimeError):
+    """The decisions can't give a threshold."""
+
+
+def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.45):
+    """Threshold in volts. decide: v -> bool. limit: the widest input the circuit may be driven with."""
+    if not 0 < resolution < half_width:
+        raise ValueError("the resolution must be positive and below the half width")
+
+    def halve(low, high, seen_low, seen_high):
+        """Bisect [low, high]; seen_*: whether that end was decided (low: q = 0, high: q = 1)."""
+        while high - low > resolution * (1 + 1e-9):
+            middle = (low + high) / 2
+            if decide(middle):
+                high, seen_high = middle, True
+            else:
+                low, seen_low = middle, True
+        return low, high, seen_low, seen_high
+
+    low, high, seen_low, seen_high = halve(expected - half_width, expected + half_width, False, False)
+    if seen_low and seen_high:
+        return (low + high) / 2
+    # Every answer went one way: the threshold lies outside the bracket, or the output is wrong.
+    answer = seen_high
+    edge, step = (high, -2 * half_width) if answer else (low, 2 * half_width)   # the last input decided
+    while True:
+        probe = max(-limit, min(limit, edge + step))
+        if decide(probe) != answer:
+            low, high = (probe, edge) if answer else (edge, probe)    # both ends decided
+            low, high, _, _ = halve(low, high, True, True)
+            return (low + high) / 2
+        if probe in (-limit, limit):
+            break
+        edge, step = probe, 2 * step
+    if decide(limit if answer else -limit) == answer:
+        raise BisectionError(f"q never toggled: it is {int(answer)} at both -{limit:g} V and +{limit:g} V")
+    raise BisectionError("q is 1 below the range and 0 above it: the output polarity is swapped")

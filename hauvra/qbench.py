@@ -1,0 +1,161 @@
+"""The whole quantizer as a decision bench: one ngspice session a run (R5), two clock cycles a decision (R7).
+
+The deck holds hauvra_quantizer (mux, phase generator and seven slices) as signoff supplies its cells at the
+corner and sample of the run. Inputs come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps
+edges behind 100 Ohm, and every trim bit is a source that steps between its cycle-1 and its cycle-2 value during
+the reset half of cycle 2, while shift is low (architecture, section 4). All seven slices decide every cycle on the
+shared input and phase lines (R2).
+"""
+
+import os
+from pathlib import Path
+
+from . import bisection
+from .decision import Decider, Probe, Timing
+from .ngspice import Session
+from .trimsearch import FULL, bits, search
+
+ROOT = Path(__file__).resolve().parents[1]
+COUNT = 7
+VCM = 0.3
+OVERDRIVE = 0.1     # of the forced opposite decision in the cycle before a measured one (R7)
+
+
+def corner_vdd():
+    """The run's supply, from signoff's environment; a run without it can't be judged."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise SystemExit("SIGNOFF_VDD is not set: run this bench through signoff") from None
+
+
+def target(i, vdd):
+    """Target threshold of comparator i: (i - 3) * VDD/36."""
+    return (i - 3) * vdd / 36
+
+
+def bit_names(i):
+    return [f"dp{i}_{b}" for b in range(5, -1, -1)] + [f"dn{i}_{b}" for b in range(5, -1, -1)]
+
+
+def deck(header, netlist, timing, extra_save=(), options=""):
+    """Text of the decision deck; the Decider sets each stimulus source's two values by alter."""
+    tcyc, tedge = timing.tcyc, 50e-12
+    lines = [
+        "* Hauvra decision bench: the whole quantizer, two clock cycles a decision",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/design/spice/hauvra_slice.spice",
+        f".include {ROOT}/design/spice/hauvra_quantizer.spice",
+        *([f".options {options}"] if options else []),
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "* clock: clk high is the reset half; 50 ps edges behind 100 Ohm",
+        f"vclk clk0 0 pulse({{vdd}} 0 {timing.first:g} {tedge:g} {tedge:g} {tcyc / 2 - tedge:g} {tcyc:g})",
+        "rclk clk0 clk 100",
+        f"vcm vcm 0 {VCM}",
+        "* stimuli: every source below is re-set for each decision (cycle 1 value, then cycle 2 value)",
+        f"vp p0 0 pwl(0 {VCM} 1 {VCM})",
+        f"vn n0 0 pwl(0 {VCM} 1 {VCM})",
+        "rp p0 inp 1k",
+        "rn n0 inn 1k",
+        "vcal cal 0 pwl(0 0 1 0)",
+    ]
+    ports = []
+    for i in range(COUNT):
+        for name in bit_names(i):
+            lines.append(f"v{name} {name} 0 pwl(0 0 1 0)")
+            ports.append(name)
+    lines.append("xq inp inn vcm clk cal " + " ".join(ports) + " " +
+                 " ".join(f"q{i}" for i in range(COUNT)) + " vdd vss hauvra_quantizer")
+    saves = [f"v(q{i})" for i in range(COUNT)] + [f"v(xq.xs{i}.xl.out1) v(xq.xs{i}.xl.out2)" for i in range(COUNT)]
+    lines.append(".save " + " ".join(saves + ["v(xq.dres)", "v(clk)", "v(xq.vip)", "v(xq.vin)", *extra_save]))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def stimulus(codes, vd, cal, vdd):
+    """{PWL source: volts} for trim codes {comparator: code}, a differential input vd and the cal level."""
+    out = {"vp": VCM + vd / 2, "vn": VCM - vd / 2, "vcal": vdd * int(cal)}
+    for i, code in codes.items():
+        dp, dn = bits(code)
+        for b in range(6):
+            out[f"vdp{i}_{b}"] = vdd * ((dp >> b) & 1)
+            out[f"vdn{i}_{b}"] = vdd * ((dn >> b) & 1)
+    return out
+
+
+class QuantizerBench:
+    """Decisions of the seven comparators of one quantizer, at one corner and mismatch sample."""
+
+    def __init__(self, workdir=None, tcyc=10e-9, tran_step=20e-12, max_step=100e-12, extra_save=(), options="method=gear"):
+        workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise SystemExit("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run this bench through signoff")
+        self.vdd = corner_vdd()
+        self.timing = Timing(tcyc=tcyc, vdd=self.vdd)
+        path = workdir / "decide.sp"
+        path.write_text(deck(header, netlist, self.timing, extra_save, options))
+        self.session = Session(path, workdir / "decide.log", cwd=workdir)
+        probes = {i: Probe(f"q{i}", f"xq.xs{i}.xl.out1", f"xq.xs{i}.xl.out2") for i in range(COUNT)}
+        self.decider = Decider(self.session, probes, self.timing, tran_step=tran_step, max_step=max_step)
+
+    def decide(self, codes, vd, cal, forced, extra=()):
+        """One decision. codes, vd, cal: (cycle 1, cycle 2) pairs; codes map every comparator to its trim code.
+        forced: {comparator: answer that cycle 1 must give}. Returns {comparator: q of cycle 2}."""
+        first = stimulus(codes[0], vd[0], cal[0], self.vdd)
+        second = stimulus(codes[1], vd[1], cal[1], self.vdd)
+        return self.decider.decide(first, second, forced, extra)
+
+    def threshold(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3):
+        """Threshold of comparator i at trim codes {comparator: code}, by bisection (inputs through the mux)."""
+        def decide(v):
+            above = v > expected
+            first = expected - OVERDRIVE if above else expected + OVERDRIVE
+            return self.decide((codes, codes), (first, v), (0, 0), {i: not above})[i]
+        return bisection.threshold(decide, expected, half_width, resolution)
+
+    def trim_search(self, comparators, codes, held):
+        """The start-up search of architecture section 7 for the given comparators at once, one decision a step,
+        with the inputs tied by the mux (cal = 1) and `held` volts on inp - inn. The other comparators keep
+        `codes`. Each decision forces, with an extreme code, the answer opposite to the one its code leans to."""
+        def decide_all(trial):
+            lean = {i: trial[i] < 0 for i in comparators}     # a negative code lowers the threshold: q = 1
+            first = codes | {i: FULL if lean[i] else -FULL for i in comparators}
+            return self.decide((first, codes | trial), (held, held), (1, 1), {i: not lean[i] for i in comparators})
+        return search(decide_all, comparators)
+
+    def delay(self, i, codes, vd, answer):
+        """Decision delay of comparator i at input vd: from dres falling through vdd/2 (cycle 2) to the later of q
+        and the latch differential crossing vdd/2, with the opposite answer forced in cycle 1 (architecture
+        section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds."""
+        t, half = self.timing, self.vdd / 2
+        latch = f"v(xq.xs{i}.xl.out1,xq.xs{i}.xl.out2)"
+        extra = [
+            ("t_clk", f"meas tran t_clk when v(clk)={half:g} fall=1 from={t.t_mid:g}"),
+            ("t_dres", f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={t.t_mid:g}"),
+            ("t_q", f"meas tran t_q when v(q{i})={half:g} {'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
+            ("t_latch", f"meas tran t_latch when {latch}={half if answer else -half:g} "
+                        f"{'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
+        ]
+        first = vd - OVERDRIVE if answer else vd + OVERDRIVE
+        got = self.decide((codes, codes), (first, vd), (0, 0), {i: not answer}, extra)[i]
+        if got != answer:
+            raise bisection.BisectionError(f"comparator {i} gave q={int(got)} at {vd * 1e3:.2f} mV, "
+                                           f"where the bisection found the other answer")
+        e = self.decider.extra
+        return max(e["t_q"], e["t_latch"]) - e["t_dres"], e["t_dres"] - e["t_clk"]
+
+    @property
+    def decisions(self):
+        return self.decider.count
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

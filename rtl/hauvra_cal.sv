@@ -1,0 +1,155 @@
+// hauvra_cal: start-up offset calibration of the seven comparators, then their fixed trims
+// (architecture, section 7).
+//
+// With cal = 1 the mux ties vip and vin to vcm, so q_i = 1 says that comparator i's threshold is below zero.
+// Each comparator gets a sign-and-magnitude search over seven steps of five decisions, and keeps the majority
+// of the five so that one noisy decision cannot flip a bit. All seven search at once.
+//
+// Cycle accounting. Cycle m starts at a rising clk edge; the comparator resets while clk is high and decides
+// while it is low. The q of cycle m is sampled at the edge that starts cycle m+1, and a trim loaded at that
+// same edge is used by the decision of cycle m+1. A step loaded at edge E therefore owns the q's sampled at
+// E+1 .. E+5; the q sampled at E was decided with the previous trim and is never counted (the one cycle of
+// latency). The fifth vote is taken straight from q at the edge that loads the next trim, so the steps follow
+// each other without a dead cycle. With E0 the first rising edge after rst_n rises:
+//   E0, E1    reset synchroniser; cycles 0 and 1 give vip and vin time to settle on vcm (trim 0)
+//   E2        search starts; the q of cycle 1 (settling) is dropped
+//   E3..E7    step 1: sign at c = 0 (decisions of cycles 2..6)
+//   E7        step 2 trial (bit 5) loaded; votes at E8..E12; ... step 7 (bit 0) loaded at E32, votes E33..E37
+//   E37       c_off loaded (the search result, still with cal = 1)
+//   E38       c_off + n_i saturated; cal = 0, done = 1; trims held until reset
+// done thus rises 38 cycles after E0. Trims change only right after a rising edge, while the comparator is
+// in reset; the DAC inputs then settle during the reset half.
+//
+// Trim code c in [-63, 63] is one-sided (architecture, section 2): c > 0 drives dn = c, c < 0 drives
+// dp = |c|, c = 0 drives neither. Trial codes during the search follow the same rule.
+//
+// Every flip-flop is reset asynchronously, so all outputs are known as soon as rst_n is low. dp, dn, sat,
+// cal and done come straight from flip-flops: they drive the DAC gates of the slices, where a glitch would
+// move a bottom plate.
+
+module hauvra_cal (
+  input  logic            clk,
+  input  logic            rst_n,   // asynchronous, active low
+  input  logic [6:0]      q,       // comparator decisions, thermometer order
+  output logic            cal,     // 1: mux on vcm, search running
+  output logic            done,    // 1: trims final
+  output logic [6:0]      sat,     // 1: c_off_i + n_i was clipped to +-63
+  output logic [6:0][5:0] dp,      // s1 DAC bits of comparator i (lowers the threshold)
+  output logic [6:0][5:0] dn       // s2 DAC bits of comparator i (raises the threshold)
+);
+
+  typedef enum logic [2:0] {
+    SETTLE = 3'd0,   // reset, and the edge that drops the last settling decision
+    SIGN   = 3'd1,   // step 1
+    BITS   = 3'd2,   // steps 2..7
+    APPLY  = 3'd3,   // add the nominal codes
+    HOLD   = 3'd4    // calibrated
+  } phase_t;
+
+  // Reset is asserted at once and released through two flip-flops on clk. Only this chain sees the raw
+  // rst_n, so every other flip-flop leaves reset on a timed path and all of them in the same cycle. The two
+  // stages double as the two settling cycles.
+  logic [1:0] rsync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rsync <= 2'b00;
+    else        rsync <= {rsync[0], 1'b1};
+  wire rst_sync_n = rsync[1];
+
+  phase_t     phase;
+  logic [2:0] vote;    // index of the vote sampled at this edge, 0..4
+  logic [5:0] probe;   // magnitude bit under trial; 0 after the last bit
+
+  wire searching  = (phase == SIGN) || (phase == BITS);
+  wire window_end = searching && (vote == 3'd4);
+  // Bit tried in the next step: bit 5 after the sign, then one lower each step, none after bit 0.
+  wire [5:0] probe_next = (phase == SIGN) ? 6'b100000 : (probe >> 1);
+
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      phase <= SETTLE;
+      vote  <= 3'd0;
+      probe <= 6'd0;
+      cal   <= 1'b1;
+      done  <= 1'b0;
+    end else begin
+      case (phase)
+        SETTLE: begin   // first edge out of reset: drop the q of the last settling cycle
+          phase <= SIGN;
+          vote  <= 3'd0;
+        end
+        SIGN, BITS:
+          if (window_end) begin
+            vote  <= 3'd0;
+            probe <= probe_next;
+            if (phase == BITS && probe == 6'b000001) phase <= APPLY;
+            else                                      phase <= BITS;
+          end else begin
+            vote <= vote + 3'd1;
+          end
+        APPLY: begin
+          phase <= HOLD;
+          cal   <= 1'b0;
+          done  <= 1'b1;
+        end
+        default: ;   // HOLD: trims frozen until the next reset
+      endcase
+    end
+
+  // One-sided bits of a code given as sign (1: positive) and magnitude: {dp, dn}.
+  function automatic logic [11:0] one_sided(input logic positive, input logic [5:0] magnitude);
+    return positive ? {6'd0, magnitude} : {magnitude, 6'd0};
+  endfunction
+
+  for (genvar i = 0; i < 7; i++) begin : g_cmp
+    // Nominal code n_i = 10*(i-3): threshold (i-3)*VDD/36 at VDD/360 a step (architecture, section 3).
+    localparam logic signed [7:0] NOMINAL = 8'(10 * (i - 3));
+
+    logic [2:0] ones;       // ones among the votes of this step so far (at most 4)
+    logic       first;      // step-1 majority: 1 = threshold below zero, positive trim
+    logic [5:0] magnitude;  // bits kept so far
+    logic [5:0] dp_q, dn_q;
+    logic       sat_q;
+
+    wire [2:0] votes    = ones + {2'b00, q[i]};
+    wire       majority = (votes >= 3'd3);
+    // A trial bit stays while q keeps the step-1 answer: the threshold has not yet crossed zero.
+    wire       first_d  = (phase == SIGN) ? majority : first;
+    wire [5:0] mag_d    = (phase == BITS && majority == first) ? (magnitude | probe) : magnitude;
+
+    // c_off_i + n_i, in [-93, 93] before saturation.
+    wire signed [7:0] offset_code = first ? $signed({2'b00, magnitude}) : -$signed({2'b00, magnitude});
+    wire signed [7:0] sum         = offset_code + NOMINAL;
+    wire              above       = (sum > 8'sd63);
+    wire              below       = (sum < -8'sd63);
+    wire signed [7:0] code        = above ? 8'sd63 : (below ? -8'sd63 : sum);
+    wire        [7:0] code_abs    = code[7] ? 8'(-code) : 8'(code);
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+      if (!rst_sync_n) begin
+        ones      <= 3'd0;
+        first     <= 1'b0;
+        magnitude <= 6'd0;
+        dp_q      <= 6'd0;
+        dn_q      <= 6'd0;
+        sat_q     <= 1'b0;
+      end else if (searching) begin
+        if (window_end) begin
+          ones      <= 3'd0;
+          first     <= first_d;
+          magnitude <= mag_d;
+          // Next trial; after bit 0 this is c_off itself.
+          {dp_q, dn_q} <= one_sided(first_d, mag_d | probe_next);
+        end else begin
+          ones <= votes;
+        end
+      end else if (phase == APPLY) begin
+        {dp_q, dn_q} <= one_sided(!code[7], code_abs[5:0]);
+        sat_q        <= above || below;
+      end
+
+    assign dp[i]  = dp_q;
+    assign dn[i]  = dn_q;
+    assign sat[i] = sat_q;
+  end
+
+endmodule

@@ -1,0 +1,110 @@
+"""hauvra.bisection.threshold on pure-Python comparators with known thresholds, and QuantizerBench.threshold on a
+stand-in decider that models the comparators from the stimulus it is given.
+
+Every bisection is held to a budget of decisions: on transistors each one is a transient.
+"""
+
+import pytest
+
+from hauvra.bisection import BisectionError, threshold
+from hauvra.decision import DecisionError, Timing
+from hauvra.qbench import QuantizerBench
+
+TOLERANCE = 0.1e-3
+BUDGET = 60
+
+
+def comparator(th, swapped=False):
+    """decide(v) for a comparator of threshold th; refuses to run past the budget of decisions."""
+    count = [0]
+
+    def decide(v):
+        count[0] += 1
+        if count[0] > BUDGET:
+            raise RuntimeError(f"more than {BUDGET} decisions")
+        return (v < th) if swapped else (v > th)
+    return decide
+
+
+@pytest.mark.parametrize("th, expected", [
+    (12.3e-3, 0.0),        # inside the starting bracket
+    (-37.1e-3, -30e-3),    # inside, bracket off zero
+    (-37.1e-3, 0.0),       # outside, below
+    (0.3, 0.0),            # far outside, above
+    (-0.3, 0.0),
+])
+def test_known_threshold(th, expected):
+    assert abs(threshold(comparator(th), expected) - th) < TOLERANCE
+    for wrong in (2 * th, -th):      # a bench off by a factor 2 or with its sign swapped fails that check
+        try:
+            assert abs(threshold(comparator(wrong), expected) - th) > TOLERANCE
+        except BisectionError:
+            pass                     # 2 * 0.3 V is beyond the limit: refused, not passed
+
+
+@pytest.mark.parametrize("th", [12.3e-3, 0.3, -0.3])
+def test_swapped_output_is_refused(th):
+    with pytest.raises(BisectionError, match="swapped"):
+        threshold(comparator(th, swapped=True), 0.0)
+
+
+@pytest.mark.parametrize("answer", [True, False])
+def test_q_that_never_toggles_is_refused(answer):
+    with pytest.raises(BisectionError, match="never toggled"):
+        threshold(lambda v: answer, 0.0)
+
+
+def test_threshold_beyond_limit_is_refused():
+    with pytest.raises(BisectionError, match="never toggled"):
+        threshold(comparator(0.5), 0.0)
+
+
+# The two known misses below are shown with the bracket given explicitly (12.8 mV half width, 0.1 mV resolution,
+# 0.45 V limit), so that they do not depend on the defaults.
+HALF_WIDTH = 12.8e-3
+
+
+@pytest.mark.parametrize("th", [12.75e-3, -12.75e-3, 38.35e-3])
+def test_threshold_at_bracket_end(th):
+    assert abs(threshold(comparator(th), 0.0, HALF_WIDTH) - th) < TOLERANCE
+
+
+def test_threshold_next_to_limit():
+    assert abs(threshold(comparator(0.4499), 0.43715, HALF_WIDTH) - 0.4499) < TOLERANCE
+
+
+# ---- QuantizerBench.threshold: the stimulus it builds, judged by a model comparator ----
+
+class ModelDecider:
+    """Decider.decide for comparators of threshold off[i] + code * VDD/360, read back from the PWL stimulus.
+    Cycle 1 must give the forced answer, as on transistors."""
+
+    def __init__(self, off, vdd=1.8):
+        self.off, self.vdd, self.count, self.extra = off, vdd, 0, {}
+
+    def q(self, stimulus, i):
+        code = sum(((stimulus[f"vdn{i}_{b}"] > self.vdd / 2) - (stimulus[f"vdp{i}_{b}"] > self.vdd / 2)) << b
+                   for b in range(6))
+        return stimulus["vp"] - stimulus["vn"] > self.off[i] + code * self.vdd / 360
+
+    def decide(self, first, second, forced, extra=()):
+        self.count += 1
+        for i, answer in forced.items():
+            if self.q(first, i) != answer:
+                raise DecisionError(f"comparator {i}: cycle 1 did not give the forced answer")
+        return {i: self.q(second, i) for i in forced}
+
+
+def model_bench(off):
+    bench = object.__new__(QuantizerBench)      # no deck and no ngspice
+    bench.vdd, bench.timing, bench.decider = 1.8, Timing(), ModelDecider(off)
+    return bench
+
+
+@pytest.mark.parametrize("i, th, code", [(0, -0.1537, 0), (3, 4.2e-3, 0), (6, 0.1463, 0), (3, 4.2e-3, -7)])
+def test_bench_threshold_on_model(i, th, code):
+    bench = model_bench({i: th})
+    codes = {k: 0 for k in range(7)} | {i: code}
+    want = th + code * 1.8 / 360
+    assert abs(bench.threshold(i, codes, (i - 3) * 0.05) - want) < TOLERANCE
+    assert bench.decisions <= 20

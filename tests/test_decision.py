@@ -1,0 +1,119 @@
+"""hauvra.decision.Decider judged on canned measures (no ngspice), and QuantizerBench.delay on a stand-in decider.
+
+A fake session answers Session.values with fixed numbers, so each refusal of architecture section 7 (R7) is met
+once: the forced answer missing in cycle 1, latch outputs not separated, q disagreeing with the latch, and q
+pulsing in a cycle whose answer did not change.
+"""
+
+import pytest
+
+from hauvra.bisection import BisectionError
+from hauvra.decision import Decider, DecisionError, Probe, Timing
+from hauvra.qbench import QuantizerBench
+
+VDD = 1.8
+
+
+class FakeSession:
+    """Session.values with canned numbers; keeps every batch of commands."""
+
+    def __init__(self, got):
+        self.got, self.batches = got, []
+
+    def values(self, commands, names):
+        self.batches.append(commands)
+        return {name: self.got[name] for name in names}
+
+
+def canned(q1, q2, o1, o2, qmax=None, qmin=None):
+    return {"q1_0": q1, "q2_0": q2, "o1_0": o1, "o2_0": o2,
+            "qmax_0": max(q1, q2) if qmax is None else qmax, "qmin_0": min(q1, q2) if qmin is None else qmin}
+
+
+def decide(got, forced, first=None, second=None, extra=()):
+    decider = Decider(FakeSession(got), {0: Probe("q0", "a.out1", "a.out2")}, Timing(vdd=VDD))
+    first = first or {"vp": 0.25, "vn": 0.35}
+    second = second or {"vp": 0.31, "vn": 0.29}
+    return decider, decider.decide(first, second, {0: forced}, extra)
+
+
+@pytest.mark.parametrize("got, forced, q", [
+    (canned(0.0, VDD, VDD, 0.0), False, True),           # forced 0, then 1: out2 low goes with q = 1
+    (canned(VDD, 0.0, 0.0, VDD), True, False),           # forced 1, then 0
+    (canned(0.0, 0.01, 0.0, VDD, qmax=0.02), False, False),   # forced 0 and stays 0, no pulse
+])
+def test_clean_decision_gives_q(got, forced, q):
+    assert decide(got, forced)[1] == {0: q}
+
+
+@pytest.mark.parametrize("got, forced, match", [
+    (canned(VDD, VDD, VDD, 0.0), False, "did not respond"),            # cycle 1 gave 1, 0 was forced
+    (canned(0.0, VDD, 1.2, 0.6), False, "had not separated"),          # 0.6 V apart, less than vdd/2
+    (canned(0.0, 0.0, VDD, 0.0), False, "stale or swapped"),           # latch says 1, q still 0
+    (canned(0.0, VDD, 0.0, VDD), False, "stale or swapped"),           # latch says 0, q says 1
+    (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within cycle 2
+    (canned(VDD, VDD, VDD, 0.0, qmin=0.0), True, "pulsed"),
+])
+def test_unclean_decision_is_refused(got, forced, match):
+    with pytest.raises(DecisionError, match=match):
+        decide(got, forced)
+
+
+def test_decision_measures_and_alters():
+    t = Timing(vdd=VDD)
+    extra = [("t_x", "meas tran t_x when v(q0)=0.9 rise=1")]
+    decider, _ = decide(canned(0.0, VDD, VDD, 0.0) | {"t_x": 7.5e-9}, False, extra=extra)
+    assert decider.extra == {"t_x": 7.5e-9} and decider.count == 1
+    batch = decider.session.batches[0]
+    assert batch[0] == "destroy all"           # old vectors go before the run
+    assert f"alter @vp[pwl] = [ 0 0.25 {t.t_switch:g} 0.25 {t.t_switch + 50e-12:g} 0.31 ]" in batch
+    assert f"meas tran q1_0 find v(q0) at={t.t_end1:g}" in batch
+    assert f"meas tran o2_0 find v(a.out2) at={t.t_end2:g}" in batch
+    assert extra[0][1] in batch
+    # the next decision alters only the source whose values changed
+    decider.decide({"vp": 0.25, "vn": 0.35}, {"vp": 0.31, "vn": 0.30}, {0: False})
+    alters = [c for c in decider.session.batches[1] if c.startswith("alter")]
+    assert len(alters) == 1 and alters[0].startswith("alter @vn[pwl]")
+
+
+def test_timing_of_the_two_cycles():
+    t = Timing(tcyc=10e-9, first=1e-9)
+    assert t.t_mid == pytest.approx(6e-9) and t.t_end1 == pytest.approx(5.99e-9)
+    assert t.t_end2 == pytest.approx(15.99e-9) and t.t_switch == pytest.approx(7e-9)
+
+
+# ---- QuantizerBench.delay: the later of q and the latch, on a stand-in decider ----
+
+class FakeDecider:
+    """Decider.decide with fixed extra measures; q of cycle 2 is `got`, or the opposite of the forced answer."""
+
+    def __init__(self, times, got=None):
+        self.times, self.got, self.extra, self.commands = times, got, {}, {}
+
+    def decide(self, first, second, forced, extra=()):
+        self.commands = dict(extra)
+        self.extra = {name: self.times[name] for name, _ in extra}
+        return {i: (not answer) if self.got is None else self.got for i, answer in forced.items()}
+
+
+def bench(decider):
+    b = object.__new__(QuantizerBench)      # no deck and no ngspice: only what delay() reads
+    b.vdd, b.timing, b.decider = VDD, Timing(vdd=VDD), decider
+    return b
+
+
+@pytest.mark.parametrize("t_q, t_latch", [(13.5e-9, 13.1e-9), (13.1e-9, 13.5e-9)])
+@pytest.mark.parametrize("answer", [True, False])
+def test_delay_takes_later_of_q_and_latch(t_q, t_latch, answer):
+    fake = FakeDecider({"t_clk": 11.0e-9, "t_dres": 11.8e-9, "t_q": t_q, "t_latch": t_latch})
+    delay, clk_to_dres = bench(fake).delay(3, {i: 0 for i in range(7)}, 1e-3, answer)
+    assert delay == pytest.approx(1.7e-9) and clk_to_dres == pytest.approx(0.8e-9)
+    edge = "rise=1" if answer else "fall=1"
+    assert edge in fake.commands["t_q"] and edge in fake.commands["t_latch"]
+    assert f"={0.9 if answer else -0.9:g} " in fake.commands["t_latch"]
+
+
+def test_delay_refuses_the_other_answer():
+    fake = FakeDecider({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0}, got=False)
+    with pytest.raises(BisectionError):
+        bench(fake).delay(3, {i: 0 for i in range(7)}, 1e-3, True)

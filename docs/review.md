@@ -1,0 +1,15 @@
+# Hauvra: the project's review table
+
+The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), each with the run or
+test that answers it and its state. "Runs in CI" means that the bench runs under `signoff run
+signoff/hauvra.toml` at every corner named; the figures are in the README's results table, which names the run.
+
+| finding | what it owes | answered by | state |
+|---|---|---|---|
+| R1: the mux does not isolate the live input during calibration | a full-scale input held through the 1 kOhm sources during calibration; each comparator's ramp transition against its target | `quantizer` bench (benches/quantizer.sp, post benches/ramp.py): -4.5 LSB held on inp, inn until the ramp starts; prints `transition_I_mv` and `transition_error_I_mv`. The mux (hauvra_mux) opens its pass gates before it closes its tie gates (cross-coupled NOR). The `trim` and `qthresh` benches also hold -225 mV on the sources while they search | runs in CI; see the results table for the transitions |
+| R2: seven input pairs kick the shared input at the compare edge | trim and tuning benches with the six neighbours active on the shared lines; the project's row `quantizer_thresholds` at every corner | `trim`, `tuning` and `qthresh` all simulate the whole hauvra_quantizer (all seven slices, phase generator, mux) with 1 kOhm sources. Integration (dres falling) starts about 0.6 ns after the compare switches close (hauvra_phasegen). Row `quantizer_thresholds` (qthresh.error_mv <= 12 mV) | runs in CI at every corner |
+| R3: the gain of the trim step drifts with the capacitor corners | `gain_error_mv` at every corner, as a row at 4.5 mV | `tuning` bench prints `gain_error_mv`; the project's row `gain_error`. The DAC is 624 units of one 1 x 1 um cap_mim_m3_1 (Cfix of the same unit); the switch junctions and straps on s are estimated at about 12 fF of 1.65 pF (0.7%) | runs in CI at every corner; no layout yet, so the straps are estimates |
+| R4: the standard pfet_01v8 pair is nearly off at the extreme code at ss_cold | the delay at ss_cold, code +-63; the device choice in the design memo | `tuning` bench prints `delay_ns` (codes +-63, 1 mV) at every corner; the pair and the compare switches are pfet_01v8_lvt; the design memo, section 2 | runs in CI at every corner |
+| R5: the benches do not fit 30 minutes | one ngspice session per run, one decision per search step, timing of the whole run | hauvra/qbench.py keeps one ngspice session per run and sets stimuli by `alter` (no re-parse); the search takes one decision a step; the whole `signoff run` is timed in each closing note | one session per run: done. The 30 minutes: not met (see the closing note's timing and the pending list) |
+| R6: the model cannot agree with the extracted slice as planned | a model test on a known odd curve at both signs, and the row model_agreement | the model and its bench are not built yet | open: signoff/pending (model) |
+| R7: the SR latch hides a late or missing decision | a bisection test whose q never toggles must fail; the project's row `timing_slack` at every corner | hauvra/decision.py refuses a decision whose latch outputs have not separated by the cycle's end, a q that disagrees with the latch, a missing forced answer and a q pulse; hauvra/bisection.py refuses a q that never toggles; tests/test_decision.py, tests/test_bisection.py and tests/test_ngspice.py cover them. Every measured decision follows a cycle forced the other way. `tuning` prints `timing_slack_ns`; the project's row `timing_slack` | tests run in CI; the row runs at every corner |
