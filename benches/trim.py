@@ -8,7 +8,7 @@ architecture section 7 step for step with one transistor decision a step (R5): t
 mux (cal = 1) while a full-scale input is held on inp, inn behind 1 kOhm (R1). Each decision forces the opposite
 answer in the cycle before (R7). Then the slice under test takes each comparator's role in turn: its threshold at
 code c_off + n_i is found by bisection to 0.1 mV and compared with the target (i - 3) * VDD/36. The error before
-calibration uses the nominal codes n_i alone, bisected to 0.4 mV. Brackets start at +-12.8 mV for role 3 and at
+calibration uses the nominal codes n_i alone, bisected to 0.8 mV (a reported figure, not a limit). Brackets start at +-12.8 mV for role 3 and at
 +-3.2 mV about the value the residual offset predicts for the others; a bracket that misses is widened (R5).
 
 Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off and
@@ -48,7 +48,7 @@ def main():
         for i in range(COUNT):
             goal = target(i, vdd)
             expected = calibrated[i] - c_off * step     # the same slice without its trim
-            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 0.4e-3)
+            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 0.8e-3)
             uncal.append(abs(th - goal))
             print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
         for i in range(COUNT):

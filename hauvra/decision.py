@@ -94,7 +94,8 @@ class Decider:
     def decide(self, first, second, forced, extra=()):
         """Run one two-cycle transient. first/second: {PWL source: volts} for cycles 1 and 2 (the same keys).
         forced: {comparator: the answer that cycle 1 must give}, for the comparators judged in this decision.
-        extra: more (name, meas command) pairs, whose values are kept in self.extra.
+        extra: more (name, command) pairs run after the transient; the value of each named one is kept in
+        self.extra (an unnamed command, such as a let, only prepares a vector).
         Returns {comparator: q of cycle 2} for those comparators."""
         t = self.timing
         measures, names = [], []
@@ -110,11 +111,11 @@ class Decider:
             ]
             names += [f"{kind}_{key}" for kind in ("q1", "q2", "o1", "o2", "qmax", "qmin")]
         measures += [command for _, command in extra]
-        names += [name for name, _ in extra]
+        names += [name for name, _ in extra if name]
         # Old vectors go first, so that a measure that fails can't leave an earlier value behind.
         got = self.session.values(["destroy all", *self._set(first, second), self.tran, *measures], names)
         self.count += 1
-        self.extra = {name: got[name] for name, _ in extra}
+        self.extra = {name: got[name] for name, _ in extra if name}
         return {key: self._judge(key, got, forced[key]) for key in forced}
 
     def _judge(self, key, got, forced):

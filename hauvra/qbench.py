@@ -5,6 +5,10 @@ corner and sample of the run. Inputs come through 1 kOhm from sources at 0.3 V c
 edges behind 100 Ohm, and every trim bit is a source that steps between its cycle-1 and its cycle-2 value during
 the reset half of cycle 2, while shift is low (architecture, section 4). All seven slices decide every cycle on the
 shared input and phase lines (R2).
+
+Transients use ngspice's gear integration (the trapezoidal method rang on the phase edges and once gave a forced
+decision the wrong way) and device bypass, which skips re-evaluating a device whose terminals did not move: it
+cuts a decision's time by about a third and moved a bisected threshold (code +30, tt) by 0.18 mV.
 """
 
 import os
@@ -88,7 +92,7 @@ def stimulus(codes, vd, cal, vdd):
 class QuantizerBench:
     """Decisions of the seven comparators of one quantizer, at one corner and mismatch sample."""
 
-    def __init__(self, workdir=None, tcyc=10e-9, tran_step=20e-12, max_step=100e-12, extra_save=(), options="method=gear"):
+    def __init__(self, workdir=None, tcyc=10e-9, tran_step=20e-12, max_step=100e-12, extra_save=(), options="method=gear bypass=1"):
         workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
@@ -131,15 +135,15 @@ class QuantizerBench:
         and the latch differential crossing vdd/2, with the opposite answer forced in cycle 1 (architecture
         section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds."""
         t, half = self.timing, self.vdd / 2
-        latch = f"v(xq.xs{i}.xl.out1,xq.xs{i}.xl.out2)"
         extra = [
             ("t_clk", f"meas tran t_clk when v(clk)={half:g} fall=1 from={t.t_mid:g}"),
             ("t_dres", f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={t.t_mid:g}"),
             ("t_q", f"meas tran t_q when v(q{i})={half:g} {'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
-            ("t_latch", f"meas tran t_latch when {latch}={half if answer else -half:g} "
+            ("t_latch", f"meas tran t_latch when vlatch={half if answer else -half:g} "
                         f"{'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
         ]
         first = vd - OVERDRIVE if answer else vd + OVERDRIVE
+        extra = [("", f"let vlatch = v(xq.xs{i}.xl.out1) - v(xq.xs{i}.xl.out2)"), *extra]
         got = self.decide((codes, codes), (first, vd), (0, 0), {i: not answer}, extra)[i]
         if got != answer:
             raise bisection.BisectionError(f"comparator {i} gave q={int(got)} at {vd * 1e3:.2f} mV, "

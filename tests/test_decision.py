@@ -92,7 +92,7 @@ class FakeDecider:
 
     def decide(self, first, second, forced, extra=()):
         self.commands = dict(extra)
-        self.extra = {name: self.times[name] for name, _ in extra}
+        self.extra = {name: self.times[name] for name, _ in extra if name}
         return {i: (not answer) if self.got is None else self.got for i, answer in forced.items()}
 
 

@@ -1,0 +1,87 @@
+# Hauvra
+
+Hauvra is a 3-bit, 100 MS/s flash quantizer for SKY130 at 1.8 V, the coarse quantizer of a subranging ADC. It
+has no reference ladder. Each of its seven comparators holds its own threshold by capacitive source-voltage
+shifting: two 6-bit step-down capacitor DACs set the source voltages of a PMOS input pair. A start-up calibration
+in SystemVerilog trims out each comparator's offset and then adds its nominal threshold code. One LSB is VDD/36
+(50 mV at 1.8 V). The thresholds sit at 0, +-1, +-2 and +-3 LSB, and the input is differential at 0.3 V common
+mode, driven through 1 kOhm.
+
+```
+ inp ──1k──┐                      vip,vin                               q[6:0] (thermometer)
+ inn ──1k──┤ hauvra_mux ───────────────────► 7 × hauvra_slice ─────────────────────► hauvra_cal ──► done, sat
+ vcm ──────┘   ▲ cal                          ▲ rst_b shift cmp_b dres dres_b  ▲ dp/dn[5:0] ×7   (SystemVerilog)
+               │                              │                                │
+ clk ──────────┼──────────► hauvra_phasegen ──┘                                │
+               └───────────────────────────────────────────────────────────────┘ cal, trim codes
+ hauvra_slice = hauvra_stage1 + hauvra_latch + hauvra_dac on s1 (dp) + hauvra_dac on s2 (dn)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Two commands
+
+On a fresh machine with the tools below, from the repository's root:
+
+    make sim     # the main job: the whole quantizer at typical, calibration acting, then the slow ramp
+    make test    # the unit tests, then `signoff run` on every configuration in signoff/ (CI runs .ci/run)
+
+`make test` ends with signoff's verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
+that failed is on the pending list (signoff/pending). Those rows still run, and the list prints with them.
+
+**Tools it needs:**
+- `signoff`, the machine's sign-off command. It runs the benches at every corner and holds each figure to the
+  specification.
+- ngspice 45 with d_cosim (ivlng), xschem, Icarus Verilog 13, and Python 3 with pytest.
+- The SKY130 kit under `PDK_ROOT` (default /opt/pdk).
+
+## How it works
+
+- **hauvra_mux:** two transmission gates pass inp and inn to vip and vin. When `cal` rises, cross-coupled NOR gates
+  open the pass gates before the tie gates join vip and vin to vcm (break-before-make). This keeps any input held
+  on the pins out of the calibration.
+- **hauvra_phasegen:** makes the comparator phases from the clock, by gate delays. Each edge is started by the edge
+  before it, read back from the driven line. Clock high is the reset half: the source nodes s1 and s2 are
+  precharged to vdd. In the compare half:
+  - shift rises and the DACs step s1 and s2 down;
+  - cmp_b joins them to the input pair;
+  - dres releases the d nodes about 0.6 ns later, so that the input kick of seven pairs settles before
+    integration.
+- **hauvra_stage1:** a pfet_01v8_lvt pair integrates onto its d nodes. Ten MIM units on each d node set the
+  integration window and the noise. The side with more gate drive, or the higher source, rises first.
+- **hauvra_latch:** NMOS inputs on d1 and d2 under a cross-coupled pair decide the comparison. Inverters and a NOR SR
+  latch hold q through the reset half.
+- **hauvra_dac:** 500 units of 1 x 1 um cap_mim_m3_1 on s: 63 in binary groups and 437 of Cfix. NAND(shift, b[k])
+  drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0
+  steps s1 down. The step is VDD/360, 5 mV at 1.8 V.
+- **hauvra_cal:** searches sign and six bits for all seven comparators at once, taking a five-vote majority at each
+  step. It then adds the nominal codes 10·(i-3), saturating and flagging any sum beyond +-63. Calibration ends
+  38 clock cycles after reset.
+
+| signal | direction | domain | description |
+|---|---|---|---|
+| inp, inn | in | analog, 0.3 V CM | differential input, through 1 kOhm |
+| vcm | in | analog | common-mode level that the inputs are tied to during calibration |
+| clk | in | 1.8 V logic | 100 MHz; high is the reset half |
+| cal | in (from logic) | 1.8 V logic | 1: inputs tied to vcm |
+| dp{i}_5..0, dn{i}_5..0 | in (from logic) | 1.8 V logic | trim bits of comparator i, MSB first |
+| q0..q6 | out | 1.8 V logic | thermometer code; q_i = 1 when v(inp) - v(inn) > (i - 3)·VDD/36 |
+| vdd, vss | supply | | 1.71 to 1.89 V |
+
+## Repository
+
+| folder | what |
+|---|---|
+| design/xschem | the five leaf cells as xschem schematics. Each is typed out by schgen.py from its description (CELL.cell), which holds the devices and the reason for each size |
+| design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
+| rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
+| benches | quantizer (deck with d_cosim), trim, tuning and qthresh (Python command benches on the whole quantizer), and noise (a .noise estimate) |
+| hauvra | Python product code: the ngspice session, the two-cycle decision, the bisection, the trim search and the ramp analysis |
+| tests | pytest and the logic's Icarus bench; tests/cases holds their inputs |
+| signoff | hauvra.toml, the locked hauvra.limits.toml, and pending |
+| docs | design memo, design notes, review table |
+
+Every figure here comes from the schematic, never from an extracted layout: the slice is not drawn yet. The noise
+figure is an estimate from .noise, because ngspice has no periodic noise analysis.
