@@ -11,7 +11,9 @@ their nominal codes (R2). Thresholds are found by bisection to 0.1 mV:
   |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6).
 Delay is measured at 1 mV overdrive on both sides of th(+63) and th(-63) (delay_ns, the worst) and of th(0)
 (delay_ratio = delay_ns over the mid-code worst), from dres at the slice falling through vdd/2 to the later of q and
-the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7).
+the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7). Where the
+comparator's memory of that forced cycle keeps the other answer at 1 mV, the input steps on by 1 mV until it
+answers; delay_*_memory_mv prints how far it went.
 timing_slack_ns = half the period - (clk fall to dres at the slice) - delay_ns - SETUP_NS (architecture section 4).
 """
 
@@ -27,6 +29,7 @@ UNDER_TEST = 3
 HELD_INPUT = -0.225
 CARRIES = (1, 3, 7, 15, 31)   # each with the code above it
 SETUP_NS = 0.3                # the logic's setup: a budget until the logic is timed by its own flow (cal_flow)
+MEMORY_STEPS = 12             # 1 mV steps past the threshold, for the delay at the slow corners (design notes, 7)
 
 
 def main():
@@ -68,11 +71,22 @@ def main():
         delays, mid, dres = [], [], []
         for code, group in ((FULL, delays), (-FULL, delays), (0, mid)):
             for answer in (True, False):
-                vd = th[code] + (1e-3 if answer else -1e-3)
-                delay, clk_to_dres = bench.delay(UNDER_TEST, others | {UNDER_TEST: code}, vd, answer)
+                # 1 mV past the bisected threshold; where the comparator's memory of the forced cycle keeps the
+                # other answer there, step on by 1 mV, so that the overdrive is at most 1 mV past the threshold
+                # seen under that forcing (a slower decision, never a faster one).
+                sign = 1 if answer else -1
+                for extra in range(MEMORY_STEPS):
+                    got = bench.delay(UNDER_TEST, others | {UNDER_TEST: code}, th[code] + sign * (1 + extra) * 1e-3, answer)
+                    if got:
+                        break
+                else:
+                    raise SystemExit(f"code {code}: no answer {int(answer)} within {MEMORY_STEPS} mV of the threshold")
+                delay, clk_to_dres = got
                 group.append(delay)
                 dres.append(clk_to_dres)
-                print(f"delay_{'p' if code > 0 else 'm' if code < 0 else 'z'}{int(answer)}_ns = {delay * 1e9:.4f}")
+                name = f"{'p' if code > 0 else 'm' if code < 0 else 'z'}{int(answer)}"
+                print(f"delay_{name}_ns = {delay * 1e9:.4f}")
+                print(f"delay_{name}_memory_mv = {extra}")
         delay_ns, mid_ns = max(delays) * 1e9, max(mid) * 1e9
         slack = bench.timing.tcyc / 2 * 1e9 - max(dres) * 1e9 - delay_ns - SETUP_NS
 

@@ -133,22 +133,21 @@ class QuantizerBench:
     def delay(self, i, codes, vd, answer):
         """Decision delay of comparator i at input vd: from dres falling through vdd/2 (cycle 2) to the later of q
         and the latch differential crossing vdd/2, with the opposite answer forced in cycle 1 (architecture
-        section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds."""
+        section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds. Returns None when
+        the comparator gave the other answer (the input was inside its memory of the forced cycle)."""
         t, half = self.timing, self.vdd / 2
-        extra = [
-            ("t_clk", f"meas tran t_clk when v(clk)={half:g} fall=1 from={t.t_mid:g}"),
-            ("t_dres", f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={t.t_mid:g}"),
-            ("t_q", f"meas tran t_q when v(q{i})={half:g} {'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
-            ("t_latch", f"meas tran t_latch when vlatch={half if answer else -half:g} "
-                        f"{'rise' if answer else 'fall'}=1 from={t.t_mid:g}"),
-        ]
         first = vd - OVERDRIVE if answer else vd + OVERDRIVE
-        extra = [("", f"let vlatch = v(xq.xs{i}.xl.out1) - v(xq.xs{i}.xl.out2)"), *extra]
-        got = self.decide((codes, codes), (first, vd), (0, 0), {i: not answer}, extra)[i]
-        if got != answer:
-            raise bisection.BisectionError(f"comparator {i} gave q={int(got)} at {vd * 1e3:.2f} mV, "
-                                           f"where the bisection found the other answer")
-        e = self.decider.extra
+        if self.decide((codes, codes), (first, vd), (0, 0), {i: not answer})[i] != answer:
+            return None
+        edge = "rise" if answer else "fall"
+        timing = {   # on the vectors of the decision just made
+            "t_clk": f"meas tran t_clk when v(clk)={half:g} fall=1 from={t.t_mid:g}",
+            "t_dres": f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={t.t_mid:g}",
+            "t_q": f"meas tran t_q when v(q{i})={half:g} {edge}=1 from={t.t_mid:g}",
+            "t_latch": f"meas tran t_latch when vlatch={half if answer else -half:g} {edge}=1 from={t.t_mid:g}",
+        }
+        e = self.session.values([f"let vlatch = v(xq.xs{i}.xl.out1) - v(xq.xs{i}.xl.out2)", *timing.values()],
+                                list(timing))
         return max(e["t_q"], e["t_latch"]) - e["t_dres"], e["t_dres"] - e["t_clk"]
 
     @property

@@ -7,7 +7,6 @@ pulsing in a cycle whose answer did not change.
 
 import pytest
 
-from hauvra.bisection import BisectionError
 from hauvra.decision import Decider, DecisionError, Probe, Timing
 from hauvra.qbench import QuantizerBench
 
@@ -85,35 +84,44 @@ def test_timing_of_the_two_cycles():
 # ---- QuantizerBench.delay: the later of q and the latch, on a stand-in decider ----
 
 class FakeDecider:
-    """Decider.decide with fixed extra measures; q of cycle 2 is `got`, or the opposite of the forced answer."""
+    """Decider.decide: q of cycle 2 is `got`, or the opposite of the forced answer."""
 
-    def __init__(self, times, got=None):
-        self.times, self.got, self.extra, self.commands = times, got, {}, {}
+    def __init__(self, got=None):
+        self.got = got
 
     def decide(self, first, second, forced, extra=()):
-        self.commands = dict(extra)
-        self.extra = {name: self.times[name] for name, _ in extra if name}
         return {i: (not answer) if self.got is None else self.got for i, answer in forced.items()}
 
 
-def bench(decider):
+class TimingSession:
+    """Session.values on the vectors of the last decision: fixed times, commands recorded by name."""
+
+    def __init__(self, times):
+        self.times, self.commands = times, {}
+
+    def values(self, commands, names):
+        self.commands = {name: next(c for c in commands if f" {name} " in c) for name in names}
+        return {name: self.times[name] for name in names}
+
+
+def bench(decider, session=None):
     b = object.__new__(QuantizerBench)      # no deck and no ngspice: only what delay() reads
-    b.vdd, b.timing, b.decider = VDD, Timing(vdd=VDD), decider
+    b.vdd, b.timing, b.decider, b.session = VDD, Timing(vdd=VDD), decider, session
     return b
 
 
 @pytest.mark.parametrize("t_q, t_latch", [(13.5e-9, 13.1e-9), (13.1e-9, 13.5e-9)])
 @pytest.mark.parametrize("answer", [True, False])
 def test_delay_takes_later_of_q_and_latch(t_q, t_latch, answer):
-    fake = FakeDecider({"t_clk": 11.0e-9, "t_dres": 11.8e-9, "t_q": t_q, "t_latch": t_latch})
-    delay, clk_to_dres = bench(fake).delay(3, {i: 0 for i in range(7)}, 1e-3, answer)
+    session = TimingSession({"t_clk": 11.0e-9, "t_dres": 11.8e-9, "t_q": t_q, "t_latch": t_latch})
+    delay, clk_to_dres = bench(FakeDecider(), session).delay(3, {i: 0 for i in range(7)}, 1e-3, answer)
     assert delay == pytest.approx(1.7e-9) and clk_to_dres == pytest.approx(0.8e-9)
     edge = "rise=1" if answer else "fall=1"
-    assert edge in fake.commands["t_q"] and edge in fake.commands["t_latch"]
-    assert f"={0.9 if answer else -0.9:g} " in fake.commands["t_latch"]
+    assert edge in session.commands["t_q"] and edge in session.commands["t_latch"]
+    assert f"={0.9 if answer else -0.9:g} " in session.commands["t_latch"]
 
 
-def test_delay_refuses_the_other_answer():
-    fake = FakeDecider({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0}, got=False)
-    with pytest.raises(BisectionError):
-        bench(fake).delay(3, {i: 0 for i in range(7)}, 1e-3, True)
+def test_delay_gives_none_for_the_other_answer():
+    session = TimingSession({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0})
+    assert bench(FakeDecider(got=False), session).delay(3, {i: 0 for i in range(7)}, 1e-3, True) is None
+    assert session.commands == {}       # no timing is read from a decision that went the other way

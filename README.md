@@ -19,7 +19,37 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (leaf cells with estimated wire loads), from `signoff run signoff/hauvra.toml`
+on 2026-12-25. The tuning figures at ss_cold and ss_hot are from `signoff sim signoff/hauvra.toml tuning` on the same
+netlists. That was because, in the whole run, the tuning bench stopped at those corners when the comparator's
+memory kept a 1 mV decision from flipping; the bench now steps on by 1 mV there.
+
+Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
+samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error). Noise is an estimate from .noise.
+
+| row | figure | limit | worst (where) | tt | state |
+|---|---|---|---|---|---|
+| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | met |
+| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 477 uA (tt) | 477 uA | met |
+| threshold_error | trim.error_mv | <= 12 mV | 17.3 mV (ss_cold sample 7) | 6.3 mV | pending |
+| threshold_error_uncal (stretch) | trim.uncal_error_mv | reported | 40.1 mV (ff_cold sample 3) | 1.2 mV nominal | reported |
+| tuning_range | tuning.range_mv | >= 250 mV | 281.7 mV (ss_cold) | 315.9 mV | met |
+| tuning_step | tuning.step_mv | <= 6 mV | 8.26 mV (ss_hot) | 5.06 mV | pending |
+| decision_delay | tuning.delay_ns | <= 3 ns | 0.99 ns (ss_cold) | 0.66 ns | met |
+| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.22 (ss_hot) | 1.14 | met |
+| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.93 mV (tt) | 0.93 mV | met |
+| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.90 (ss_hot) | 0.89 | met |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 12.8 mV (ss_cold) | 0.7 mV | pending |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ss_cold) | 0.77 mV | pending |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.90 ns (ss_cold) | 1.92 ns | met |
+| sndr, model_agreement | model.* | | not built | | pending |
+| logic_bench, logic_reset | cal_rtl.* | | not built | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | pending |
+
+The verdict is **SIGNOFF OPEN**: everything that fails is on the pending list, with its figure and its cause. The
+slice is not drawn yet, so no row is judged on an extracted layout. The figures of the missed rows and their causes
+are in signoff/pending and in the design notes.
 
 ## Two commands
 

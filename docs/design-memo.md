@@ -70,12 +70,12 @@ k x VDD / Ctot, in units of Cu:
 
 **How k was found:**
 - **Plan:** k = 1.15.
-- **First run:** the bisection of thresholds on the whole quantizer, in scratch runs of the tuning bench's method at
-  tt, found k = 1.72 with the latch gates alone on the d nodes. The body effect of the pair is larger than planned,
+- **First run:** the bisection of thresholds on the whole quantizer, in runs outside signoff of the tuning bench's bisection
+  (hauvra/qbench.py) at tt, nominal, found k = 1.72 with the latch gates alone on the d nodes. The body effect of the pair is larger than planned,
   with its n-well at vdd.
 - **After the integration capacitors:** adding them for noise (section 6) lowered k to 1.39. The source now droops
   more during the longer integration, and both sides droop alike.
-- **Cfix:** now 437 units, so Ctot = 500 units. The same scratch runs gave 4.98 to 5.03 mV a code at codes +-10,
+- **Cfix:** now 437 units, so Ctot = 500 units. Runs of the same kind gave 4.98 to 5.03 mV a code at codes +-10,
   +-30 and +-63, and +-316 mV at +-63.
 
 Cfix is built from the same unit as the switched groups, so the ratio tracks the cap corners. What does not track

@@ -46,3 +46,46 @@ Each design failure met while building the quantizer, with its cause and its fix
   netlist again (the 8,700 unit capacitors).
 - **Fix:** the stimuli are PWL sources that `alter @source[pwl]` sets directly. This needs no new parse and keeps the
   mismatch sample of the run, and a decision now takes about 2 to 3 s (architecture, R5).
+
+## 6. The noise estimate was 1.9 mV, over the 1.5 mV limit
+- **Seen:** noise bench, tt: 1.93 mV at the mid code. Integration lasted about 0.12 ns, and the stage's gain at the
+  latch trip was about 0.55. The latch's share of the noise was as large as the stage's.
+- **Cause:**
+  - The d nodes held only the latch input gates and junctions, so the latch tripped almost at once.
+  - The 2/0.35 compare switch dropped 0.3 V in series with the pair. That halved its gm and added as much noise as
+    the pair itself.
+- **Fix:**
+  - Ten cap_mim_m3_1 units on each d node (26 fF typical) stretch integration to about 0.3 ns.
+  - The compare switches are 4/0.35.
+  - The estimate is now 0.50 to 0.93 mV over the four corners (noise bench, schematic).
+- **Cost:** the larger d-node charge lowered k from 1.72 to 1.39, so Cfix went from 561 to 437 units (note 3).
+
+## 7. Memory between cycles at the slow corners
+- **Seen:** at ss_cold, a threshold bisected with the opposite answer forced by +100 mV in the cycle before came out
+  up to 3 mV away from the same threshold after a forced -100 mV cycle (comparator 3, code 1). Thresholds and
+  steps at ss_cold and ss_hot jumped by several mV between neighbouring codes.
+- **Cause:** two paths were found in transients of two consecutive cycles.
+  - **SR latch load:** the state that the SR latch holds still loaded out1 and out2 unequally, through one inverter.
+  - **ps memory:** the node between each compare switch and its input device (ps) floats while the compare switch
+    is open. It decays through the pair into the grounded d node, to a level that remembers the last decision:
+    15 mV apart between the sides.
+- **Tried:**
+  - Three inverters a side before the SR latch. In a bisection of comparator 3 at code 1, ss_cold, run outside signoff, the two forcings agreed within 0.2 mV, so it is
+    kept in hauvra_latch.
+  - Equalising ps1 and ps2 during reset: it made the spread larger (7.8 mV), so it was dropped.
+  - Precharging ps to vdd also removed the spread, but it draws about 0.1 mA a slice through the pair into the
+    reset d node for the whole reset half, so it was not kept.
+- **State:** a spread of several mV is still seen at ss_cold. The signoff/pending rows of the slow corners carry
+  the figures.
+
+## 8. The trim step does not follow VDD across corners
+- **Seen:** tuning bench, schematic. The step over 30 codes is 4.98 mV at tt (target VDD/360 = 5.00 mV). It is
+  4.48 mV at ss_cold (target 4.75 mV) and 4.98 mV at ff_cold (target 5.25 mV). So th(c_off +- 30) - th(c_off)
+  misses (i - 3) VDD/36 by 7 to 8 mV at those corners, against the 4.5 mV of the project's gain_error row.
+- **Cause:** k, the input-referred shift per volt of source shift, comes mostly from the body effect of the pair
+  (n-well at vdd) and from the droop during integration. Both move with process, temperature and supply, while the
+  DAC's shift is exactly ratiometric. The architecture's budget (R3) assumed that k would hold over corners.
+- **State:** open. The candidate fixes are two:
+  - the pair's n-well on its own source (k near 1, with the well capacitance on ps);
+  - a calibration of the gain as well as the offset.
+  The gain_error and quantizer_thresholds rows stay pending with their figures.
