@@ -16,6 +16,7 @@ later added on d1, d2 (hauvra_stage1) lowered k to about 1.39 (4.01 mV a code wi
 500 units: 63 + Cfix 437. Cfix is the same unit, so
 the ratio follows the cap corners
 Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.} -400 -476 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -516 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=shift}

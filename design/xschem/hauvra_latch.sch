@@ -9,6 +9,7 @@ While dres_b is low (reset) out1, out2 and the stack nodes n1, n2 are precharged
 at vss. At integration d1 and d2 rise
 and the cross-coupled pair completes the decision. out2 low is q = 1 (v(vip) - v(vin) above the threshold).
 Three inverters a side and a NOR SR latch hold q through the reset half, so the logic samples it at the next clock rise.} -400 -350 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_latch.cell: edit that description, not this sheet.} -400 -390 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=d1}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=d2}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=dres_b}

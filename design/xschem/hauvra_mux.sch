@@ -9,6 +9,7 @@ cal = 0: the pass gates join inp to vip and inn to vin. cal = 1: break-before-ma
 and then the tie gates join vip and vin to vcm, so the input held on inp, inn during calibration can't reach
 the comparators. The order comes from two cross-coupled NOR gates: each enable waits for the other to fall.
 The input common mode is 0.3 V: the NMOS carries the signal} -400 -350 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_mux.cell: edit that description, not this sheet.} -400 -390 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=inn}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=vcm}

@@ -10,6 +10,7 @@ cmp_b low joins each source node to its input device
 conducts into grounded drains while the input kick of the seven slices settles (R2), and integration starts
 when dres falls. The side with the lower gate (or the higher source) charges its d node first.
 Threshold: th = k * (v(s1) - v(s2)) with k > 1 from the body effect, the pair's n-well being at vdd.} -400 -368 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_stage1.cell: edit that description, not this sheet.} -400 -408 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=vip}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=vin}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=s1}

@@ -120,6 +120,8 @@ def draw(path):
     title, ports, groups = parse(path)
     sheet = Sheet()
     sheet.note("\n".join(title), -400, -260 - 18 * len(title), 0.3)
+    sheet.note(f"Typed out by design/xschem/schgen.py from {Path(path).name}: edit that description, not this sheet.",
+               -400, -300 - 18 * len(title), 0.3)
     for i, (net, kind) in enumerate(ports):
         sheet.lines.append(f"C {{{PORT_SYMBOL[kind]}}} -400 {-200 + 40 * i} 0 0 {{name=p{i + 1} lab={net}}}")
     for column, (words, devices) in enumerate(groups):

@@ -19,10 +19,9 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-All figures are from the schematic (leaf cells with estimated wire loads), from `signoff run signoff/hauvra.toml`
-on 2026-12-25. The tuning figures at ss_cold and ss_hot are from `signoff sim signoff/hauvra.toml tuning` on the same
-netlists. That was because, in the whole run, the tuning bench stopped at those corners when the comparator's
-memory kept a 1 mV decision from flipping; the bench now steps on by 1 mV there.
+All figures are from the schematic (leaf cells with estimated wire loads). They come from the whole
+`signoff run signoff/hauvra.toml` that `.ci/run` made on a clean clone on 2026-12-25; it took 51 min 42 s on 8 cores
+and ended in SIGNOFF OPEN.
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error). Noise is an estimate from .noise.
@@ -88,7 +87,7 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   steps s1 down. The step is VDD/360, 5 mV at 1.8 V.
 - **hauvra_cal:** searches sign and six bits for all seven comparators at once, taking a five-vote majority at each
   step. It then adds the nominal codes 10·(i-3), saturating and flagging any sum beyond +-63. Calibration ends
-  38 clock cycles after reset.
+  38 clock cycles after reset is released.
 
 | signal | direction | domain | description |
 |---|---|---|---|

@@ -118,7 +118,7 @@ When the compare switches close, seven input pairs draw channel charge through t
 **Cost:**
 - The pair already conducts into the grounded d nodes during that gap, which adds to the droop of s and to the
   supply current.
-- The supply current at 100 MS/s is 470 uA at tt. This is from the quantizer bench, in the schematic run of this
+- The supply current at 100 MS/s is 477 uA at tt. This is from the quantizer bench, in the schematic run of this
   change, against the 550 uA limit.
 
 **Integration capacitance:**

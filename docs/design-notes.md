@@ -89,3 +89,20 @@ Each design failure met while building the quantizer, with its cause and its fix
   - the pair's n-well on its own source (k near 1, with the well capacitance on ps);
   - a calibration of the gain as well as the offset.
   The gain_error and quantizer_thresholds rows stay pending with their figures.
+
+## 9. The logic's co-simulation hung at the first trim change
+- **Seen:** with the calibration logic wrapped as one 93-bit output vector for d_cosim (Icarus), ngspice stopped
+  advancing at the first change of a trim bit.
+- **Cause:** ngspice's Icarus link keeps each port in one 32-bit word, so a bit above 31 of a port is never cleared
+  once it changes.
+- **Fix:** the wrapper (rtl/hauvra_cal_cosim.sv) has one 9-bit input and eight outputs of 9 to 12 bits. The
+  instance lists its nodes in the subcircuit's port order, MSB first.
+
+## 10. Bench faults found on the way
+- **Supply current read 0 uA:** the quantizer bench's charge meter (a 1 F capacitor) started from the operating
+  point at about -1.4e11 V, so the charge of the ramp vanished in rounding. It is now 1 nF, starting at 0 V.
+- **Tuning bench stopped at ss_cold and ss_hot:** at 1 mV past a bisected threshold, the comparator gave the other
+  answer, because of its memory of the forced cycle (note 7). The delay is now taken at the first input, in 1 mV
+  steps, that gives the answer with the opposite one forced before, and the bench prints how far it went.
+- **The delay measure:** ngspice's `meas ... when v(a,b)=x` is refused, so the latch differential is now first made a
+  vector by `let`.

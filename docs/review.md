@@ -10,6 +10,6 @@ signoff/hauvra.toml` at every corner named; the figures are in the README's resu
 | R2: seven input pairs kick the shared input at the compare edge | trim and tuning benches with the six neighbours active on the shared lines; the project's row `quantizer_thresholds` at every corner | `trim`, `tuning` and `qthresh` all simulate the whole hauvra_quantizer (all seven slices, phase generator, mux) with 1 kOhm sources. Integration (dres falling) starts about 0.6 ns after the compare switches close (hauvra_phasegen). Row `quantizer_thresholds` (qthresh.error_mv <= 12 mV) | runs in CI at every corner |
 | R3: the gain of the trim step drifts with the capacitor corners | `gain_error_mv` at every corner, as a row at 4.5 mV | `tuning` bench prints `gain_error_mv`; the project's row `gain_error`. The DAC is 624 units of one 1 x 1 um cap_mim_m3_1 (Cfix of the same unit); the switch junctions and straps on s are estimated at about 12 fF of 1.65 pF (0.7%) | runs in CI at every corner; no layout yet, so the straps are estimates |
 | R4: the standard pfet_01v8 pair is nearly off at the extreme code at ss_cold | the delay at ss_cold, code +-63; the device choice in the design memo | `tuning` bench prints `delay_ns` (codes +-63, 1 mV) at every corner; the pair and the compare switches are pfet_01v8_lvt; the design memo, section 2 | runs in CI at every corner |
-| R5: the benches do not fit 30 minutes | one ngspice session per run, one decision per search step, timing of the whole run | hauvra/qbench.py keeps one ngspice session per run and sets stimuli by `alter` (no re-parse); the search takes one decision a step; the whole `signoff run` is timed in each closing note | one session per run: done. The 30 minutes: not met (see the closing note's timing and the pending list) |
+| R5: the benches do not fit 30 minutes | one ngspice session per run, one decision per search step, timing of the whole run | hauvra/qbench.py keeps one ngspice session per run and sets stimuli by `alter` (no re-parse); the search takes one decision a step; the whole `signoff run` is timed on every change and the time stands in the README | one session per run: done. The 30 minutes: not met; the whole run on a clean clone took 51 min 42 s on 8 cores (README, Results), most of it the trim bench's 36 runs |
 | R6: the model cannot agree with the extracted slice as planned | a model test on a known odd curve at both signs, and the row model_agreement | the model and its bench are not built yet | open: signoff/pending (model) |
 | R7: the SR latch hides a late or missing decision | a bisection test whose q never toggles must fail; the project's row `timing_slack` at every corner | hauvra/decision.py refuses a decision whose latch outputs have not separated by the cycle's end, a q that disagrees with the latch, a missing forced answer and a q pulse; hauvra/bisection.py refuses a q that never toggles; tests/test_decision.py, tests/test_bisection.py and tests/test_ngspice.py cover them. Every measured decision follows a cycle forced the other way. `tuning` prints `timing_slack_ns`; the project's row `timing_slack` | tests run in CI; the row runs at every corner |
