@@ -112,12 +112,14 @@ class QuantizerBench:
         second = stimulus(codes[1], vd[1], cal[1], self.vdd)
         return self.decider.decide(first, second, forced, extra)
 
-    def threshold(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3):
-        """Threshold of comparator i at trim codes {comparator: code}, by bisection (inputs through the mux)."""
+    def threshold(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3, force=None):
+        """Threshold of comparator i at trim codes {comparator: code}, by bisection (inputs through the mux).
+        Cycle 1 forces the answer opposite to the expected one (force=None), or always q = force (the memory
+        measure: the threshold after a forced 1 minus that after a forced 0)."""
         def decide(v):
-            above = v > expected
-            first = expected - OVERDRIVE if above else expected + OVERDRIVE
-            return self.decide((codes, codes), (first, v), (0, 0), {i: not above})[i]
+            answer = (v <= expected) if force is None else force
+            first = expected + OVERDRIVE if answer else expected - OVERDRIVE
+            return self.decide((codes, codes), (first, v), (0, 0), {i: answer})[i]
         return bisection.threshold(decide, expected, half_width, resolution)
 
     def trim_search(self, comparators, codes, held):
