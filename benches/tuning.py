@@ -9,11 +9,14 @@ their nominal codes (R2). Thresholds are found by bisection to 0.1 mV:
   (step_mv: the largest step between adjacent codes);
 - at c_off and c_off -+ 30 after the start-up search (gain_error_mv, R3: the larger of
   |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6).
+Each of those decisions is one clock cycle of the running quantizer, after whatever the cycle before decided. That
+this is honest is the row memory (R9): at codes 0 and +-63 the threshold is bisected again after a cycle forced to
+q = 1 and after one forced to q = 0, and memory_mv is the largest |th(after 1) - th(after 0)|.
 Delay is measured at 1 mV overdrive on both sides of th(+63) and th(-63) (delay_ns, the worst) and of th(0)
 (delay_ratio = delay_ns over the mid-code worst), from dres at the slice falling through vdd/2 to the later of q and
-the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7). Where the
-comparator's memory of that forced cycle keeps the other answer at 1 mV, the input steps on by 1 mV until it
-answers; delay_*_memory_mv prints how far it went.
+the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7). Where a
+memory of that forced cycle keeps the other answer at 1 mV, the input steps on by 1 mV until it answers;
+delay_*_memory_mv prints how far it went (0 with no memory).
 timing_slack_ns = half the period - (clk fall to dres at the slice) - delay_ns - SETUP_NS (architecture section 4).
 """
 
@@ -68,6 +71,13 @@ def main():
             value = at(code, zero + code * slope[sign])
             gains.append(abs(value - base - target(i, vdd)))
 
+        memory = []
+        for code in (0, FULL, -FULL):
+            after = {force: bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, th[code], 3.2e-3, 0.1e-3, force)
+                     for force in (True, False)}
+            memory.append(after[True] - after[False])
+            print(f"memory_{code}_mv = {memory[-1] * 1e3:.2f}".replace("_-", "_m"))
+
         delays, mid, dres = [], [], []
         for code, group in ((FULL, delays), (-FULL, delays), (0, mid)):
             for answer in (True, False):
@@ -96,6 +106,7 @@ def main():
         print(f"delay_mid_ns = {mid_ns:.4f}")
         print(f"delay_ratio = {delay_ns / mid_ns:.4f}")
         print(f"gain_error_mv = {max(gains) * 1e3:.3f}")
+        print(f"memory_mv = {max(abs(m) for m in memory) * 1e3:.2f}")
         print(f"clk_to_dres_ns = {max(dres) * 1e9:.4f}")
         print(f"timing_slack_ns = {slack:.4f}")
         print(f"decisions = {bench.decisions}")

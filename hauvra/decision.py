@@ -1,14 +1,19 @@
-"""One comparator decision on transistors, in two clock cycles of one transient (architecture section 7, R7).
+"""Comparator decisions on transistors, one clock cycle each, in one running transient (architecture section 7,
+R7 and R10).
 
-Cycle 1 forces the opposite answer with a large overdrive (or an extreme trim code), so that the latch and the
-SR output must both move in cycle 2, the cycle that is measured. The deck starts in reset (clk high). Each
-stimulus is a PWL voltage source that steps from its cycle-1 value to its cycle-2 value during the reset half of
-cycle 2; a decision alters only the sources whose values change (alter keeps the run's mismatch sample and
-costs no new parse of the netlist).
+The deck starts in reset (clk high) and its clock runs on for the whole run: one transient holds every decision of
+the run, as the quantizer sees them, so no decision pays for an operating point or a restart. The run pauses in
+the reset half after each cycle, while shift is low; the stimuli of the next cycle are then set (each a PWL source
+that `alter` ramps from its old to its new value in 50 ps during that reset half, which keeps the run's mismatch
+sample and costs no new parse of the netlist), and the run resumes.
+
+A decision is one cycle, or two where an answer is forced first: a cycle with a large overdrive the other way, so
+that the latch and the SR output must both move in the cycle that is measured (the delay measure, and the
+comparator's memory). Once the stage keeps no memory, the cycle before a threshold decision need not be forced.
 
 A decision is refused, with DecisionError, when
-- the forced answer did not appear at the end of cycle 1 (the comparator does not respond at all),
-- the latch outputs had not separated by half the supply at the end of cycle 2 (a late or missing decision),
+- a forced answer did not appear (the comparator does not respond at all),
+- the latch outputs had not separated by half the supply at the end of the cycle (a late or missing decision),
 - the SR output disagrees with the latch outputs (a stale q, or a swapped output), or
 - q pulsed in a cycle whose answer did not change.
 """
@@ -35,104 +40,136 @@ class Probe:
 
 @dataclasses.dataclass
 class Timing:
-    """Clock of a decision: clk starts high (reset), falls at 'first' and then runs at period tcyc.
+    """Clock of the run: clk starts high (reset), falls at 'first' and then runs at period tcyc.
 
-    Cycle 1 is the compare half from 'first' to the clk rise at t_mid; cycle 2 is the whole period after it.
-    The reset half before cycle 1 is short: the operating point at t = 0 is already precharged."""
+    Cycle m is the compare half from fall(m) to rise(m), where q is sampled, and the reset half after it. Its
+    stimuli take over at switch(m), in the reset half before it (clk high, shift low: architecture, section 4);
+    the reset half before cycle 0 is short, since the operating point at t = 0 is already precharged."""
 
     tcyc: float = 10e-9     # clock period
     vdd: float = 1.8
     first: float = 1e-9     # first clk fall
 
-    @property
-    def t_mid(self):        # clk rise that ends cycle 1 and starts cycle 2
-        return self.first + self.tcyc / 2
+    def fall(self, m):      # start of cycle m's compare half
+        return self.first + m * self.tcyc
 
-    @property
-    def t_switch(self):     # cycle-2 values take over here: clk high, shift low (architecture, section 4)
-        return self.t_mid + 1e-9
+    def rise(self, m):      # end of cycle m's compare half: q is sampled here
+        return self.fall(m) + self.tcyc / 2
 
-    @property
-    def t_end1(self):       # q of cycle 1 is read just before the clock rise that ends it
-        return self.t_mid - 10e-12
+    def read(self, m):      # q of cycle m is read just before the rise
+        return self.rise(m) - 10e-12
 
-    @property
-    def t_dres2(self):      # search start for the integration edge of cycle 2 (clk fall of cycle 2)
-        return self.t_mid + self.tcyc / 2
+    def switch(self, m):    # cycle m's stimuli ramp in from here (m >= 1)
+        return self.rise(m - 1) + 1e-9
 
-    @property
-    def t_end2(self):
-        return self.t_mid + self.tcyc - 10e-12
-
-    @property
-    def t_stop(self):
-        return self.t_mid + self.tcyc
+    def pause(self, m):     # the run stops past here after cycle m: before switch(m + 1) by more than a time step
+        return self.rise(m) + 0.5e-9
 
 
 class Decider:
-    """Decisions of one or more comparators on a deck loaded in a Session."""
+    """Decisions of one or more comparators on a deck loaded in a Session, in one transient."""
 
-    def __init__(self, session, probes, timing, tran_step=5e-12, max_step=50e-12):
+    def __init__(self, session, probes, timing, tran_step=5e-12, max_step=50e-12, cycles=2000):
         self.session, self.probes, self.timing = session, dict(probes), timing
-        self.tran = f"tran {tran_step:g} {timing.t_stop:g} 0 {max_step:g}"
-        self.sources = {}
+        self.tran = f"tran {tran_step:g} {timing.fall(cycles):g} 0 {max_step:g}"
+        self.cycles = cycles
+        self.sources = {}       # the value each stimulus source holds from the last cycle set
+        self.cycle = -1         # the last cycle simulated
         self.edge = 50e-12
-        self.count = 0
+        self.count = 0          # decisions judged
         self.extra = {}
 
-    def _set(self, first, second):
-        """alter commands for the sources whose (cycle 1, cycle 2) values changed since the last decision."""
-        t, commands = self.timing, []
-        for source in first:
-            pair = (first[source], second[source])
-            if self.sources.get(source) != pair:
-                self.sources[source] = pair
-                commands.append(f"alter @{source}[pwl] = [ 0 {pair[0]:.9g} {t.t_switch:g} {pair[0]:.9g} "
-                                f"{t.t_switch + self.edge:g} {pair[1]:.9g} ]")
+    def _set(self, values, m):
+        """alter commands for the sources whose value changes in cycle m."""
+        commands = []
+        for source, value in values.items():
+            old = self.sources.get(source)
+            if old == value:
+                continue
+            if m == 0:          # before the run: the source holds its value from t = 0
+                points = f"0 {value:.9g} 1 {value:.9g}"
+            else:
+                t = self.timing.switch(m)
+                points = f"0 {old:.9g} {t:g} {old:.9g} {t + self.edge:g} {value:.9g}"
+            commands.append(f"alter @{source}[pwl] = [ {points} ]")
+            self.sources[source] = value
         return commands
 
-    def decide(self, first, second, forced, extra=()):
-        """Run one two-cycle transient. first/second: {PWL source: volts} for cycles 1 and 2 (the same keys).
-        forced: {comparator: the answer that cycle 1 must give}, for the comparators judged in this decision.
-        extra: more (name, command) pairs run after the transient; the value of each named one is kept in
-        self.extra (an unnamed command, such as a let, only prepares a vector).
-        Returns {comparator: q of cycle 2} for those comparators."""
-        t = self.timing
-        measures, names = [], []
-        for key in forced:
+    def _cycle(self, values):
+        """Commands that set cycle m's stimuli and simulate it up to its pause; returns (m, commands)."""
+        m = self.cycle + 1
+        if m >= self.cycles:
+            raise SimulationError(f"the run's transient holds {self.cycles} cycles and all are used")
+        commands = self._set(values, m)
+        stop = f"stop when time > {self.timing.pause(m):g}"
+        if m == 0:
+            commands += [stop, self.tran]
+        else:
+            commands += ["delete all", stop, "resume"]   # the last pause's stop is spent
+        self.cycle = m
+        return m, commands
+
+    def _measures(self, m, keys, tag):
+        t, out = self.timing, []
+        start = t.rise(m - 1) if m > 0 else 0.0
+        for key in keys:
             probe = self.probes[key]
-            measures += [
-                f"meas tran q1_{key} find v({probe.q}) at={t.t_end1:g}",
-                f"meas tran q2_{key} find v({probe.q}) at={t.t_end2:g}",
-                f"meas tran o1_{key} find v({probe.out1}) at={t.t_end2:g}",
-                f"meas tran o2_{key} find v({probe.out2}) at={t.t_end2:g}",
-                f"meas tran qmax_{key} max v({probe.q}) from={t.t_mid:g} to={t.t_end2:g}",
-                f"meas tran qmin_{key} min v({probe.q}) from={t.t_mid:g} to={t.t_end2:g}",
+            out += [
+                (f"q{tag}_{key}", f"find v({probe.q}) at={t.read(m):g}"),
+                (f"o1{tag}_{key}", f"find v({probe.out1}) at={t.read(m):g}"),
+                (f"o2{tag}_{key}", f"find v({probe.out2}) at={t.read(m):g}"),
+                (f"qmax{tag}_{key}", f"max v({probe.q}) from={start:g} to={t.read(m):g}"),
+                (f"qmin{tag}_{key}", f"min v({probe.q}) from={start:g} to={t.read(m):g}"),
             ]
-            names += [f"{kind}_{key}" for kind in ("q1", "q2", "o1", "o2", "qmax", "qmin")]
-        measures += [command for _, command in extra]
-        names += [name for name, _ in extra if name]
-        # Old vectors go first, so that a measure that fails can't leave an earlier value behind.
-        got = self.session.values(["destroy all", *self._set(first, second), self.tran, *measures], names)
+            if m > 0:
+                out.append((f"qp{tag}_{key}", f"find v({probe.q}) at={t.read(m - 1):g}"))
+        return out
+
+    def decide(self, first, second, forced, extra=()):
+        """One decision. first: {PWL source: volts} of a forced cycle before the measured one, or None for no forced
+        cycle; second: the measured cycle's (the same keys as first). forced: {comparator: the answer the forced
+        cycle must give (None without one)}, for the comparators judged in this decision.
+        extra: more (name, command) pairs run after the measured cycle; the value of each named one is kept in
+        self.extra (an unnamed command, such as a let, only prepares a vector).
+        Returns {comparator: q of the measured cycle} for those comparators."""
+        commands, measures = [], []
+        if first is not None:
+            m1, run = self._cycle(first)
+            commands += run
+            measures += self._measures(m1, forced, "f")
+        m, run = self._cycle(second)
+        commands += run
+        measures += self._measures(m, forced, "")
+        self.window = (self.timing.rise(m - 1) if m > 0 else 0.0, self.timing.rise(m))
+        lines = [f"meas tran {name} {what}" for name, what in measures] + [command for _, command in extra]
+        names = [name for name, _ in measures] + [name for name, _ in extra if name]
+        got = self.session.values([*commands, *lines], names)
         self.count += 1
         self.extra = {name: got[name] for name, _ in extra if name}
-        return {key: self._judge(key, got, forced[key]) for key in forced}
+        where = f"decision {self.count} (cycle {m})"
+        answers = {}
+        for key in forced:
+            if first is not None:
+                q = self._judge(key, got, "f", f"comparator {key}, {where}, forced cycle")
+                if q != forced[key]:
+                    raise DecisionError(f"comparator {key}, {where}: the forced cycle was to give q={int(forced[key])} "
+                                        f"and gave q={int(q)}; the comparator did not respond")
+            answers[key] = self._judge(key, got, "", f"comparator {key}, {where}")
+        return answers
 
-    def _judge(self, key, got, forced):
+    def _judge(self, key, got, tag, where):
         half = self.timing.vdd / 2
-        q1, q2 = got[f"q1_{key}"] > half, got[f"q2_{key}"] > half
-        o1, o2 = got[f"o1_{key}"], got[f"o2_{key}"]
-        where = f"comparator {key}, decision {self.count}"
-        if q1 != forced:
-            raise DecisionError(f"{where}: cycle 1 was forced to q={int(forced)} and gave q={int(q1)}; the comparator did not respond")
+        q = got[f"q{tag}_{key}"] > half
+        o1, o2 = got[f"o1{tag}_{key}"], got[f"o2{tag}_{key}"]
         if abs(o1 - o2) < half:
             raise DecisionError(f"{where}: the latch outputs ({o1:.3f} V, {o2:.3f} V) had not separated when the cycle ended")
         latch = o2 < o1
-        if latch != q2:
-            raise DecisionError(f"{where}: q={int(q2)} but the latch decided {int(latch)} (stale or swapped output)")
-        if q2 == q1 and got[f"qmax_{key}"] - got[f"qmin_{key}"] > half:
+        if latch != q:
+            raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (stale or swapped output)")
+        previous = got.get(f"qp{tag}_{key}")
+        if previous is not None and (previous > half) == q and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half:
             raise DecisionError(f"{where}: q pulsed in a cycle whose answer did not change")
-        return q2
+        return q
 
 
 __all__ = ["Decider", "DecisionError", "Probe", "Timing", "SimulationError"]

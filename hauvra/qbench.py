@@ -1,10 +1,14 @@
-"""The whole quantizer as a decision bench: one ngspice session a run (R5), two clock cycles a decision (R7).
+"""The whole quantizer as a decision bench: one ngspice session and one running transient a run (R5, R10).
 
 The deck holds hauvra_quantizer (mux, phase generator and seven slices) as signoff supplies its cells at the
 corner and sample of the run. Inputs come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps
-edges behind 100 Ohm, and every trim bit is a source that steps between its cycle-1 and its cycle-2 value during
-the reset half of cycle 2, while shift is low (architecture, section 4). All seven slices decide every cycle on the
-shared input and phase lines (R2).
+edges behind 100 Ohm and runs for the whole run, and every trim bit is a source that the Decider steps to its next
+value during the reset half before the cycle that uses it, while shift is low (architecture, section 4). All seven
+slices decide every cycle on the shared input and phase lines (R2).
+
+A threshold decision is one clock cycle, after whatever the cycle before decided, as in the quantizer's own use;
+that the stage keeps no memory of that cycle is the tuning bench's row `memory`. The memory measure and the delay
+measure force an answer in the cycle before (R7).
 
 Transients use ngspice's gear integration (the trapezoidal method rang on the phase edges and once gave a forced
 decision the wrong way) and device bypass, which skips re-evaluating a device whose terminals did not move: it
@@ -17,7 +21,7 @@ from pathlib import Path
 from . import bisection
 from .decision import Decider, Probe, Timing
 from .ngspice import Session
-from .trimsearch import FULL, bits, search
+from .trimsearch import bits, search
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNT = 7
@@ -106,47 +110,48 @@ class QuantizerBench:
         self.decider = Decider(self.session, probes, self.timing, tran_step=tran_step, max_step=max_step)
 
     def decide(self, codes, vd, cal, forced, extra=()):
-        """One decision. codes, vd, cal: (cycle 1, cycle 2) pairs; codes map every comparator to its trim code.
-        forced: {comparator: answer that cycle 1 must give}. Returns {comparator: q of cycle 2}."""
-        first = stimulus(codes[0], vd[0], cal[0], self.vdd)
+        """One decision. codes, vd, cal: (forced cycle, measured cycle) pairs, the forced cycle's entries None for a
+        decision of one cycle; codes map every comparator to its trim code. forced: {comparator: answer the forced
+        cycle must give, or None}. Returns {comparator: q of the measured cycle}."""
+        first = None if codes[0] is None else stimulus(codes[0], vd[0], cal[0], self.vdd)
         second = stimulus(codes[1], vd[1], cal[1], self.vdd)
         return self.decider.decide(first, second, forced, extra)
 
     def threshold(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3, force=None):
         """Threshold of comparator i at trim codes {comparator: code}, by bisection (inputs through the mux).
-        Cycle 1 forces the answer opposite to the expected one (force=None), or always q = force (the memory
-        measure: the threshold after a forced 1 minus that after a forced 0)."""
+        Each decision is one cycle (force=None), or follows a cycle forced to q = force (the memory measure: the
+        threshold after a forced 1 minus that after a forced 0)."""
         def decide(v):
-            answer = (v <= expected) if force is None else force
-            first = expected + OVERDRIVE if answer else expected - OVERDRIVE
-            return self.decide((codes, codes), (first, v), (0, 0), {i: answer})[i]
+            if force is None:
+                return self.decide((None, codes), (None, v), (None, 0), {i: None})[i]
+            first = expected + OVERDRIVE if force else expected - OVERDRIVE
+            return self.decide((codes, codes), (first, v), (0, 0), {i: force})[i]
         return bisection.threshold(decide, expected, half_width, resolution)
 
     def trim_search(self, comparators, codes, held):
         """The start-up search of architecture section 7 for the given comparators at once, one decision a step,
         with the inputs tied by the mux (cal = 1) and `held` volts on inp - inn. The other comparators keep
-        `codes`. Each decision forces, with an extreme code, the answer opposite to the one its code leans to."""
+        `codes`. As in the logic, each step is the next clock cycle, with nothing forced before it."""
         def decide_all(trial):
-            lean = {i: trial[i] < 0 for i in comparators}     # a negative code lowers the threshold: q = 1
-            first = codes | {i: FULL if lean[i] else -FULL for i in comparators}
-            return self.decide((first, codes | trial), (held, held), (1, 1), {i: not lean[i] for i in comparators})
+            return self.decide((None, codes | trial), (None, held), (None, 1), {i: None for i in comparators})
         return search(decide_all, comparators)
 
     def delay(self, i, codes, vd, answer):
-        """Decision delay of comparator i at input vd: from dres falling through vdd/2 (cycle 2) to the later of q
-        and the latch differential crossing vdd/2, with the opposite answer forced in cycle 1 (architecture
+        """Decision delay of comparator i at input vd: from dres falling through vdd/2 to the later of q and the
+        latch differential crossing vdd/2, with the opposite answer forced in the cycle before (architecture
         section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds. Returns None when
         the comparator gave the other answer (the input was inside its memory of the forced cycle)."""
-        t, half = self.timing, self.vdd / 2
+        half = self.vdd / 2
         first = vd - OVERDRIVE if answer else vd + OVERDRIVE
         if self.decide((codes, codes), (first, vd), (0, 0), {i: not answer})[i] != answer:
             return None
         edge = "rise" if answer else "fall"
+        start = self.decider.window[0]      # the reset half before the measured compare half
         timing = {   # on the vectors of the decision just made
-            "t_clk": f"meas tran t_clk when v(clk)={half:g} fall=1 from={t.t_mid:g}",
-            "t_dres": f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={t.t_mid:g}",
-            "t_q": f"meas tran t_q when v(q{i})={half:g} {edge}=1 from={t.t_mid:g}",
-            "t_latch": f"meas tran t_latch when vlatch={half if answer else -half:g} {edge}=1 from={t.t_mid:g}",
+            "t_clk": f"meas tran t_clk when v(clk)={half:g} fall=1 from={start:g}",
+            "t_dres": f"meas tran t_dres when v(xq.dres)={half:g} fall=1 from={start:g}",
+            "t_q": f"meas tran t_q when v(q{i})={half:g} {edge}=1 from={start:g}",
+            "t_latch": f"meas tran t_latch when vlatch={half if answer else -half:g} {edge}=1 from={start:g}",
         }
         e = self.session.values([f"let vlatch = v(xq.xs{i}.xl.out1) - v(xq.xs{i}.xl.out2)", *timing.values()],
                                 list(timing))

@@ -77,7 +77,7 @@ def test_threshold_next_to_limit():
 
 class ModelDecider:
     """Decider.decide for comparators of threshold off[i] + code * VDD/360, read back from the PWL stimulus.
-    Cycle 1 must give the forced answer, as on transistors."""
+    A forced cycle, where there is one, must give the forced answer, as on transistors."""
 
     def __init__(self, off, vdd=1.8):
         self.off, self.vdd, self.count, self.extra = off, vdd, 0, {}
@@ -90,8 +90,8 @@ class ModelDecider:
     def decide(self, first, second, forced, extra=()):
         self.count += 1
         for i, answer in forced.items():
-            if self.q(first, i) != answer:
-                raise DecisionError(f"comparator {i}: cycle 1 did not give the forced answer")
+            if first is not None and self.q(first, i) != answer:
+                raise DecisionError(f"comparator {i}: the forced cycle did not give the forced answer")
         return {i: self.q(second, i) for i in forced}
 
 

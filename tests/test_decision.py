@@ -1,13 +1,13 @@
 """hauvra.decision.Decider judged on canned measures (no ngspice), and QuantizerBench.delay on a stand-in decider.
 
 A fake session answers Session.values with fixed numbers, so each refusal of architecture section 7 (R7) is met
-once: the forced answer missing in cycle 1, latch outputs not separated, q disagreeing with the latch, and q
-pulsing in a cycle whose answer did not change.
+once: the forced answer missing in the forced cycle, latch outputs not separated, q disagreeing with the latch, and q
+pulsing in a cycle whose answer did not change. The commands show one transient running on from cycle to cycle.
 """
 
 import pytest
 
-from hauvra.decision import Decider, DecisionError, Probe, Timing
+from hauvra.decision import Decider, DecisionError, Probe, SimulationError, Timing
 from hauvra.qbench import QuantizerBench
 
 VDD = 1.8
@@ -25,7 +25,10 @@ class FakeSession:
 
 
 def canned(q1, q2, o1, o2, qmax=None, qmin=None):
-    return {"q1_0": q1, "q2_0": q2, "o1_0": o1, "o2_0": o2,
+    """Measures of a forced cycle (cycle 0: q = q1, latch apart the way q1 says) and the measured cycle 1."""
+    forced_latch = (VDD, 0.0) if q1 > VDD / 2 else (0.0, VDD)
+    return {"qf_0": q1, "o1f_0": forced_latch[0], "o2f_0": forced_latch[1], "qmaxf_0": q1, "qminf_0": q1,
+            "q_0": q2, "o1_0": o1, "o2_0": o2, "qp_0": q1,
             "qmax_0": max(q1, q2) if qmax is None else qmax, "qmin_0": min(q1, q2) if qmin is None else qmin}
 
 
@@ -46,11 +49,11 @@ def test_clean_decision_gives_q(got, forced, q):
 
 
 @pytest.mark.parametrize("got, forced, match", [
-    (canned(VDD, VDD, VDD, 0.0), False, "did not respond"),            # cycle 1 gave 1, 0 was forced
+    (canned(VDD, VDD, VDD, 0.0), False, "did not respond"),            # the forced cycle gave 1, 0 was forced
     (canned(0.0, VDD, 1.2, 0.6), False, "had not separated"),          # 0.6 V apart, less than vdd/2
     (canned(0.0, 0.0, VDD, 0.0), False, "stale or swapped"),           # latch says 1, q still 0
     (canned(0.0, VDD, 0.0, VDD), False, "stale or swapped"),           # latch says 0, q says 1
-    (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within cycle 2
+    (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within the cycle
     (canned(VDD, VDD, VDD, 0.0, qmin=0.0), True, "pulsed"),
 ])
 def test_unclean_decision_is_refused(got, forced, match):
@@ -58,27 +61,48 @@ def test_unclean_decision_is_refused(got, forced, match):
         decide(got, forced)
 
 
-def test_decision_measures_and_alters():
+def test_forced_cycle_is_judged_too():
+    got = canned(0.0, VDD, VDD, 0.0) | {"o1f_0": 1.0, "o2f_0": 0.8}     # the forced cycle's latch never split
+    with pytest.raises(DecisionError, match="forced cycle: the latch outputs"):
+        decide(got, False)
+
+
+def test_decision_measures_alters_and_runs_on():
     t = Timing(vdd=VDD)
     extra = [("t_x", "meas tran t_x when v(q0)=0.9 rise=1")]
     decider, _ = decide(canned(0.0, VDD, VDD, 0.0) | {"t_x": 7.5e-9}, False, extra=extra)
-    assert decider.extra == {"t_x": 7.5e-9} and decider.count == 1
+    assert decider.extra == {"t_x": 7.5e-9} and decider.count == 1 and decider.cycle == 1
     batch = decider.session.batches[0]
-    assert batch[0] == "destroy all"           # old vectors go before the run
-    assert f"alter @vp[pwl] = [ 0 0.25 {t.t_switch:g} 0.25 {t.t_switch + 50e-12:g} 0.31 ]" in batch
-    assert f"meas tran q1_0 find v(q0) at={t.t_end1:g}" in batch
-    assert f"meas tran o2_0 find v(a.out2) at={t.t_end2:g}" in batch
+    # cycle 0 (forced) starts the one transient; cycle 1 ramps its stimuli in during the reset half before it
+    assert "alter @vp[pwl] = [ 0 0.25 1 0.25 ]" in batch
+    assert batch.index(f"stop when time > {t.pause(0):g}") < batch.index(decider.tran) < batch.index("resume")
+    assert f"alter @vp[pwl] = [ 0 0.25 {t.switch(1):g} 0.25 {t.switch(1) + 50e-12:g} 0.31 ]" in batch
+    assert f"stop when time > {t.pause(1):g}" in batch
+    assert f"meas tran qf_0 find v(q0) at={t.read(0):g}" in batch
+    assert f"meas tran o2_0 find v(a.out2) at={t.read(1):g}" in batch
+    assert f"meas tran qp_0 find v(q0) at={t.read(0):g}" in batch
     assert extra[0][1] in batch
-    # the next decision alters only the source whose values changed
-    decider.decide({"vp": 0.25, "vn": 0.35}, {"vp": 0.31, "vn": 0.30}, {0: False})
-    alters = [c for c in decider.session.batches[1] if c.startswith("alter")]
-    assert len(alters) == 1 and alters[0].startswith("alter @vn[pwl]")
+    assert not any(c.startswith("destroy") or c.startswith("tran") for c in batch[batch.index("resume"):])
+    # the next decision, of one cycle: only the source whose value changed is altered, and the run resumes
+    decider.session.got |= {"qp_0": VDD, "qmin_0": VDD}     # q stays 1, with no pulse
+    decider.decide(None, {"vp": 0.31, "vn": 0.30}, {0: None})
+    batch = decider.session.batches[1]
+    alters = [c for c in batch if c.startswith("alter")]
+    assert len(alters) == 1 and alters[0].startswith("alter @vn[pwl]") and f"{t.switch(2):g}" in alters[0]
+    assert batch.count("resume") == 1 and decider.tran not in batch and decider.cycle == 2
 
 
-def test_timing_of_the_two_cycles():
+def test_run_out_of_cycles_fails():
+    decider = Decider(FakeSession(canned(0.0, VDD, VDD, 0.0)), {0: Probe("q0", "a.out1", "a.out2")}, Timing(), cycles=1)
+    with pytest.raises(SimulationError, match="cycles"):
+        decider.decide({"vp": 0.2}, {"vp": 0.4}, {0: False})
+
+
+def test_timing_of_the_cycles():
     t = Timing(tcyc=10e-9, first=1e-9)
-    assert t.t_mid == pytest.approx(6e-9) and t.t_end1 == pytest.approx(5.99e-9)
-    assert t.t_end2 == pytest.approx(15.99e-9) and t.t_switch == pytest.approx(7e-9)
+    assert t.fall(0) == pytest.approx(1e-9) and t.rise(0) == pytest.approx(6e-9) and t.read(0) == pytest.approx(5.99e-9)
+    assert t.switch(1) == pytest.approx(7e-9) and t.fall(1) == pytest.approx(11e-9) and t.read(1) == pytest.approx(15.99e-9)
+    assert t.rise(0) < t.pause(0) < t.switch(1) - 100e-12     # the pause falls before the next ramp, by a time step
 
 
 # ---- QuantizerBench.delay: the later of q and the latch, on a stand-in decider ----
@@ -107,6 +131,7 @@ class TimingSession:
 def bench(decider, session=None):
     b = object.__new__(QuantizerBench)      # no deck and no ngspice: only what delay() reads
     b.vdd, b.timing, b.decider, b.session = VDD, Timing(vdd=VDD), decider, session
+    decider.window = (10e-9, 20e-9)
     return b
 
 

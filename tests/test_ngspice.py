@@ -1,8 +1,8 @@
 """hauvra.ngspice: reading values from ngspice output, and a decision bench run through real ngspice.
 
 The end-to-end tests drive a behavioural comparator (tests/cases/comparator.sp, threshold 12.34 mV) the way the
-quantizer bench drives the quantizer: PWL stimuli re-set by alter, two clock cycles a decision, the opposite answer
-forced in cycle 1. Without ngspice on PATH they fail: a bench that can't run is no pass.
+quantizer bench drives the quantizer: one transient for the run, PWL stimuli ramped by alter in each reset half,
+one clock cycle a decision, or two with the opposite answer forced in the first. Without ngspice on PATH they fail: a bench that can't run is no pass.
 """
 
 import shutil
@@ -79,6 +79,13 @@ def comparator_decide(decider, expected):
     return decide
 
 
+def one_cycle_decide(decider):
+    """decide(v) -> q of comparator 0 as QuantizerBench.threshold asks it with nothing forced: one cycle each."""
+    def decide(v):
+        return decider.decide(None, {"vp": VCM + v / 2, "vn": VCM - v / 2}, {0: None})[0]
+    return decide
+
+
 def make_decider(s, probe=Probe("q", "out1", "out2")):
     return Decider(s, {0: probe}, Timing(), tran_step=20e-12, max_step=100e-12)
 
@@ -99,6 +106,17 @@ def test_bisection_through_ngspice_finds_known_threshold(tmp_path):
         decider = make_decider(s)
         got = bisection.threshold(comparator_decide(decider, 0.0), 0.0)
         assert decider.count <= 20
+    assert abs(got - 12.34e-3) < 0.1e-3, f"{got * 1e3:.3f} mV"
+
+
+def test_one_cycle_bisection_runs_on_in_one_transient(tmp_path):
+    with session(tmp_path) as s:
+        decider = make_decider(s)
+        got = bisection.threshold(one_cycle_decide(decider), 0.0)
+        assert decider.count <= 20 and decider.cycle == decider.count - 1     # one cycle a decision, no restart
+        # a forced decision later in the same run still sees its forced cycle and the one after it
+        forced = comparator_decide(decider, 0.0)
+        assert forced(20e-3) is True and forced(5e-3) is False and decider.cycle == decider.count + 1
     assert abs(got - 12.34e-3) < 0.1e-3, f"{got * 1e3:.3f} mV"
 
 

@@ -66,7 +66,7 @@ def test_full_is_six_bits():
 
 class ModelDecider:
     """Decider.decide for comparators of threshold (offset + code) steps, the code read back from the trim-bit
-    sources. The forced answer of cycle 1 must appear, as on transistors."""
+    sources. The search forces nothing before a step, as the logic does: each step is the next clock cycle."""
 
     def __init__(self, offsets, vdd=1.8):
         self.offsets, self.vdd, self.count, self.extra = offsets, vdd, 0, {}
@@ -78,9 +78,8 @@ class ModelDecider:
 
     def decide(self, first, second, forced, extra=()):
         self.count += 1
-        assert first["vcal"] == second["vcal"] == self.vdd      # inputs tied by the mux throughout
-        for i, answer in forced.items():
-            assert self.q(first, i) == answer, f"comparator {i}: cycle 1 did not give the forced answer"
+        assert first is None and set(forced.values()) == {None}     # one cycle a step
+        assert second["vcal"] == self.vdd                           # inputs tied by the mux
         return {i: self.q(second, i) for i in forced}
 
 
