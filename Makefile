@@ -5,6 +5,7 @@
 #   make sim         the quantizer bench at typical, its figures printed
 #   make unit        the Python and logic unit tests
 #   make test        unit tests, then `signoff run` on every configuration in signoff/
+#   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -14,7 +15,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff clean
+.PHONY: all schematics netlist cosim sim test unit signoff crossings clean
 all: netlist cosim
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
@@ -48,6 +49,12 @@ signoff: netlist cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# Outside CI: the crossings that the specification's ranges allow (slow and cold at 1.89 V, fast and hot at 1.71 V,
+# passives against transistors), each block's shortest bench once. Results, failures too, go to docs/crossings.md.
+CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc
+crossings: netlist cosim
+	signoff sim benches/design.toml step tuning quantizer noise --corner $(CROSSINGS) -j 8 --out build/crossings
 
 clean:
 	rm -rf build
