@@ -15,13 +15,20 @@ with 618 units the step was 5.01 mV at +-10 and 5.06 mV at +-30, so 624 units. T
 later added on d1, d2 (hauvra_stage1) lowered k to about 1.39 (4.01 mV a code with 624 units, tuning bench), so
 500 units: 63 + Cfix 437. Cfix is the same unit, so
 the ratio follows the cap corners
-Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.} -400 -476 0 0 0.3 0.3 {}
-T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -516 0 0 0.3 0.3 {}
+Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.
+Half step (R12): input h adds about half a unit's step. The start-up search holds it during its magnitude steps,
+on the side opposite to the trim's direction, and releases it at done (rtl/hauvra_cal.sv), so that the search
+ends with |th(c_off)| <= step/2. It is two units in series (about 0.45 to 0.48 Cu with the middle plate's
+parasitic), so it follows the MIM corners like the groups
+its middle plate to vdd each cycle.} -400 -566 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -606 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}
-C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=shift}
-C {devices/iopin.sym} -400 -80 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vss}
+C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=h}
+C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=shift}
+C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=rst_b}
+C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
+C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=vss}
 T {drivers: NAND(shift, b[k])} 140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1
 L=0.15
@@ -588,23 +595,152 @@ C {devices/lab_pin.sym} 760 720 0 1 {name=l107 sig_type=std_logic lab=s}
 N 720 780 760 780 {lab=bot0}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l108 sig_type=std_logic lab=bot0}
 T {1 unit} 790 700 0 0 0.2 0.2 {}
-T {Cfix: 437 units, so that Ctot = 500 units (about 1.32 pF typical, 0.99 pF at cap low, 1.73 pF at cap high)} 1180 -220 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 0 0 0 {name=CF[436:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-N 1240 -30 1280 -30 {lab=s}
-C {devices/lab_pin.sym} 1280 -30 0 1 {name=l109 sig_type=std_logic lab=s}
-N 1240 30 1280 30 {lab=vdd}
-C {devices/lab_pin.sym} 1280 30 0 1 {name=l110 sig_type=std_logic lab=vdd}
-T {narrows the span to 63 steps of VDD/500} 1310 -50 0 0 0.2 0.2 {}
-T {estimated wire loads (not devices)} 1700 -220 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1760 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="estimated wire load"}
+T {half step (R12): two units in series on s. While rst_b is low (precharge, shift low) s, the middle plate hm and the bottom plate hb all sit at vdd, so both units start every cycle empty and the half step holds no memory of the last one (R9)} 1180 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M25
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 1260 30 1300 30 {lab=hb}
+C {devices/lab_pin.sym} 1300 30 0 1 {name=l109 sig_type=std_logic lab=hb}
+N 1220 0 1180 0 {lab=shift}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l110 sig_type=std_logic lab=shift}
+N 1260 -30 1300 -30 {lab=vdd}
+C {devices/lab_pin.sym} 1300 -30 0 1 {name=l111 sig_type=std_logic lab=vdd}
+N 1260 0 1300 0 {lab=vdd}
+C {devices/lab_pin.sym} 1300 0 0 1 {name=l112 sig_type=std_logic lab=vdd}
+T {NAND(shift, h), minimum: two units in series (about 1.3 fF) settle in a few ps} 1310 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 150 0 0 {name=M26
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 1260 180 1300 180 {lab=hb}
+C {devices/lab_pin.sym} 1300 180 0 1 {name=l113 sig_type=std_logic lab=hb}
+N 1220 150 1180 150 {lab=h}
+C {devices/lab_pin.sym} 1180 150 0 0 {name=l114 sig_type=std_logic lab=h}
+N 1260 120 1300 120 {lab=vdd}
+C {devices/lab_pin.sym} 1300 120 0 1 {name=l115 sig_type=std_logic lab=vdd}
+N 1260 150 1300 150 {lab=vdd}
+C {devices/lab_pin.sym} 1300 150 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {NAND(shift, h)} 1310 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=M27
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1260 270 1300 270 {lab=hb}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=l117 sig_type=std_logic lab=hb}
+N 1220 300 1180 300 {lab=shift}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=shift}
+N 1260 330 1300 330 {lab=xh}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l119 sig_type=std_logic lab=xh}
+N 1260 300 1300 300 {lab=vss}
+C {devices/lab_pin.sym} 1300 300 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {NAND(shift, h), series pull-down} 1310 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 450 0 0 {name=M28
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 1260 420 1300 420 {lab=xh}
+C {devices/lab_pin.sym} 1300 420 0 1 {name=l121 sig_type=std_logic lab=xh}
+N 1220 450 1180 450 {lab=h}
+C {devices/lab_pin.sym} 1180 450 0 0 {name=l122 sig_type=std_logic lab=h}
+N 1260 480 1300 480 {lab=vss}
+C {devices/lab_pin.sym} 1300 480 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 1260 450 1300 450 {lab=vss}
+C {devices/lab_pin.sym} 1300 450 0 1 {name=l124 sig_type=std_logic lab=vss}
+T {NAND(shift, h), series pull-down} 1310 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 600 0 0 {name=M29
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+N 1260 630 1300 630 {lab=hm}
+C {devices/lab_pin.sym} 1300 630 0 1 {name=l125 sig_type=std_logic lab=hm}
+N 1220 600 1180 600 {lab=rst_b}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l126 sig_type=std_logic lab=rst_b}
+N 1260 570 1300 570 {lab=vdd}
+C {devices/lab_pin.sym} 1300 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
+N 1260 600 1300 600 {lab=vdd}
+C {devices/lab_pin.sym} 1300 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
+T {middle plate to vdd while rst_b is low, when s and hb are at vdd too, so no charge is left between the units (R9); minimum: it only restores the middle plate's leakage and its own charge injection, and its junction (about 0.2 fF) is part of Cp. A PMOS to vdd and not an NMOS to vss: with all three plates at vdd the units hold no charge, so Ch needs no bias and the middle plate never goes above vdd} 1310 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CH1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+N 1240 720 1280 720 {lab=s}
+C {devices/lab_pin.sym} 1280 720 0 1 {name=l129 sig_type=std_logic lab=s}
+N 1240 780 1280 780 {lab=hm}
+C {devices/lab_pin.sym} 1280 780 0 1 {name=l130 sig_type=std_logic lab=hm}
+T {first unit: top plate (c0) on s, bottom plate (met3) on the middle node} 1310 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 900 0 0 {name=CH2 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+N 1240 870 1280 870 {lab=hm}
+C {devices/lab_pin.sym} 1280 870 0 1 {name=l131 sig_type=std_logic lab=hm}
+N 1240 930 1280 930 {lab=hb}
+C {devices/lab_pin.sym} 1280 930 0 1 {name=l132 sig_type=std_logic lab=hb}
+T {second unit: top plate on the middle node, bottom plate driven (kit notes)} 1310 850 0 0 0.2 0.2 {}
+T {Cfix: 437 units, so that Ctot = 500 units (about 1.32 pF typical, 0.99 pF at cap low, 1.73 pF at cap high)} 1700 -220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CF[436:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 1760 -30 1800 -30 {lab=s}
-C {devices/lab_pin.sym} 1800 -30 0 1 {name=l111 sig_type=std_logic lab=s}
-N 1760 30 1800 30 {lab=vss}
-C {devices/lab_pin.sym} 1800 30 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {top-plate strap over the array: the non-MIM share of s stays under 2% (R3)} 1830 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1760 150 0 0 {name=CW2 m=1 value=4f footprint=1206 device="estimated wire load"}
-N 1760 120 1800 120 {lab=bot5}
-C {devices/lab_pin.sym} 1800 120 0 1 {name=l113 sig_type=std_logic lab=bot5}
-N 1760 180 1800 180 {lab=vss}
-C {devices/lab_pin.sym} 1800 180 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {bottom-plate route of group 5} 1830 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800 -30 0 1 {name=l133 sig_type=std_logic lab=s}
+N 1760 30 1800 30 {lab=vdd}
+C {devices/lab_pin.sym} 1800 30 0 1 {name=l134 sig_type=std_logic lab=vdd}
+T {narrows the span to 63 steps of VDD/500} 1830 -50 0 0 0.2 0.2 {}
+T {estimated wire loads (not devices)} 2220 -220 0 0 0.25 0.25 {}
+C {devices/capa.sym} 2280 0 0 0 {name=CW1 m=1 value=3f footprint=1206 device="estimated wire load"}
+N 2280 -30 2320 -30 {lab=s}
+C {devices/lab_pin.sym} 2320 -30 0 1 {name=l135 sig_type=std_logic lab=s}
+N 2280 30 2320 30 {lab=vss}
+C {devices/lab_pin.sym} 2320 30 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {top-plate strap over the array: the non-MIM share of s stays under 2% (R3)} 2350 -50 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2280 150 0 0 {name=CW2 m=1 value=4f footprint=1206 device="estimated wire load"}
+N 2280 120 2320 120 {lab=bot5}
+C {devices/lab_pin.sym} 2320 120 0 1 {name=l137 sig_type=std_logic lab=bot5}
+N 2280 180 2320 180 {lab=vss}
+C {devices/lab_pin.sym} 2320 180 0 1 {name=l138 sig_type=std_logic lab=vss}
+T {bottom-plate route of group 5} 2350 100 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2280 300 0 0 {name=CW3 m=1 value=0.25f footprint=1206 device="estimated wire load"}
+N 2280 270 2320 270 {lab=hm}
+C {devices/lab_pin.sym} 2320 270 0 1 {name=l139 sig_type=std_logic lab=hm}
+N 2280 330 2320 330 {lab=vss}
+C {devices/lab_pin.sym} 2320 330 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {middle plate: CH1's met3 bottom plate to substrate (about 1.3 x 1.3 um: 12.4 aF/um2 and 41 aF/um, Magic's sky130 defaults), which the kit's MIM model leaves out} 2350 250 0 0 0.2 0.2 {}
