@@ -9,7 +9,8 @@
 * cycles, about 9 samples a code. Mean supply current is taken from the transient over the ramp, with the phase
 * generator included and the logic outside (architecture section 5).
 * The post script (benches/ramp.py) samples q at each clock rise, as the logic does, and prints ramp_errors,
-* missing_codes, bubbles, the seven final trims and each comparator's transition against its target.
+* missing_codes, bubbles, the seven final trims, the half steps still held after calibration (none expected: the
+* logic releases them at done, R12) and each comparator's transition against its target.
 
 *---- Include: signoff supplies models and the leaf cells; the SPICE levels above them and the logic's wrapper
 .include $ROOT/design/spice/hauvra_slice.spice
@@ -46,34 +47,33 @@ rqdd qdd 0 1e15
 .ic v(qdd)=0
 
 *---- DUT: the quantizer and its calibration logic
-xq inp inn vcm clk cal
-+ dp0_5 dp0_4 dp0_3 dp0_2 dp0_1 dp0_0 dn0_5 dn0_4 dn0_3 dn0_2 dn0_1 dn0_0
-+ dp1_5 dp1_4 dp1_3 dp1_2 dp1_1 dp1_0 dn1_5 dn1_4 dn1_3 dn1_2 dn1_1 dn1_0
-+ dp2_5 dp2_4 dp2_3 dp2_2 dp2_1 dp2_0 dn2_5 dn2_4 dn2_3 dn2_2 dn2_1 dn2_0
-+ dp3_5 dp3_4 dp3_3 dp3_2 dp3_1 dp3_0 dn3_5 dn3_4 dn3_3 dn3_2 dn3_1 dn3_0
-+ dp4_5 dp4_4 dp4_3 dp4_2 dp4_1 dp4_0 dn4_5 dn4_4 dn4_3 dn4_2 dn4_1 dn4_0
-+ dp5_5 dp5_4 dp5_3 dp5_2 dp5_1 dp5_0 dn5_5 dn5_4 dn5_3 dn5_2 dn5_1 dn5_0
-+ dp6_5 dp6_4 dp6_3 dp6_2 dp6_1 dp6_0 dn6_5 dn6_4 dn6_3 dn6_2 dn6_1 dn6_0
-+ q0 q1 q2 q3 q4 q5 q6 vdd vss hauvra_quantizer
-xcal clk rst_n q0 q1 q2 q3 q4 q5 q6 cal done sat0 sat1 sat2 sat3 sat4 sat5 sat6
-+ dp0_5 dp0_4 dp0_3 dp0_2 dp0_1 dp0_0 dn0_5 dn0_4 dn0_3 dn0_2 dn0_1 dn0_0
-+ dp1_5 dp1_4 dp1_3 dp1_2 dp1_1 dp1_0 dn1_5 dn1_4 dn1_3 dn1_2 dn1_1 dn1_0
-+ dp2_5 dp2_4 dp2_3 dp2_2 dp2_1 dp2_0 dn2_5 dn2_4 dn2_3 dn2_2 dn2_1 dn2_0
-+ dp3_5 dp3_4 dp3_3 dp3_2 dp3_1 dp3_0 dn3_5 dn3_4 dn3_3 dn3_2 dn3_1 dn3_0
-+ dp4_5 dp4_4 dp4_3 dp4_2 dp4_1 dp4_0 dn4_5 dn4_4 dn4_3 dn4_2 dn4_1 dn4_0
-+ dp5_5 dp5_4 dp5_3 dp5_2 dp5_1 dp5_0 dn5_5 dn5_4 dn5_3 dn5_2 dn5_1 dn5_0
-+ dp6_5 dp6_4 dp6_3 dp6_2 dp6_1 dp6_0 dn6_5 dn6_4 dn6_3 dn6_2 dn6_1 dn6_0
-+ vdd vss hauvra_cal_ngspice
+xq inp inn vcm clk cal vdd vss
++ dp0_5 dp0_4 dp0_3 dp0_2 dp0_1 dp0_0 dn0_5 dn0_4 dn0_3 dn0_2 dn0_1 dn0_0 hp0 hn0
++ dp1_5 dp1_4 dp1_3 dp1_2 dp1_1 dp1_0 dn1_5 dn1_4 dn1_3 dn1_2 dn1_1 dn1_0 hp1 hn1
++ dp2_5 dp2_4 dp2_3 dp2_2 dp2_1 dp2_0 dn2_5 dn2_4 dn2_3 dn2_2 dn2_1 dn2_0 hp2 hn2
++ dp3_5 dp3_4 dp3_3 dp3_2 dp3_1 dp3_0 dn3_5 dn3_4 dn3_3 dn3_2 dn3_1 dn3_0 hp3 hn3
++ dp4_5 dp4_4 dp4_3 dp4_2 dp4_1 dp4_0 dn4_5 dn4_4 dn4_3 dn4_2 dn4_1 dn4_0 hp4 hn4
++ dp5_5 dp5_4 dp5_3 dp5_2 dp5_1 dp5_0 dn5_5 dn5_4 dn5_3 dn5_2 dn5_1 dn5_0 hp5 hn5
++ dp6_5 dp6_4 dp6_3 dp6_2 dp6_1 dp6_0 dn6_5 dn6_4 dn6_3 dn6_2 dn6_1 dn6_0 hp6 hn6
++ q0 q1 q2 q3 q4 q5 q6 hauvra_quantizer
+xcal clk rst_n q0 q1 q2 q3 q4 q5 q6 vdd vss cal done sat0 sat1 sat2 sat3 sat4 sat5 sat6
++ dp0_5 dp0_4 dp0_3 dp0_2 dp0_1 dp0_0 dn0_5 dn0_4 dn0_3 dn0_2 dn0_1 dn0_0 hp0 hn0
++ dp1_5 dp1_4 dp1_3 dp1_2 dp1_1 dp1_0 dn1_5 dn1_4 dn1_3 dn1_2 dn1_1 dn1_0 hp1 hn1
++ dp2_5 dp2_4 dp2_3 dp2_2 dp2_1 dp2_0 dn2_5 dn2_4 dn2_3 dn2_2 dn2_1 dn2_0 hp2 hn2
++ dp3_5 dp3_4 dp3_3 dp3_2 dp3_1 dp3_0 dn3_5 dn3_4 dn3_3 dn3_2 dn3_1 dn3_0 hp3 hn3
++ dp4_5 dp4_4 dp4_3 dp4_2 dp4_1 dp4_0 dn4_5 dn4_4 dn4_3 dn4_2 dn4_1 dn4_0 hp4 hn4
++ dp5_5 dp5_4 dp5_3 dp5_2 dp5_1 dp5_0 dn5_5 dn5_4 dn5_3 dn5_2 dn5_1 dn5_0 hp5 hn5
++ dp6_5 dp6_4 dp6_3 dp6_2 dp6_1 dp6_0 dn6_5 dn6_4 dn6_3 dn6_2 dn6_1 dn6_0 hp6 hn6 hauvra_cal_ngspice
 
 *---- Probe
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(done) v(cal) v(p0) v(n0) v(qdd)
-.save v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0)
-.save v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0)
-.save v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0)
-.save v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0)
-.save v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0)
-.save v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0)
-.save v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0)
+.save v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(hp0) v(hn0)
+.save v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0) v(hp1) v(hn1)
+.save v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0) v(hp2) v(hn2)
+.save v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0) v(hp3) v(hn3)
+.save v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0) v(hp4) v(hn4)
+.save v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(hp5) v(hn5)
+.save v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0) v(hp6) v(hn6)
 
 *---- Control
 .control
@@ -86,6 +86,6 @@ meas tran q_ramp1 find v(qdd) at=1.26u
 let idd = (q_ramp0 - q_ramp1) * 1n / 0.8u * 1e6
 echo "idd_ua = $&idd"
 wrdata ramp.txt v(clk) v(done) v(p0) v(n0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-+ v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0) v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0) v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0) v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0) v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0)
++ v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(hp0) v(hn0) v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0) v(hp1) v(hn1) v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0) v(hp2) v(hn2) v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0) v(hp3) v(hn3) v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0) v(hp4) v(hn4) v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(hp5) v(hn5) v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0) v(hp6) v(hn6)
 .endc
 .end

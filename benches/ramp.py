@@ -2,7 +2,8 @@
 """Post script of the quantizer bench: reads ramp.txt from the run folder and prints the ramp's figures.
 
 ramp_errors (missing codes + bubble samples + 1 if calibration did not finish), missing_codes, bubbles, the
-seven final trims and each comparator's transition on the ramp against its target (i - 3) * VDD/36 (R1).
+seven final trims, half_held (half-step bits still set at the end: 0 expected, R12) and each comparator's
+transition on the ramp against its target (i - 3) * VDD/36 (R1).
 The ramp's timing is the deck's (benches/quantizer.sp): 10 ns cycles, the ramp from cycle 46 to cycle 126.
 """
 
@@ -25,6 +26,11 @@ def main():
     got = ramp.analyse(columns, vdd, TCYC, RAMP_START, RAMP_END)
     for i, code in enumerate(ramp.trims(columns, vdd)):
         print(f"trim_{i} = {code}")
+    held = ramp.halves(columns, vdd)
+    for i, (hp, hn) in enumerate(held):
+        if hp or hn:
+            print(f"# comparator {i}: half step still held after calibration (hp={hp}, hn={hn})")
+    print(f"half_held = {sum(hp + hn for hp, hn in held)}")
     for i, edge in enumerate(got["transitions"]):
         if math.isnan(edge):
             print(f"# comparator {i}: no transition on the ramp")

@@ -80,6 +80,12 @@ def trims(columns, vdd):
     return out
 
 
+def halves(columns, vdd):
+    """Half-step bits (hp, hn) of each comparator at the end of the record; the logic releases both at done (R12)."""
+    return [(int(column(columns, f"hp{i}")[-1] > vdd / 2), int(column(columns, f"hn{i}")[-1] > vdd / 2))
+            for i in range(COUNT)]
+
+
 def analyse(columns, vdd, tcyc, ramp_start, ramp_end):
     """Figures of one ramp record (dict)."""
     times = column(columns, "time")

@@ -14,17 +14,32 @@
 //   E0, E1    reset synchroniser; cycles 0 and 1 give vip and vin time to settle on vcm (trim 0)
 //   E2        search starts; the q of cycle 1 (settling) is dropped
 //   E3..E7    step 1: sign at c = 0 (decisions of cycles 2..6)
-//   E7        step 2 trial (bit 5) loaded; votes at E8..E12; ... step 7 (bit 0) loaded at E32, votes E33..E37
-//   E37       c_off loaded (the search result, still with cal = 1)
-//   E38       c_off + n_i saturated; cal = 0, done = 1; trims held until reset
+//   E7        step 2 trial (bit 5) loaded with the half step; votes at E8..E12; ... step 7 (bit 0) loaded
+//             at E32, votes E33..E37
+//   E37       c_off loaded (the search result, still with cal = 1 and the half step)
+//   E38       c_off + n_i saturated, half step released; cal = 0, done = 1; trims held until reset
 // done thus rises 38 cycles after E0. Trims change only right after a rising edge, while the comparator is
 // in reset; the DAC inputs then settle during the reset half.
 //
 // Trim code c in [-63, 63] is one-sided (architecture, section 2): c > 0 drives dn = c, c < 0 drives
 // dp = |c|, c = 0 drives neither. Trial codes during the search follow the same rule.
 //
-// Every flip-flop is reset asynchronously, so all outputs are known as soon as rst_n is low. dp, dn, sat,
-// cal and done come straight from flip-flops: they drive the DAC gates of the slices, where a glitch would
+// Half step (R12). Keeping a bit while q keeps the step-1 answer ends the search on the last code that has not
+// crossed zero, so th(c_off) alone could lie anywhere in one whole step. Each DAC therefore has a half step
+// (about step/2, two units in series): hp on s1 lowers the threshold, hn on s2 raises it. During the magnitude
+// steps (2..7) the half step is held on the side that pushes the trial threshold back against the trim's
+// direction, chosen by step 1:
+//   positive trim (first = 1, dn active): hp = 1. A bit is kept while th(c) - step/2 < 0, so the search ends on
+//     the largest c with th(c) < step/2, and th(c_off) lies in [-step/2, +step/2) once hp is released;
+//   negative trim (first = 0, dp active): hn = 1. A bit is kept while th(c) + step/2 >= 0 (q stays 0), so the
+//     search ends on the most negative c with th(c) >= -step/2, and th(c_off) lies in [-step/2, +step/2) too.
+// The other way round (hn for a positive trim) would keep a bit only while th(c) < -step/2 and leave th(c_off)
+// in [-3 step/2, -step/2): worse than no half step. Step 1 (the sign at c = 0) runs with no half step. The half
+// step is loaded with the bit-5 trial (E7), held through the load of c_off (E37), and released at E38 together
+// with the final code and done. hauvra/trimsearch.py follows the same rule.
+//
+// Every flip-flop is reset asynchronously, so all outputs are known as soon as rst_n is low. dp, dn, hp, hn,
+// sat, cal and done come straight from flip-flops: they drive the DAC gates of the slices, where a glitch would
 // move a bottom plate.
 
 module hauvra_cal (
@@ -35,7 +50,9 @@ module hauvra_cal (
   output logic            done,    // 1: trims final
   output logic [6:0]      sat,     // 1: c_off_i + n_i was clipped to +-63
   output logic [6:0][5:0] dp,      // s1 DAC bits of comparator i (lowers the threshold)
-  output logic [6:0][5:0] dn       // s2 DAC bits of comparator i (raises the threshold)
+  output logic [6:0][5:0] dn,      // s2 DAC bits of comparator i (raises the threshold)
+  output logic [6:0]      hp,      // s1 half step of comparator i (lowers the threshold by about step/2)
+  output logic [6:0]      hn       // s2 half step of comparator i (raises the threshold by about step/2)
 );
 
   typedef enum logic [2:0] {
@@ -108,6 +125,7 @@ module hauvra_cal (
     logic       first;      // step-1 majority: 1 = threshold below zero, positive trim
     logic [5:0] magnitude;  // bits kept so far
     logic [5:0] dp_q, dn_q;
+    logic       hp_q, hn_q;
     logic       sat_q;
 
     wire [2:0] votes    = ones + {2'b00, q[i]};
@@ -131,6 +149,8 @@ module hauvra_cal (
         magnitude <= 6'd0;
         dp_q      <= 6'd0;
         dn_q      <= 6'd0;
+        hp_q      <= 1'b0;
+        hn_q      <= 1'b0;
         sat_q     <= 1'b0;
       end else if (searching) begin
         if (window_end) begin
@@ -139,16 +159,23 @@ module hauvra_cal (
           magnitude <= mag_d;
           // Next trial; after bit 0 this is c_off itself.
           {dp_q, dn_q} <= one_sided(first_d, mag_d | probe_next);
+          // Half step against the trim's direction, from the bit-5 trial on (held through c_off's load).
+          hp_q <= first_d;
+          hn_q <= !first_d;
         end else begin
           ones <= votes;
         end
       end else if (phase == APPLY) begin
         {dp_q, dn_q} <= one_sided(!code[7], code_abs[5:0]);
         sat_q        <= above || below;
+        hp_q         <= 1'b0;          // released with the final code, at done
+        hn_q         <= 1'b0;
       end
 
     assign dp[i]  = dp_q;
     assign dn[i]  = dn_q;
+    assign hp[i]  = hp_q;
+    assign hn[i]  = hn_q;
     assign sat[i] = sat_q;
   end
 

@@ -96,6 +96,21 @@ def test_trims_from_bits():
     assert ramp.trims(columns, VDD) == codes
 
 
+def test_half_steps_from_bits():
+    held = [(0, 0), (1, 0), (0, 1), (0, 0), (0, 0), (1, 0), (0, 0)]
+    columns = {}
+    for i, (hp, hn) in enumerate(held):
+        columns[f"v(hp{i})"] = [VDD, VDD * hp]
+        columns[f"v(hn{i})"] = [VDD, VDD * hn]
+    assert ramp.halves(columns, VDD) == held
+
+
+def test_half_steps_missing_column_fails():
+    columns = {f"v(hp{i})": [0.0, 0.0] for i in range(7)}
+    with pytest.raises(ramp.RampError, match="no column hn0"):
+        ramp.halves(columns, VDD)
+
+
 def test_load_clean():
     got = ramp.load(CASES / "ramp_clean.txt")
     assert got == {"time": [0.0, 1e-9, 2e-9], "v(done)": [0.0, 1.8, 1.8], "v(p0)": [0.3, 0.31, 0.32]}
