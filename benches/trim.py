@@ -11,8 +11,10 @@ code c_off + n_i is found by bisection to 0.1 mV and compared with the target (i
 calibration uses the nominal codes n_i alone, bisected to 0.8 mV (a reported figure, not a limit). Brackets start at +-12.8 mV for role 3 and at
 +-3.2 mV about the value the residual offset predicts for the others; a bracket that misses is widened (R5).
 
-Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off and
-each threshold; exits non-zero when a simulation or a decision fails.
+Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off, each
+threshold, and the search's residual (R12): residual_mv = th(c_off), the calibrated threshold of role 3 minus its
+target 0, and residual_steps = |th(c_off)| / (VDD/360), which the half step of the search holds within 0.5 (plus
+the half step's own shortfall from exactly half a step). Exits non-zero when a simulation or a decision fails.
 """
 
 import sys
@@ -53,6 +55,9 @@ def main():
             print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
         for i in range(COUNT):
             print(f"threshold_{i}_mv = {calibrated[i] * 1e3:.2f}")
+        residual = calibrated[3] - target(3, vdd)
+        print(f"residual_mv = {residual * 1e3:.3f}")
+        print(f"residual_steps = {abs(residual) / step:.3f}")
         print(f"error_mv = {max(errors) * 1e3:.3f}")
         print(f"uncal_error_mv = {max(uncal) * 1e3:.3f}")
         print(f"decisions = {bench.decisions}")

@@ -17,7 +17,7 @@ from pathlib import Path
 from . import bisection
 from .decision import Decider, Probe, Timing
 from .ngspice import Session
-from .trimsearch import FULL, bits, search
+from .trimsearch import FULL, NO_HALF, bits, search
 
 ROOT = Path(__file__).resolve().parents[1]
 COUNT = 7
@@ -39,7 +39,8 @@ def target(i, vdd):
 
 
 def bit_names(i):
-    return [f"dp{i}_{b}" for b in range(5, -1, -1)] + [f"dn{i}_{b}" for b in range(5, -1, -1)]
+    """The trim inputs of comparator i in the quantizer's port order: dp, dn (MSB first), then hp, hn."""
+    return [f"dp{i}_{b}" for b in range(5, -1, -1)] + [f"dn{i}_{b}" for b in range(5, -1, -1)] + [f"hp{i}", f"hn{i}"]
 
 
 def deck(header, netlist, timing, extra_save=(), options=""):
@@ -70,22 +71,28 @@ def deck(header, netlist, timing, extra_save=(), options=""):
         for name in bit_names(i):
             lines.append(f"v{name} {name} 0 pwl(0 0 1 0)")
             ports.append(name)
-    lines.append("xq inp inn vcm clk cal " + " ".join(ports) + " " +
-                 " ".join(f"q{i}" for i in range(COUNT)) + " vdd vss hauvra_quantizer")
+    lines.append("xq inp inn vcm clk cal vdd vss " + " ".join(ports) + " " +
+                 " ".join(f"q{i}" for i in range(COUNT)) + " hauvra_quantizer")
     saves = [f"v(q{i})" for i in range(COUNT)] + [f"v(xq.xs{i}.xl.out1) v(xq.xs{i}.xl.out2)" for i in range(COUNT)]
     lines.append(".save " + " ".join(saves + ["v(xq.dres)", "v(clk)", "v(xq.vip)", "v(xq.vin)", *extra_save]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
-def stimulus(codes, vd, cal, vdd):
-    """{PWL source: volts} for trim codes {comparator: code}, a differential input vd and the cal level."""
+def stimulus(codes, vd, cal, vdd, halves=None):
+    """{PWL source: volts} for trim codes {comparator: code}, a differential input vd and the cal level.
+    halves: {comparator: (hp, hn)}, the half steps held (R12); a comparator not in it has none."""
     out = {"vp": VCM + vd / 2, "vn": VCM - vd / 2, "vcal": vdd * int(cal)}
+    halves = halves or {}
     for i, code in codes.items():
         dp, dn = bits(code)
         for b in range(6):
             out[f"vdp{i}_{b}"] = vdd * ((dp >> b) & 1)
             out[f"vdn{i}_{b}"] = vdd * ((dn >> b) & 1)
+        hp, hn = halves.get(i, NO_HALF)
+        if hp and hn:
+            raise ValueError(f"comparator {i}: half steps on both sides")
+        out[f"vhp{i}"], out[f"vhn{i}"] = vdd * int(bool(hp)), vdd * int(bool(hn))
     return out
 
 
@@ -105,11 +112,12 @@ class QuantizerBench:
         probes = {i: Probe(f"q{i}", f"xq.xs{i}.xl.out1", f"xq.xs{i}.xl.out2") for i in range(COUNT)}
         self.decider = Decider(self.session, probes, self.timing, tran_step=tran_step, max_step=max_step)
 
-    def decide(self, codes, vd, cal, forced, extra=()):
-        """One decision. codes, vd, cal: (cycle 1, cycle 2) pairs; codes map every comparator to its trim code.
+    def decide(self, codes, vd, cal, forced, extra=(), halves=(None, None)):
+        """One decision. codes, vd, cal, halves: (cycle 1, cycle 2) pairs; codes map every comparator to its trim
+        code, halves the comparators that hold a half step to their (hp, hn) (none by default).
         forced: {comparator: answer that cycle 1 must give}. Returns {comparator: q of cycle 2}."""
-        first = stimulus(codes[0], vd[0], cal[0], self.vdd)
-        second = stimulus(codes[1], vd[1], cal[1], self.vdd)
+        first = stimulus(codes[0], vd[0], cal[0], self.vdd, halves[0])
+        second = stimulus(codes[1], vd[1], cal[1], self.vdd, halves[1])
         return self.decider.decide(first, second, forced, extra)
 
     def threshold(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3, force=None):
@@ -125,11 +133,13 @@ class QuantizerBench:
     def trim_search(self, comparators, codes, held):
         """The start-up search of architecture section 7 for the given comparators at once, one decision a step,
         with the inputs tied by the mux (cal = 1) and `held` volts on inp - inn. The other comparators keep
-        `codes`. Each decision forces, with an extreme code, the answer opposite to the one its code leans to."""
-        def decide_all(trial):
+        `codes`. Each decision forces, with an extreme code, the answer opposite to the one its code leans to. The
+        half step of the magnitude steps (trimsearch, R12) is held in both cycles, as the logic holds it."""
+        def decide_all(trial, halves):
             lean = {i: trial[i] < 0 for i in comparators}     # a negative code lowers the threshold: q = 1
             first = codes | {i: FULL if lean[i] else -FULL for i in comparators}
-            return self.decide((first, codes | trial), (held, held), (1, 1), {i: not lean[i] for i in comparators})
+            return self.decide((first, codes | trial), (held, held), (1, 1), {i: not lean[i] for i in comparators},
+                               halves=(halves, halves))
         return search(decide_all, comparators)
 
     def delay(self, i, codes, vd, answer):

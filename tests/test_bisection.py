@@ -89,6 +89,9 @@ class ModelDecider:
 
     def decide(self, first, second, forced, extra=()):
         self.count += 1
+        # thresholds are bisected with the half step of the search released (R12)
+        assert all(stimulus[f"v{side}{i}"] == 0 for stimulus in (first, second) for side in ("hp", "hn")
+                   for i in range(7))
         for i, answer in forced.items():
             if self.q(first, i) != answer:
                 raise DecisionError(f"comparator {i}: cycle 1 did not give the forced answer")
