@@ -18,9 +18,9 @@ the ratio follows the cap corners
 Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.
 Half step (R12): input h adds about half a unit's step. The start-up search holds it during its magnitude steps,
 on the side opposite to the trim's direction, and releases it at done (rtl/hauvra_cal.sv), so that the search
-ends with |th(c_off)| <= step/2. It is two units in series (about 0.45 to 0.48 Cu with the middle plate's
-parasitic), so it follows the MIM corners like the groups
-its middle plate to vdd each cycle.} -400 -566 0 0 0.3 0.3 {}
+ends with |th(c_off)| <= step/2. It is two units in series (0.46 of a step at tt with the middle plate's
+parasitic, design notes 11), so it follows the MIM corners like the groups
+group, and rst_b sets its middle plate to vdd each cycle.} -400 -566 0 0 0.3 0.3 {}
 T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -606 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}

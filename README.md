@@ -84,10 +84,13 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   latch hold q through the reset half.
 - **hauvra_dac:** 500 units of 1 x 1 um cap_mim_m3_1 on s: 63 in binary groups and 437 of Cfix. NAND(shift, b[k])
   drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0
-  steps s1 down. The step is VDD/360, 5 mV at 1.8 V.
+  steps s1 down. The step is VDD/360, 5 mV at 1.8 V. A half step, two units in series driven by NAND(shift, h)
+  (about 0.46 of a unit with its middle plate, which is set to vdd while rst_b is low), serves the calibration.
 - **hauvra_cal:** searches sign and six bits for all seven comparators at once, taking a five-vote majority at each
-  step. It then adds the nominal codes 10·(i-3), saturating and flagging any sum beyond +-63. Calibration ends
-  38 clock cycles after reset is released.
+  step. While it searches the six magnitude bits it holds a half step against the trim's direction (hp for a
+  positive trim, hn for a negative one), so that the offset left once the half step is released at done lies
+  within half a step, not a whole one. It then adds the nominal codes 10·(i-3), saturating and flagging any sum
+  beyond +-63. Calibration ends 38 clock cycles after reset is released.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -96,6 +99,7 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | clk | in | 1.8 V logic | 100 MHz; high is the reset half |
 | cal | in (from logic) | 1.8 V logic | 1: inputs tied to vcm |
 | dp{i}_5..0, dn{i}_5..0 | in (from logic) | 1.8 V logic | trim bits of comparator i, MSB first |
+| hp{i}, hn{i} | in (from logic) | 1.8 V logic | half steps of comparator i (s1 lowers, s2 raises the threshold); held only during the search |
 | q0..q6 | out | 1.8 V logic | thermometer code; q_i = 1 when v(inp) - v(inn) > (i - 3)·VDD/36 |
 | vdd, vss | supply | | 1.71 to 1.89 V |
 

@@ -106,3 +106,41 @@ Each design failure met while building the quantizer, with its cause and its fix
   steps, that gives the answer with the opposite one forced before, and the bench prints how far it went.
 - **The delay measure:** ngspice's `meas ... when v(a,b)=x` is refused, so the latch differential is now first made a
   vector by `let`.
+
+## 11. The search left up to a whole step of offset (R12)
+- **Seen:** the start-up search keeps a magnitude bit while q keeps the sign step's answer, so it ends on the last
+  code that has not crossed zero: th(c_off) lay anywhere in [-step, 0) for a positive trim and in [0, step) for a
+  negative one, a whole step (5.25 mV at 1.89 V) of the 12 mV budget where the plan counts half of one.
+- **Fix:** each DAC has a half step: two 1 x 1 um units in series on s, the bottom plate of the second driven by
+  NAND(shift, h) like a group, the middle plate set to vdd by a minimum PMOS while rst_b is low (so both units
+  start every cycle empty: no memory, R9). The logic (rtl/hauvra_cal.sv) holds it during the six magnitude steps,
+  on the side that pushes the trial threshold back against the trim's direction, and releases it with the final
+  code at done:
+  - a positive trim (the sign step gave q = 1, dn active) holds hp on s1, which lowers the trial threshold by h: a
+    bit is kept while th(c) - h < 0, so the search ends with th(c_off) in [h - step, h);
+  - a negative trim holds hn on s2, which raises it: a bit is kept while th(c) + h >= 0, and th(c_off) lies in
+    [-h, step - h).
+  With h = step/2 both are [-step/2, step/2). The other way round (hn for a positive trim) the search would end
+  in [-3 step/2, -step/2), worse than no half step. tests/test_trimsearch.py sweeps offsets over -63.5..63.5 steps
+  in 1/40 of a step on an ideal comparator: within +-0.5 step with the half step, up to a whole step without it
+  (the search as it was) and 1.5 steps with it the wrong way round. The logic's bench (tests/hauvra_cal_tb.sv)
+  checks the side in every cycle, the release at done, and the residual of the logic's result.
+- **Size on transistors** (a scratch design run outside the project's benches, tt, comparator 3 in the whole
+  quantizer, thresholds bisected to 0.05 mV): the half step is 2.28 mV on s1 and 2.33 mV on s2 against 4.99 and
+  5.03 mV for one code, 0.457 and 0.463 of a step. Two units in series give Cu^2 / (2 Cu + Cp), and the middle
+  plate's Cp (the PMOS's junction and the first unit's met3 bottom plate to substrate, estimated at 0.25 fF) takes
+  it under 0.5 Cu. The residual then lies in about [-0.54, 0.46) of a step, 0.2 mV more than +-step/2 at its worst
+  end. A half step nearer 0.5 would need a smaller Cp at the middle plate.
+- **Runs, tt, schematic, no mismatch:** quantizer bench ramp_errors 0, idd_ua 480.2, half_held 0; trim bench c_off
+  0, residual_mv -0.05 (residual_steps 0.01), error_mv 1.4.
+
+## 12. A supply port past the 100th node of a subcircuit call was silently disconnected
+- **Seen:** with the half-step bits, hauvra_quantizer had 112 ports with vdd and vss last. Every node of the
+  quantizer sat near 0.08 V, the trim bench's first forced decision failed, and the quantizer bench read 0 uA and
+  seven missing codes. The operating point listed a node named "{vdd}".
+- **Cause:** ngspice 45 turns a node name in position 101 or later of a subcircuit call that is also the name of a
+  .param (vdd here) into the expression {vdd}, which becomes a new, floating node. Small decks (a subcircuit
+  with a 1 kOhm resistor from vdd to vss) showed it at 101 ports and not at 100, and not when vdd is among the first
+  100, nor when the node's name is no .param.
+- **Fix:** hauvra_quantizer and the logic's wrapper (hauvra_cal_ngspice) take vdd and vss right after their control
+  ports, so no port past the 100th shares a name with a parameter.
