@@ -71,7 +71,7 @@ def test_half_step_the_wrong_way_round_is_worse():
     assert worst > 1.4, f"|th(c_off)| only reaches {worst:.3f} steps"
 
 
-@pytest.mark.parametrize("half", [0.45, 0.48, 0.52])
+@pytest.mark.parametrize("half", [0.45, 0.46, 0.48, 0.52])
 def test_half_step_off_half_bounds_the_residual(half):
     # The two units in series give about 0.46 to 0.48 of a unit with the middle plate: the residual then lies in
     # [half - 1, half) steps, for a trim of either sign.

@@ -2,7 +2,8 @@
 
 The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R12 of the
 later review, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
-under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table, which names the run.
+under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
+which names the run.
 
 | finding | what it owes | answered by | state |
 |---|---|---|---|
