@@ -4,8 +4,10 @@ quantizer_thresholds, R2).
 
 All seven comparators are searched at once, as the logic does (architecture section 7, one transistor decision a
 step, R5), with the inputs tied by the mux and a full-scale input held behind 1 kOhm (R1). Each comparator's code
-is then c_off + n_i, saturated. Thresholds 0, 3 and 6 are bisected to 0.1 mV on the shared input, every slice
-deciding each cycle at its own code, and compared with their targets (i - 3) * VDD/36.
+is then c_off + n_i, saturated. Thresholds 0, 3 and 6 are bisected on the shared input, every slice
+deciding each cycle at its own code, and compared with their targets (i - 3) * VDD/36. Each is bisected to 0.2 mV
+(the limit is 12 mV) from a +-3.2 mV bracket, widened where it misses: the half step leaves comparator 3 within
++-step/2, and its residual predicts the others (R10, R12).
 
 Prints error_mv (the worst of the three), each threshold and the seven codes.
 """
@@ -32,7 +34,7 @@ def main():
             print(f"code_{i} = {codes[i]}")
         errors, offset = [], 0.0
         for i in MEASURED:
-            th = bench.threshold(i, codes, target(i, vdd) + offset, 12.8e-3, 0.1e-3)
+            th = bench.threshold(i, codes, target(i, vdd) + offset, 3.2e-3, 0.2e-3)
             if i == 3:
                 offset = th      # the residual of comparator 3 predicts the others' brackets
             errors.append(abs(th - target(i, vdd)))

@@ -4,12 +4,19 @@ threshold_error_uncal).
 
 The circuit is the whole quantizer: the slice under test (comparator 3) with the real phase generator and mux, and
 the six other slices active at their nominal codes on the shared input and phase lines (R2). The search follows
-architecture section 7 step for step with one transistor decision a step (R5): the inputs are tied to vcm by the
-mux (cal = 1) while a full-scale input is held on inp, inn behind 1 kOhm (R1). Each decision forces the opposite
-answer in the cycle before (R7). Then the slice under test takes each comparator's role in turn: its threshold at
-code c_off + n_i is found by bisection to 0.1 mV and compared with the target (i - 3) * VDD/36. The error before
-calibration uses the nominal codes n_i alone, bisected to 0.8 mV (a reported figure, not a limit). Brackets start at +-12.8 mV for role 3 and at
-+-3.2 mV about the value the residual offset predicts for the others; a bracket that misses is widened (R5).
+architecture section 7 step for step with one transistor decision a step (R5), each step the next clock cycle of
+the running quantizer: the inputs are tied to vcm by the mux (cal = 1) while a full-scale input is held on inp, inn
+behind 1 kOhm (R1). Then the slice under test takes each comparator's role in turn: its threshold at code
+c_off + n_i is bisected and compared with the target (i - 3) * VDD/36.
+
+The cost of each threshold is cut by what the search already knows (R10), never by coverage:
+- resolution 0.2 mV for the calibrated thresholds, whose limit is 12 mV (and 0.5 step for the residual); 1.6 mV
+  for the thresholds before calibration, a reported figure;
+- role 3 first, in +-3.2 mV: the half step leaves its residual within +-step/2 (R12);
+- then the roles outwards, each in +-1.6 mV about the value that the residual and the gain error already measured
+  on its side predict (the error grows in proportion to the nominal code); a bracket that misses is widened.
+The thresholds before calibration (nominal codes n_i alone) are bisected about the calibrated ones moved back by
+c_off design steps, in +-3.2 mV.
 
 Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off, each
 threshold, and the search's residual (R12): residual_mv = th(c_off), the calibrated threshold of role 3 minus its
@@ -36,21 +43,25 @@ def main():
         c_off = bench.trim_search([UNDER_TEST], others, HELD_INPUT)[UNDER_TEST]
         print(f"c_off = {c_off}")
         errors, calibrated = [], {}
-        # role 3 first: its threshold is the residual offset, which predicts the others to within the gain error
-        for i in sorted(range(COUNT), key=lambda i: abs(i - 3)):
+        step = vdd / 360
+        for i in sorted(range(COUNT), key=lambda i: abs(i - 3)):     # 3, 2, 4, 1, 5, 0, 6
             goal = target(i, vdd)
             code, clipped = saturate(c_off + nominal(i))
             if clipped:
                 print(f"# role {i}: c_off + n_i = {c_off + nominal(i)} is clipped to {code}")
-            expected, half_width = (goal, 12.8e-3) if i == 3 else (goal + calibrated[3], 3.2e-3)
-            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.1e-3)
+            if i == 3:
+                expected, half_width = goal, 3.2e-3
+            else:
+                near = i - 1 if i > 3 else i + 1          # the role measured just before, on the same side
+                gain = 0.0 if near == 3 else (calibrated[near] - target(near, vdd) - calibrated[3]) / (near - 3)
+                expected, half_width = goal + calibrated[3] + gain * (i - 3), 1.6e-3 if near != 3 else 3.2e-3
+            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.2e-3)
             errors.append(abs(calibrated[i] - goal))
         uncal = []
-        step = vdd / 360
         for i in range(COUNT):
             goal = target(i, vdd)
             expected = calibrated[i] - c_off * step     # the same slice without its trim
-            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 0.8e-3)
+            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 1.6e-3)
             uncal.append(abs(th - goal))
             print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
         for i in range(COUNT):
