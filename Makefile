@@ -5,6 +5,7 @@
 #   make sim         the quantizer bench at typical, its figures printed
 #   make unit        the Python and logic unit tests
 #   make test        unit tests, then `signoff run` on every configuration in signoff/
+#   make tile        the DAC array's two-row tile, extracted: the wire loads per unit of the DAC schematic
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -15,7 +16,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings clean
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean
 all: netlist cosim
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
@@ -49,6 +50,16 @@ signoff: netlist cosim
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# The DAC array's two-row tile (design/layout/dac_tile.tcl), extracted in Magic at N = 4, 8 and 16 units a row.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+tile:
+	@mkdir -p build/tile
+	@for n in 4 8 16; do \
+	  (cd build/tile && TILE_UNITS=$$n magic -dnull -noconsole -rcfile $(MAGICRC) ../../design/layout/dac_tile.tcl >magic_$$n.log 2>&1) \
+	    || { cat build/tile/magic_$$n.log; exit 1; }; \
+	  echo "N = $$n:"; grep '^C' build/tile/dac_tile.spice || { echo "no capacitance extracted"; exit 1; }; \
+	done
 
 # Outside CI: the crossings that the specification's ranges allow (slow and cold at 1.89 V, fast and hot at 1.71 V,
 # passives against transistors), each block's shortest bench once. Results, failures too, go to docs/crossings.md.
