@@ -131,8 +131,14 @@ Each design failure met while building the quantizer, with its cause and its fix
   plate's Cp (the PMOS's junction and the first unit's met3 bottom plate to substrate, estimated at 0.25 fF) takes
   it under 0.5 Cu. The residual then lies in about [-0.54, 0.46) of a step, 0.2 mV more than +-step/2 at its worst
   end. A half step nearer 0.5 would need a smaller Cp at the middle plate.
-- **Runs, tt, schematic, no mismatch:** quantizer bench ramp_errors 0, idd_ua 480.2, half_held 0; trim bench c_off
-  0, residual_mv -0.05 (residual_steps 0.01), error_mv 1.4.
+- **Runs, tt, schematic** (`signoff sim signoff/hauvra.toml quantizer|trim --corner tt`):
+  - no mismatch: quantizer bench ramp_errors 0, idd_ua 480.2, half_held 0; trim bench c_off 0, residual_mv -0.05
+    (residual_steps 0.01), error_mv 1.4.
+  - quantizer bench, 3 mismatch samples (row ramp_tt): ramp_errors 0 in each, idd_ua 478.2 to 486.9, half_held 0.
+  - trim bench, 8 mismatch samples: c_off -7 to +1, residual_mv -2.55 to +2.35, residual_steps 0.07 to 0.51
+    (0.51 in sample 6: c_off -6, a negative trim, -2.55 mV, 0.2 mV beyond the -2.33 mV that the half step's
+    size allows; the search decides with the inputs tied by the mux and the bisection through the pass gates, so
+    the two see slightly different kick and memory), error_mv 1.85 to 6.2.
 
 ## 12. A supply port past the 100th node of a subcircuit call was silently disconnected
 - **Seen:** with the half-step bits, hauvra_quantizer had 112 ports with vdd and vss last. Every node of the

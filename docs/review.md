@@ -14,4 +14,4 @@ which names the run.
 | R5: the benches do not fit 30 minutes | one ngspice session per run, one decision per search step, timing of the whole run | hauvra/qbench.py keeps one ngspice session per run and sets stimuli by `alter` (no re-parse); the search takes one decision a step; the whole `signoff run` is timed on every change and the time stands in the README | one session per run: done. The 30 minutes: not met; the whole run on a clean clone took 51 min 42 s on 8 cores (README, Results), most of it the trim bench's 36 runs |
 | R6: the model cannot agree with the extracted slice as planned | a model test on a known odd curve at both signs, and the row model_agreement | the model and its bench are not built yet | open: signoff/pending (model) |
 | R7: the SR latch hides a late or missing decision | a bisection test whose q never toggles must fail; the project's row `timing_slack` at every corner | hauvra/decision.py refuses a decision whose latch outputs have not separated by the cycle's end, a q that disagrees with the latch, a missing forced answer and a q pulse; hauvra/bisection.py refuses a q that never toggles; tests/test_decision.py, tests/test_bisection.py and tests/test_ngspice.py cover them. Every measured decision follows a cycle forced the other way. `tuning` prints `timing_slack_ns`; the project's row `timing_slack` | tests run in CI; the row runs at every corner |
-| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). The half step is about 0.46 of a step on transistors (design notes, 11), so the bound is about [-0.54, 0.46) of a step | tt only, schematic (design notes, 11); the other corners and the samples not run yet |
+| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). The half step is about 0.46 of a step on transistors (design notes, 11), so the bound is about [-0.54, 0.46) of a step | run at tt only, schematic, with 8 mismatch samples: residual_steps 0.07 to 0.51 (design notes, 11); the other corners not run yet |
