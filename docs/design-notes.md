@@ -135,6 +135,9 @@ Each design failure met while building the quantizer, with its cause and its fix
   - no mismatch: quantizer bench ramp_errors 0, idd_ua 480.2, half_held 0; trim bench c_off 0, residual_mv -0.05
     (residual_steps 0.01), error_mv 1.4.
   - quantizer bench, 3 mismatch samples (row ramp_tt): ramp_errors 0 in each, idd_ua 478.2 to 486.9, half_held 0.
+  - for comparison, the trim bench of the project before the half step (a scratch copy of the parent commit), tt,
+    8 samples: th(c_off) -2.45 to +4.55 mV (0.91 of a step in sample 1), error_mv 1.2 to 6.3. The samples are not
+    the same draws as above, because the half step's devices shift the sequence of mismatch draws.
   - trim bench, 8 mismatch samples: c_off -7 to +1, residual_mv -2.55 to +2.35, residual_steps 0.07 to 0.51
     (0.51 in sample 6: c_off -6, a negative trim, -2.55 mV, 0.2 mV beyond the -2.33 mV that the half step's
     size allows; the search decides with the inputs tied by the mux and the bisection through the pass gates, so
