@@ -11,8 +11,11 @@ that the stage keeps no memory of that cycle is the tuning bench's row `memory`.
 measure force an answer in the cycle before (R7).
 
 Transients use ngspice's gear integration (the trapezoidal method rang on the phase edges and once gave a forced
-decision the wrong way) and device bypass, which skips re-evaluating a device whose terminals did not move: it
-cuts a decision's time by about a third and moved a bisected threshold (code +30, tt) by 0.18 mV.
+decision the wrong way), a 40 ps largest time step and no device bypass. With bypass and a 100 ps step, decisions
+within a few mV of the threshold moved with the solver's settings: the threshold at code 0 read 1 mV off at ff_cold
+and up to 8 mV off at ss_cold, and the step over 30 codes moved by up to 1.3 %. At 10 ps / 40 ps without bypass the
+thresholds agree with a 5 ps / 20 ps run within 0.4 mV, at 1.2 times the cost of the old settings and 0.66 of
+the finer ones (design notes 13).
 """
 
 import os
@@ -103,7 +106,7 @@ def stimulus(codes, vd, cal, vdd, halves=None):
 class QuantizerBench:
     """Decisions of the seven comparators of one quantizer, at one corner and mismatch sample."""
 
-    def __init__(self, workdir=None, tcyc=10e-9, tran_step=20e-12, max_step=100e-12, extra_save=(), options="method=gear bypass=1"):
+    def __init__(self, workdir=None, tcyc=10e-9, tran_step=10e-12, max_step=40e-12, extra_save=(), options="method=gear"):
         workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
