@@ -16,14 +16,14 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist
 all: netlist cosim
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
 schematics:
 	$(PYTHON) design/xschem/schgen.py $(wildcard design/xschem/*.cell)
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/hauvra_slice.spice
 
 # xschem wants a user folder; an empty HOME has none.
 build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym)
@@ -69,3 +69,20 @@ crossings: netlist cosim
 
 clean:
 	rm -rf build
+
+# The slice's layout (design/layout/hauvra_slice.tcl) in Magic, batch: build/layout/hauvra_slice.gds and .mag.
+layout: build/layout/hauvra_slice.gds
+build/layout/hauvra_slice.gds: design/layout/hauvra_slice.tcl $(wildcard design/xschem/*.cell)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../design/layout/hauvra_slice.tcl >magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@grep '^hauvra_slice:' build/layout/magic.log
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# The slice's leaf netlist for LVS: its own SPICE level over the four children's netlists. The estimated wire
+# loads (CW*, ideal capacitors that stand in for wiring on the schematic) are left out: extraction gives the wiring.
+slice-netlist: build/xschem/hauvra_slice.spice
+build/xschem/hauvra_slice.spice: design/spice/hauvra_slice.spice build/xschem/hauvra_stage1.spice \
+    build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice
+	cat build/xschem/hauvra_stage1.spice build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice \
+	  design/spice/hauvra_slice.spice | grep -v '^CW' >$@

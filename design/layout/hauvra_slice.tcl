@@ -1,0 +1,356 @@
+# hauvra_slice: one comparator (design/spice/hauvra_slice.spice) drawn in Magic (architecture, section 10; R3, R13).
+# Run by `make layout` from build/layout; writes hauvra_slice.mag, its device cells and hauvra_slice.gds.
+#
+# Plan, top to bottom:
+#   - the capacitor array: s1's DAC in the left half, s2's in the mirrored right half. Rows of one met3 bottom plate
+#     each (one binary group, a half-step unit, Cfix, the d node's integration units or a dummy row); the groups'
+#     rows are placed common-centroid about the centre row (group 0). Each s row's met4 strap runs along its row
+#     over its own plate to one spine per half at the inner end; the plate's met2 bus runs under its own plate to
+#     the outer end, where one met3 drop per net goes down to the routing channel. Rows whose top plate is not s
+#     (the half step's second unit, the d rows, the dummies) leave at the outer end too, through a met3 pad.
+#   - channel A (met2 tracks): sources, drains and bulk ties of every transistor, and the array's drops;
+#   - one row of transistors (Magic's sky130 generators, one finger each, each with its own guard ring);
+#   - channel B (met2 tracks): the gates. Nets with a gate and a drain cross the row in met1 in the gaps.
+# Devices and unit counts are read from the leaf cells (design/xschem/*.cell), so a new Cfix needs no edit here.
+# Routing is li/m1/m2; m3/m4 belong to the array.
+
+drc off
+snap internal
+set ROOT [file normalize [file join [file dirname [info script]] .. ..]]
+cellname rename (UNNAMED) hauvra_slice
+load hauvra_slice
+
+# ---- parameters -------------------------------------------------------------------------------------------
+set NR   16     ;# unit positions a row (group 5's half fills one row)
+set PX   1.84   ;# unit pitch along a row: 1.0 um capm + 0.84 um (capm.2a)
+set PY   2.48   ;# row pitch: 1.0 um capm + 1.34 um (capm.11) + 0.14 um plate surround (capm.3)
+set SG   1.0    ;# centre line to each spine's inner edge: the two spines 2 um apart (met4 spacing 0.3)
+set XS   1.5    ;# spine's inner edge to the first unit of a row
+set GAP  1.4    ;# between device outlines: 1.27 um between n-wells, and room for two met1 crossings
+set TP   0.8    ;# channel track pitch: 0.4 um met2 tracks, 0.4 um apart
+set DP   0.9    ;# pitch of the met3 drops at the array's outer ends
+
+# ---- the leaf cells ---------------------------------------------------------------------------------------
+# Transistors: {name type w l d g s b}, one entry a finger (nf fingers become nf parallel devices of W/nf, which
+# LVS merges). Capacitors: unit counts by instance name.
+proc readcell {name} {
+  global ROOT
+  set f [open [file join $ROOT design xschem $name.cell]]
+  set mos {}; set caps [dict create]
+  foreach line [split [read $f] \n] {
+    if {[regexp {^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s+nf=(\d+)} $line \
+           -> n d g s b t w l nf]} {
+      for {set k 0} {$k < $nf} {incr k} { lappend mos [list $n:$k $t [expr {double($w) / $nf}] $l $d $g $s $b] }
+    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1} $line -> n hi top bot]} {
+      dict set caps $n [expr {$hi eq "" ? 1 : $hi + 1}]
+    }
+  }
+  close $f
+  return [list $mos $caps]
+}
+lassign [readcell hauvra_dac] DACMOS DACCAP
+lassign [readcell hauvra_stage1] STMOS STCAP
+lassign [readcell hauvra_latch] LAMOS LACAP
+set CFIX [dict get $DACCAP CF]
+set NDINT [dict get $STCAP C1]
+puts "hauvra_slice: Cfix $CFIX units a DAC, $NDINT integration units a d node"
+
+# ---- drawing helpers (um, on the 5 nm grid) ---------------------------------------------------------------
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x1 y1 x2 y2} {
+  box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+  paint $layer
+}
+# via1: 0.26 um; met1 0.03 um beyond it along y, met2 along x (via.5a, met2.5, directional)
+proc v1 {x y} {
+  rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# via2: 0.28 um; met2 0.045 um beyond it along x (via2.4a), met3 0.03 all round
+proc v2 {x y} {
+  rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+  rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+# via3: 0.32 um; met3 0.03 um beyond it along x (via3.5), met4 0.01 all round
+proc v3 {x y} {
+  rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+  rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+  rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Terminals for the channels: channel A (above the row) and B (below), net -> list of {x kind}; kind m1 is a
+# met1 stub from a device (or a crossing), m3 a drop from the array. Stubs are drawn once the tracks are known.
+set TERM(A) [dict create]
+set TERM(B) [dict create]
+set STUBS {}
+proc term {ch net x kind y0} {
+  global TERM STUBS
+  dict lappend TERM($ch) $net $x
+  lappend STUBS [list $ch $net $x $kind $y0]
+}
+
+# ---- the transistor row -----------------------------------------------------------------------------------
+# Each device is generated with its gate contact below and its guard ring's left side in met1 (the bulk tie).
+# The generator places the device's fixed outline's lower left at the box; its drawn outline (wells) reaches
+# 0.265 um further. From the measured centre (ox, oy) and half outline (fx, fy), the generator's geometry gives:
+# source and drain stripes at ox -/+ (l/2 + 0.145), tops at oy + fy - 0.475, w long; the gate contact
+# 0.39 um below them; the ring's met1 at ox - fx.
+set XPOS 0.0
+set GAPS {}
+set NAMECOUNT 0
+proc device {dev net} {
+  global XPOS GAP GAPS NAMECOUNT
+  lassign $dev name type w l d gnet s b
+  set d [dict get $net $d]; set gnet [dict get $net $gnet]; set s [dict get $net $s]; set b [dict get $net $b]
+  set inst "m[incr NAMECOUNT]"
+  set bx [expr {$XPOS + 0.265}]
+  box [g $bx]um 0um [g $bx]um 0um
+  magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf 1 guard 1 topc 0 botc 1 viagl 100 \
+    full_metal 1 viasrc 100 viadrn 100 viagate 100
+  select cell $inst
+  lassign [box values] x1 y1 x2 y2
+  select clear
+  set ox [expr {($x1 + $x2) / 400.0}]; set oy [expr {($y1 + $y2) / 400.0}]
+  set fx [expr {$ox - $bx}]; set fy [expr {$oy - 0.0}]
+  set sdx [expr {$l / 2.0 + 0.145}]
+  set ytop [expr {$oy + $fy - 0.475}]
+  term A $s [expr {$ox - $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $d [expr {$ox + $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $b [expr {$ox - $fx}] m1 [expr {$oy + $fy - 0.2}]
+  term B $gnet $ox m1 [expr {$ytop - $w - 0.3}]
+  set right [expr {$x2 / 200.0}]
+  lappend GAPS [list $right 0]
+  set XPOS [expr {$right + $GAP}]
+  return $right
+}
+
+# Net maps: each cell's own names to the slice's.
+proc dacmap {side} {
+  set m [dict create s s$side shift shift rst_b rst_b vdd vdd vss vss h [expr {$side == 1 ? "hp" : "hn"}]]
+  foreach k {0 1 2 3 4 5} {
+    dict set m b\[$k\] [expr {$side == 1 ? "dp$k" : "dn$k"}]
+    dict set m bot$k "bot$k.$side"; dict set m x$k "x$k.$side"
+  }
+  foreach n {hb hm xh} { dict set m $n "$n.$side" }
+  return $m
+}
+set STMAP [dict create]
+foreach n {vip vin s1 s2 d1 d2 rst_b cmp_b dres vdd vss x1 x2 cmp} { dict set STMAP $n $n }
+set LAMAP [dict create]
+foreach n {d1 d2 dres_b q qb vdd vss n1 n2 out1 out2 set0 setb set clr0 clrb clr pq1 pq2} { dict set LAMAP $n "$n" }
+foreach n {n1 n2 out1 out2 set0 setb set clr0 clrb clr pq1 pq2} { dict set LAMAP $n "l.$n" }
+
+proc pick {list names} {
+  set out {}
+  foreach n $names { foreach d $list { if {[regexp "^${n}:\\d+\$" [lindex $d 0]]} { lappend out $d } } }
+  return $out
+}
+# The row, left to right: s1's DAC drivers, the latch's and stage's first side, the input pair as a
+# common-centroid quad (M1 M2 M2 M1), the second side mirrored, s2's DAC drivers.
+set L1 [pick $LAMOS {M15 M16 M17 M18 M25 M26 M23 M24 M11 M12 M9 M7 M5 M3 M1}]
+set L2 [pick $LAMOS {M2 M4 M6 M8 M10 M13 M14 M27 M28 M29 M30 M19 M20 M21 M22}]
+set S1 [pick $STMOS {M11 M5 M7 M9 M3}]
+set S2 [pick $STMOS {M4 M10 M8 M6 M12}]
+set QUAD [list {*}[lrange [pick $STMOS M1] 0 0] {*}[lrange [pick $STMOS M2] 0 0] \
+               {*}[lrange [pick $STMOS M2] 1 1] {*}[lrange [pick $STMOS M1] 1 1]]
+foreach d $DACMOS { device $d [dacmap 1] }
+foreach d $L1 { device $d $LAMAP }
+foreach d $S1 { device $d $STMAP }
+set QX0 $XPOS
+foreach d $QUAD { device $d $STMAP }
+set XC [expr {($QX0 + $XPOS - $GAP) / 2.0}]   ;# the slice's axis: the quad's centre
+foreach d $S2 { device $d $STMAP }
+foreach d $L2 { device $d $LAMAP }
+foreach d [lreverse $DACMOS] { device $d [dacmap 2] }
+set ROWTOP 0.0
+foreach s $STUBS { set ROWTOP [expr {max($ROWTOP, [lindex $s 4] + 0.3)}] }
+set ROWBOT -0.3
+foreach s $STUBS { if {[lindex $s 0] eq "B"} { set ROWBOT [expr {min($ROWBOT, [lindex $s 4] - 0.3)}] } }
+
+# Nets with a gate and a source or drain cross the row in met1, in the gap nearest their terminals' mean.
+set GAPS [lrange $GAPS 0 end-1]
+foreach net [dict keys $TERM(B)] {
+  if {![dict exists $TERM(A) $net]} continue
+  set xs [concat [dict get $TERM(A) $net] [dict get $TERM(B) $net]]
+  set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+  set best -1; set bd 1e9
+  for {set i 0} {$i < [llength $GAPS]} {incr i} {
+    lassign [lindex $GAPS $i] gx used
+    if {$used < 2 && abs($gx - $mean) < $bd} { set bd [expr {abs($gx - $mean)}]; set best $i }
+  }
+  lassign [lindex $GAPS $best] gx used
+  set x [expr {$gx + 0.45 + 0.5 * $used}]
+  lset GAPS $best [list $gx [expr {$used + 1}]]
+  term A $net $x jump 0
+  dict lappend TERM(B) $net $x
+}
+
+# ---- the capacitor array ----------------------------------------------------------------------------------
+# Rows, bottom to top, the same in both halves: {units plate top}; top s leaves through the spine, any other top
+# through the outer pad. Group k's two rows sit at equal distances above and below group 0's row.
+set below {}; set above {}
+foreach k {4 5 3 2 1} {
+  set n [dict get $DACCAP C$k]
+  lappend below [list [expr {$n / 2}] bot$k s]; lappend above [list [expr {$n - $n / 2}] bot$k s]
+}
+lappend above {1 hm s}; lappend below {1 hb hm}          ;# half step: CH1 on s, CH2 on the middle plate
+set left $CFIX
+set i 0
+while {$left > 0} {
+  set n [expr {min($NR, $left)}]; incr left -$n
+  if {$i % 2} { lappend above [list $n vdd s] } else { lappend below [list $n vdd s] }
+  incr i
+}
+set ROWS [list [list $NR vdd vdd] [list $NDINT vss d]]
+foreach r [lreverse $below] { lappend ROWS $r }
+lappend ROWS [list [dict get $DACCAP C0] bot0 s]
+foreach r $above { lappend ROWS $r }
+lappend ROWS [list $NR vdd vdd]
+set NROWS [llength $ROWS]
+
+# Drop order at each outer end, innermost first, and the x of every drop (the spines' included): their
+# terminals in channel A are known before the array's height is.
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5 vss d}
+set U0 [expr {$SG + $XS}]
+set UEND [expr {$U0 + ($NR - 1) * $PX + 1.0}]
+set UDROP [expr {$UEND + 0.64 + 1.5 + 0.6 + 1.0}]
+# x of a half-coordinate u (distance from the axis) on side 1 (left) or 2 (right)
+proc hx {side u} { global XC; return [expr {$side == 1 ? $XC - $u : $XC + $u}] }
+proc hrect {side layer u1 y1 u2 y2} { rect $layer [hx $side $u1] $y1 [hx $side $u2] $y2 }
+proc netof {side n} {
+  if {$n in {vdd vss}} { return $n }
+  if {$n eq "s"} { return s$side }
+  if {$n eq "d"} { return d$side }
+  return "$n.$side"
+}
+set DROPX [dict create]
+for {set side 1} {$side <= 2} {incr side} {
+  dict set DROPX $side:s$side [hx $side [expr {$SG + 0.42}]]
+  foreach r $ROWS {
+    foreach n [lrange $r 1 2] {
+      if {$n eq "s"} continue
+      dict set DROPX $side:[netof $side $n] [hx $side [expr {$UDROP + [lsearch $DROPS $n] * $DP}]]
+    }
+  }
+}
+dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A) $net $x }
+
+# ---- channels: left-edge track assignment -----------------------------------------------------------------
+proc channel {ch y0 dir} {
+  global TERM TP
+  set spans {}
+  dict for {net xs} $TERM($ch) { lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
+  set spans [lsort -real -index 1 $spans]
+  set ends {}; set ty [dict create]
+  foreach sp $spans {
+    lassign $sp net lo hi
+    set t 0
+    while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} { incr t }
+    if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+    set y [expr {$y0 + $dir * $t * $TP}]
+    dict set ty $net $y
+    rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+  }
+  return [list $ty [llength $ends]]
+}
+lassign [channel A [expr {$ROWTOP + 0.6}] 1] YTA NA
+lassign [channel B [expr {$ROWBOT - 0.6}] -1] YTB NB
+puts "hauvra_slice: channel A $NA tracks, channel B $NB tracks, array $NROWS rows a half"
+
+# Drop order at each outer end, innermost first.
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5 vss d}
+set YA [expr {$ROWTOP + 0.6 + $NA * $TP + 2.6}]   ;# the array's bottom row, 2.6 um above channel A
+
+set DROPTOP [dict create]
+for {set side 1} {$side <= 2} {incr side} {
+  set slo 1e9; set shi -1e9
+  for {set r 0} {$r < $NROWS} {incr r} {
+    lassign [lindex $ROWS $r] n plate top
+    set y [expr {$YA + $r * $PY}]
+    set ue [expr {$U0 + ($n - 1) * $PX + 1.0}]
+    hrect $side m3 [expr {$U0 - 0.14}] [expr {$y - 0.14}] [expr {$ue + 0.64}] [expr {$y + 1.14}]   ;# plate (capm.3)
+    for {set i 0} {$i < $n} {incr i} {
+      set u [expr {$U0 + $i * $PX}]
+      hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+      hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]   ;# capm.4
+      # via2 to the plate's bus in the gap after each unit, 0.28 um from the capm (capm.8 asks 0.1)
+      set uv [expr {$i < $n - 1 ? $u + 1.42 : $u + 1.38}]
+      hrect $side via2 [expr {$uv - 0.14}] [expr {$y + 0.06}] [expr {$uv + 0.14}] [expr {$y + 0.34}]
+    }
+    # the plate's met2 bus under its own plate (low band), out to its net's drop
+    set ud [expr {$UDROP + [lsearch $DROPS $plate] * $DP}]
+    hrect $side m2 [expr {$U0 + 1.0}] [expr {$y + 0.03}] [expr {$ud + 0.19}] [expr {$y + 0.37}]
+    set pn [netof $side $plate]
+    v2 [hx $side $ud] [expr {$y + 0.2}]
+    dict lappend DROPTOP $side:$pn [expr {$y + 0.2}]
+    if {$top eq "s"} {
+      # strap along the row over its own plate, from the spine
+      hrect $side m4 $SG [expr {$y + 0.08}] [expr {$ue - 0.08}] [expr {$y + 0.92}]
+      set slo [expr {min($slo, $y)}]; set shi [expr {max($shi, $y + 1.0)}]
+    } else {
+      # strap out at the outer end to a met3 pad 1.5 um beyond the last capm (capm.11), then the high band
+      set pu [expr {$ue + 1.5}]
+      hrect $side m4 [expr {$U0 + 0.08}] [expr {$y + 0.08}] [expr {$pu + 0.6}] [expr {$y + 0.92}]
+      hrect $side m3 $pu [expr {$y + 0.1}] [expr {$pu + 0.6}] [expr {$y + 1.0}]
+      v3 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.32}]
+      v2 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.78}]
+      set ut [expr {$UDROP + [lsearch $DROPS $top] * $DP}]
+      hrect $side m2 [expr {$pu + 0.1}] [expr {$y + 0.62}] [expr {$ut + 0.19}] [expr {$y + 0.96}]
+      v2 [hx $side $ut] [expr {$y + 0.78}]
+      dict lappend DROPTOP $side:[netof $side $top] [expr {$y + 0.78}]
+    }
+  }
+  # the spine, down below the array to a via3 and a met3 drop into channel A
+  set ysp [expr {$YA - 2.0}]
+  hrect $side m4 $SG $ysp [expr {$SG + 0.84}] $shi
+  v3 [hx $side [expr {$SG + 0.42}]] $ysp
+  dict lappend DROPTOP $side:s$side $ysp
+}
+# each drop: one met3 line from its highest row down to its track in channel A
+dict for {key ys} $DROPTOP {
+  lassign [split $key :] side net
+  set x [dict get $DROPX $key]; set y [dict get $YTA $net]
+  rect m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
+  v2 $x $y
+}
+
+foreach s $STUBS {
+  lassign $s ch net x kind y0
+  if {$ch eq "A"} { set y [dict get $YTA $net] } else { set y [dict get $YTB $net] }
+  if {$kind eq "jump"} {
+    set yb [dict get $YTB $net]
+    rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $y
+    v1 $x $y; v1 $x $yb
+  } else {
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y0
+    v1 $x $y
+  }
+}
+
+# ---- labels: the ports in the schematic's order, then the probe nodes ------------------------------------
+set PORTS {vip vin rst_b shift cmp_b dres dres_b dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 hp hn q qb vdd vss}
+proc lab {net idx} {
+  global YTA YTB TERM
+  if {[dict exists $YTA $net]} { set y [dict get $YTA $net]; set xs [dict get $TERM(A) $net] } \
+  else { set y [dict get $YTB $net]; set xs [dict get $TERM(B) $net] }
+  set x [tcl::mathfunc::min {*}$xs]
+  box [g [expr {$x - 0.2}]]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.2}]]um
+  label $net c metal2
+  if {$idx > 0} { port make $idx }
+}
+set i 0
+foreach p $PORTS { lab $p [incr i] }
+foreach p {s1 s2 d1 d2} { lab $p 0 }
+
+select top cell
+save hauvra_slice
+writeall force
+gds write hauvra_slice.gds
+if {[info exists env(SLICE_DRC)]} {
+  drc on; select top cell; drc catchup; drc check; drc catchup
+  puts "hauvra_slice: Magic DRC [drc list count total] errors"
+  drc listall why
+}
+quit -noprompt
