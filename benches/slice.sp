@@ -56,7 +56,7 @@ xdut vip vin rst_b shift cmp_b dres dres_b dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 d
 + hauvra_slice
 
 *---- Probe
-.save q qb vdd
+.save q qb vdd s1 s2 d1 d2 xdut.s1 xdut.s2 xdut.d1 xdut.d2
 
 *---- Control
 .control
@@ -66,7 +66,7 @@ meas tran q2 find v(q) at=19.8n
 meas tran q3 find v(q) at=29.8n
 meas tran q4 find v(q) at=39.8n
 let vh = 0.5 * v(vdd)[0]
-let wrong = (q2 < vh) + (q3 > vh) + (q4 < vh)
+let wrong = (q2 lt vh) + (q3 gt vh) + (q4 lt vh)
 echo "wrong = $&wrong"
 echo "q_plus_v = $&q2"
 echo "q_minus_v = $&q3"

@@ -100,14 +100,16 @@ proc term {ch net x kind y0} {
 set XPOS 0.0
 set GAPS {}
 set NAMECOUNT 0
-proc device {dev net} {
+proc device {dev net {flip 0}} {
   global XPOS GAP GAPS NAMECOUNT
   lassign $dev name type w l d gnet s b
   set d [dict get $net $d]; set gnet [dict get $net $gnet]; set s [dict get $net $s]; set b [dict get $net $b]
   set inst "m[incr NAMECOUNT]"
   set bx [expr {$XPOS + 0.265}]
   box [g $bx]um 0um [g $bx]um 0um
-  magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf 1 guard 1 topc 0 botc 1 viagl 100 \
+  # a device right of the axis is the mirror image: drain on the left stripe, ring tie on the right side
+  set tie [expr {$flip ? "viagr" : "viagl"}]
+  magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf 1 guard 1 topc 0 botc 1 $tie 100 \
     full_metal 1 viasrc 100 viadrn 100 viagate 100
   select cell $inst
   lassign [box values] x1 y1 x2 y2
@@ -116,12 +118,13 @@ proc device {dev net} {
   set fx [expr {$ox - $bx}]; set fy [expr {$oy - 0.0}]
   set sdx [expr {$l / 2.0 + 0.145}]
   set ytop [expr {$oy + $fy - 0.475}]
-  term A $s [expr {$ox - $sdx}] m1 [expr {$ytop - 0.1}]
-  term A $d [expr {$ox + $sdx}] m1 [expr {$ytop - 0.1}]
-  term A $b [expr {$ox - $fx}] m1 [expr {$oy + $fy - 0.2}]
+  set m [expr {$flip ? -1 : 1}]
+  term A $s [expr {$ox - $m * $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $d [expr {$ox + $m * $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $b [expr {$ox - $m * $fx}] m1 [expr {$oy + $fy - 0.2}]
   term B $gnet $ox m1 [expr {$ytop - $w - 0.3}]
   set right [expr {$x2 / 200.0}]
-  lappend GAPS [list $right 0]
+  lappend GAPS [list $right {}]
   set XPOS [expr {$right + $GAP}]
   return $right
 }
@@ -150,7 +153,7 @@ proc pick {list names} {
 # The row, left to right: s1's DAC drivers, the latch's and stage's first side, the input pair as a
 # common-centroid quad (M1 M2 M2 M1), the second side mirrored, s2's DAC drivers.
 set L1 [pick $LAMOS {M15 M16 M17 M18 M25 M26 M23 M24 M11 M12 M9 M7 M5 M3 M1}]
-set L2 [pick $LAMOS {M2 M4 M6 M8 M10 M13 M14 M27 M28 M29 M30 M19 M20 M21 M22}]
+set L2 [pick $LAMOS {M2 M4 M6 M8 M10 M14 M13 M28 M27 M30 M29 M22 M21 M20 M19}]
 set S1 [pick $STMOS {M11 M5 M7 M9 M3}]
 set S2 [pick $STMOS {M4 M10 M8 M6 M12}]
 set QUAD [list {*}[lrange [pick $STMOS M1] 0 0] {*}[lrange [pick $STMOS M2] 0 0] \
@@ -159,32 +162,57 @@ foreach d $DACMOS { device $d [dacmap 1] }
 foreach d $L1 { device $d $LAMAP }
 foreach d $S1 { device $d $STMAP }
 set QX0 $XPOS
-foreach d $QUAD { device $d $STMAP }
+set i 0
+foreach d $QUAD { device $d $STMAP [expr {[incr i] > 2}] }
 set XC [expr {($QX0 + $XPOS - $GAP) / 2.0}]   ;# the slice's axis: the quad's centre
-foreach d $S2 { device $d $STMAP }
-foreach d $L2 { device $d $LAMAP }
-foreach d [lreverse $DACMOS] { device $d [dacmap 2] }
+foreach d $S2 { device $d $STMAP 1 }
+foreach d $L2 { device $d $LAMAP 1 }
+foreach d [lreverse $DACMOS] { device $d [dacmap 2] 1 }
 set ROWTOP 0.0
 foreach s $STUBS { set ROWTOP [expr {max($ROWTOP, [lindex $s 4] + 0.3)}] }
 set ROWBOT -0.3
 foreach s $STUBS { if {[lindex $s 0] eq "B"} { set ROWBOT [expr {min($ROWBOT, [lindex $s 4] - 0.3)}] } }
 
-# Nets with a gate and a source or drain cross the row in met1, in the gap nearest their terminals' mean.
+# The mirror image of each net: the row is drawn symmetric about the axis, and so are the crossings and tracks.
+proc mir {net} {
+  foreach {a b} {s1 s2 d1 d2 vip vin x1 x2 q qb hp hn l.out1 l.out2 l.n1 l.n2 l.set0 l.clr0 l.setb l.clrb
+                 l.set l.clr l.pq1 l.pq2 dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5} {
+    if {$net eq $a} { return $b }; if {$net eq $b} { return $a }
+  }
+  if {[regexp {^(.*)\.([12])$} $net -> base side]} { return "$base.[expr {3 - $side}]" }
+  return $net
+}
+# Nets with a gate and a source or drain cross the row in met1, in a gap near their terminals' mean; the mirror
+# net crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap).
 set GAPS [lrange $GAPS 0 end-1]
-foreach net [dict keys $TERM(B)] {
-  if {![dict exists $TERM(A) $net]} continue
+set NG [llength $GAPS]
+set done {}
+foreach net [lsort [dict keys $TERM(B)]] {
+  if {![dict exists $TERM(A) $net] || $net in $done} continue
+  set pn [mir $net]
+  lappend done $net $pn
   set xs [concat [dict get $TERM(A) $net] [dict get $TERM(B) $net]]
   set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
   set best -1; set bd 1e9
-  for {set i 0} {$i < [llength $GAPS]} {incr i} {
+  for {set i 0} {$i < $NG} {incr i} {
     lassign [lindex $GAPS $i] gx used
-    if {$used < 2 && abs($gx - $mean) < $bd} { set bd [expr {abs($gx - $mean)}]; set best $i }
+    foreach off {0.45 0.95} {
+      set moff [expr {$off == 0.45 ? 0.95 : 0.45}]; set mi [expr {$NG - 1 - $i}]
+      if {$off in $used} continue
+      if {$pn ne $net && ($moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off))} continue
+      if {abs($gx + $off - $mean) < $bd} { set bd [expr {abs($gx + $off - $mean)}]; set best [list $i $off] }
+    }
   }
-  lassign [lindex $GAPS $best] gx used
-  set x [expr {$gx + 0.45 + 0.5 * $used}]
-  lset GAPS $best [list $gx [expr {$used + 1}]]
-  term A $net $x jump 0
-  dict lappend TERM(B) $net $x
+  lassign $best i off
+  set x [expr {[lindex $GAPS $i 0] + $off}]
+  lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
+  term A $net $x jump 0; dict lappend TERM(B) $net $x
+  if {$pn ne $net} {
+    set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
+    lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
+    set x [expr {[lindex $GAPS $mi 0] + $moff}]
+    term A $pn $x jump 0; dict lappend TERM(B) $pn $x
+  }
 }
 
 # ---- the capacitor array ----------------------------------------------------------------------------------
@@ -238,22 +266,71 @@ for {set side 1} {$side <= 2} {incr side} {
 dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A) $net $x }
 
 # ---- channels: left-edge track assignment -----------------------------------------------------------------
+# Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
+# adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
 proc channel {ch y0 dir} {
   global TERM TP
-  set spans {}
-  dict for {net xs} $TERM($ch) { lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
-  set spans [lsort -real -index 1 $spans]
-  set ends {}; set ty [dict create]
-  foreach sp $spans {
-    lassign $sp net lo hi
-    set t 0
-    while {$t < [llength $ends] && [lindex $ends $t] > $lo - 1.0} { incr t }
-    if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
-    set y [expr {$y0 + $dir * $t * $TP}]
-    dict set ty $net $y
-    rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+  set span [dict create]
+  dict for {net xs} $TERM($ch) { dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
+  set items {}; set done {}
+  foreach net [dict keys $span] {
+    if {$net in $done} continue
+    set pn [mir $net]; lappend done $net $pn
+    lassign [dict get $span $net] lo hi
+    if {$pn eq $net || ![dict exists $span $pn]} { lappend items [list $lo [list [list [list $net $lo $hi]]]]; continue }
+    lassign [dict get $span $pn] plo phi
+    if {$hi + 1.0 < $plo || $phi + 1.0 < $lo} {
+      lappend items [list [expr {min($lo, $plo)}] [list [list [list $net $lo $hi] [list $pn $plo $phi]]]]
+    } else {
+      lappend items [list [expr {min($lo, $plo)}] [list [list [list $net $lo $hi]] [list [list $pn $plo $phi]]]]
+    }
   }
-  return [list $ty [llength $ends]]
+  # Pairs that cross the axis go first, each on two tracks of its own with an empty track after it, so that both
+  # nets of a pair see the same neighbours; the rest packs above them.
+  set tracks {}; set ty [dict create]
+  set cross {}; set rest {}
+  foreach it [lsort -real -index 0 $items] {
+    if {[llength [lindex $it 1]] == 2} { lappend cross $it } else { lappend rest $it }
+  }
+  foreach it $cross { lappend tracks {{-1e9 1e9}} {{-1e9 1e9}} {{-1e9 1e9}} }
+  set k 0
+  foreach it $cross {
+    foreach layer [lindex $it 1] {
+      lassign [lindex $layer 0] net lo hi
+      set y [expr {$y0 + $dir * $k * $TP}]
+      dict set ty $net $y
+      rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+      incr k
+    }
+    incr k
+  }
+  foreach it $rest {
+    set layers [lindex $it 1]
+    for {set t 0} {1} {incr t} {
+      set ok 1
+      for {set k 0} {$k < [llength $layers]} {incr k} {
+        foreach iv [lindex $layers $k] {
+          lassign $iv net lo hi
+          foreach used [lindex [concat $tracks [lrepeat [expr {$t + $k + 1}] {}]] [expr {$t + $k}]] {
+            lassign $used ulo uhi
+            if {!($hi + 1.0 < $ulo || $uhi + 1.0 < $lo)} { set ok 0 }
+          }
+        }
+      }
+      if {$ok} break
+    }
+    for {set k 0} {$k < [llength $layers]} {incr k} {
+      while {[llength $tracks] <= $t + $k} { lappend tracks {} }
+      foreach iv [lindex $layers $k] {
+        lassign $iv net lo hi
+        lset tracks [expr {$t + $k}] [concat [lindex $tracks [expr {$t + $k}]] [list [list $lo $hi]]]
+        set y [expr {$y0 + $dir * ($t + $k) * $TP}]
+        dict set ty $net $y
+        rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+      }
+    }
+  }
+  return [list $ty [llength $tracks]]
 }
 lassign [channel A [expr {$ROWTOP + 0.6}] 1] YTA NA
 lassign [channel B [expr {$ROWBOT - 0.6}] -1] YTB NB
