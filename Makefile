@@ -6,6 +6,8 @@
 #   make unit        the Python and logic unit tests
 #   make test        unit tests, then `signoff run` on every configuration in signoff/
 #   make tile        the DAC array's two-row tile, extracted: the wire loads per unit of the DAC schematic
+#   make layout      the slice drawn by design/layout/hauvra_slice.tcl in Magic: build/layout/hauvra_slice.gds
+#   make layout-png  its picture, docs/plots/hauvra_slice_layout.png
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -16,8 +18,8 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist
-all: netlist cosim
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png
+all: netlist cosim layout
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
 schematics:
@@ -46,7 +48,7 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off: every configuration, whole. Its last line is the verdict; only SIGNOFF PASS is signed off.
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -86,3 +88,8 @@ build/xschem/hauvra_slice.spice: design/spice/hauvra_slice.spice build/xschem/ha
     build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice
 	cat build/xschem/hauvra_stage1.spice build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice \
 	  design/spice/hauvra_slice.spice | grep -v '^CW' >$@
+
+# A picture of the slice's layout for the docs (KLayout's layout view, design/layout/render.py).
+layout-png: build/layout/hauvra_slice.gds
+	@mkdir -p docs/plots
+	$${PYTHON_EXE:-$(PYTHON)} design/layout/render.py build/layout/hauvra_slice.gds docs/plots/hauvra_slice_layout.png

@@ -32,4 +32,4 @@ if len(sys.argv) > 6:
     view.zoom_box(db.DBox(x1, y1, x2, y2))
 else:
     view.zoom_fit()
-view.save_image(png, 1400, 900)
+view.save_image(png, 1200, 640)
