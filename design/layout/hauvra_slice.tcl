@@ -24,7 +24,7 @@ load hauvra_slice
 set NR   16     ;# unit positions a row (group 5's half fills one row)
 set PX   1.84   ;# unit pitch along a row: 1.0 um capm + 0.84 um (capm.2a)
 set PY   2.48   ;# row pitch: 1.0 um capm + 1.34 um (capm.11) + 0.14 um plate surround (capm.3)
-set SG   1.0    ;# centre line to each spine's inner edge: the two spines 2 um apart (met4 spacing 0.3)
+set SG   2.0    ;# centre line to each spine's inner edge: the spines 4 um apart, for little s1-s2 coupling
 set XS   1.5    ;# spine's inner edge to the first unit of a row
 set GAP  1.4    ;# between device outlines: 1.27 um between n-wells, and room for two met1 crossings
 set TP   0.8    ;# channel track pitch: 0.4 um met2 tracks, 0.4 um apart
@@ -231,18 +231,18 @@ while {$left > 0} {
   if {$i % 2} { lappend above [list $n vdd s] } else { lappend below [list $n vdd s] }
   incr i
 }
-set ROWS [list [list $NR vdd vdd] [list $NDINT vss d]]
+set ROWS [list [list [expr {$NR + 2}] vdd vdd] [list $NDINT vss d]]
 foreach r [lreverse $below] { lappend ROWS $r }
 lappend ROWS [list [dict get $DACCAP C0] bot0 s]
 foreach r $above { lappend ROWS $r }
-lappend ROWS [list $NR vdd vdd]
+lappend ROWS [list [expr {$NR + 2}] vdd vdd]
 set NROWS [llength $ROWS]
 
 # Drop order at each outer end, innermost first, and the x of every drop (the spines' included): their
 # terminals in channel A are known before the array's height is.
 set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5 vss d}
 set U0 [expr {$SG + $XS}]
-set UEND [expr {$U0 + ($NR - 1) * $PX + 1.0}]
+set UEND [expr {$U0 + ($NR + 1) * $PX + 1.0}]   ;# the outer dummy column
 set UDROP [expr {$UEND + 0.64 + 1.5 + 0.6 + 1.0}]
 # x of a half-coordinate u (distance from the axis) on side 1 (left) or 2 (right)
 proc hx {side u} { global XC; return [expr {$side == 1 ? $XC - $u : $XC + $u}] }
@@ -366,6 +366,23 @@ for {set side 1} {$side <= 2} {incr side} {
       # strap along the row over its own plate, from the spine
       hrect $side m4 $SG [expr {$y + 0.08}] [expr {$ue - 0.08}] [expr {$y + 0.92}]
       set slo [expr {min($slo, $y)}]; set shi [expr {max($shi, $y + 1.0)}]
+      # dummies fill the row out to position NR + 1 (the ring's outer column), one position apart from the group
+      # (capm.2b, 1.2 um between plates): their own plate, the top tied to it by a via3 beyond the last dummy, and
+      # the plate to vdd by the high band
+      set ud0 [expr {$U0 + ($n + 1) * $PX}]
+      set ude [expr {$U0 + ($NR + 1) * $PX + 1.0}]
+      hrect $side m3 [expr {$ud0 - 0.14}] [expr {$y - 0.14}] [expr {$ude + 0.64}] [expr {$y + 1.14}]
+      for {set u $ud0} {$u < $ude} {set u [expr {$u + $PX}]} {
+        hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+        hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]
+      }
+      hrect $side m4 [expr {$ud0 + 0.08}] [expr {$y + 0.08}] [expr {$ude + 0.56}] [expr {$y + 0.92}]
+      v3 [hx $side [expr {$ude + 0.38}]] [expr {$y + 0.3}]
+      v2 [hx $side [expr {$ude + 0.38}]] [expr {$y + 0.78}]
+      set uv [expr {$UDROP + [lsearch $DROPS vdd] * $DP}]
+      hrect $side m2 [expr {$ude + 0.19}] [expr {$y + 0.62}] [expr {$uv + 0.19}] [expr {$y + 0.96}]
+      v2 [hx $side $uv] [expr {$y + 0.78}]
+      dict lappend DROPTOP $side:vdd [expr {$y + 0.78}]
     } else {
       # strap out at the outer end to a met3 pad 1.5 um beyond the last capm (capm.11), then the high band
       set pu [expr {$ue + 1.5}]
