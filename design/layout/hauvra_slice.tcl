@@ -3,11 +3,13 @@
 #
 # Plan, top to bottom:
 #   - the capacitor array: s1's DAC in the left half, s2's in the mirrored right half. Rows of one met3 bottom plate
-#     each (one binary group, a half-step unit, Cfix, the d node's integration units or a dummy row); the groups'
-#     rows are placed common-centroid about the centre row (group 0). Each s row's met4 strap runs along its row
-#     over its own plate to one spine per half at the inner end; the plate's met2 bus runs under its own plate to
-#     the outer end, where one met3 drop per net goes down to the routing channel. Rows whose top plate is not s
-#     (the half step's second unit, the d rows, the dummies) leave at the outer end too, through a met3 pad.
+#     each (one binary group, a half-step unit, Cfix or a dummy row); the groups' rows are placed common-centroid
+#     about the centre row (group 0). Each s row's met4 strap runs along its row over its own plate to one spine per
+#     half at the inner end; the plate's met2 bus runs under its own plate to the outer end, where one met3 drop
+#     per net goes down to the routing channel. The half step's second unit (top on its middle plate) leaves at the
+#     outer end through a met3 pad. Dummies (top and plate on vdd) fill each row out to an outer column, and a
+#     dummy row closes the array above and below.
+#   - the d nodes' integration units, one row a side in the array's style, just above channel A;
 #   - channel A (met2 tracks): sources, drains and bulk ties of every transistor, and the array's drops;
 #   - one row of transistors (Magic's sky130 generators, one finger each, each with its own guard ring);
 #   - channel B (met2 tracks): the gates. Nets with a gate and a drain cross the row in met1 in the gaps.
@@ -231,7 +233,7 @@ while {$left > 0} {
   if {$i % 2} { lappend above [list $n vdd s] } else { lappend below [list $n vdd s] }
   incr i
 }
-set ROWS [list [list [expr {$NR + 2}] vdd vdd] [list $NDINT vss d]]
+set ROWS [list [list [expr {$NR + 2}] vdd vdd]]
 foreach r [lreverse $below] { lappend ROWS $r }
 lappend ROWS [list [dict get $DACCAP C0] bot0 s]
 foreach r $above { lappend ROWS $r }
@@ -240,7 +242,7 @@ set NROWS [llength $ROWS]
 
 # Drop order at each outer end, innermost first, and the x of every drop (the spines' included): their
 # terminals in channel A are known before the array's height is.
-set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5 vss d}
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
 set U0 [expr {$SG + $XS}]
 set UEND [expr {$U0 + ($NR + 1) * $PX + 1.0}]   ;# the outer dummy column
 set UDROP [expr {$UEND + 0.64 + 1.5 + 0.6 + 1.0}]
@@ -253,9 +255,13 @@ proc netof {side n} {
   if {$n eq "d"} { return d$side }
   return "$n.$side"
 }
+set UD [expr {$U0 + ($NDINT - 1) * $PX + 1.0}]   ;# the d row's last capm edge
 set DROPX [dict create]
 for {set side 1} {$side <= 2} {incr side} {
   dict set DROPX $side:s$side [hx $side [expr {$SG + 0.42}]]
+  # the d row below the array: its top's pad and its plate's end go straight down to channel A
+  dict set DROPX $side:d$side [hx $side [expr {$UD + 1.8}]]
+  dict set DROPX $side:vss [hx $side [expr {$UD + 0.44}]]
   foreach r $ROWS {
     foreach n [lrange $r 1 2] {
       if {$n eq "s"} continue
@@ -337,8 +343,9 @@ lassign [channel B [expr {$ROWBOT - 0.6}] -1] YTB NB
 puts "hauvra_slice: channel A $NA tracks, channel B $NB tracks, array $NROWS rows a half"
 
 # Drop order at each outer end, innermost first.
-set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5 vss d}
-set YA [expr {$ROWTOP + 0.6 + $NA * $TP + 2.6}]   ;# the array's bottom row, 2.6 um above channel A
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
+set YD [expr {$ROWTOP + 0.6 + $NA * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A
+set YA [expr {$YD + $PY}]                          ;# the array's bottom row
 
 set DROPTOP [dict create]
 for {set side 1} {$side <= 2} {incr side} {
@@ -397,11 +404,31 @@ for {set side 1} {$side <= 2} {incr side} {
     }
   }
   # the spine, down below the array to a via3 and a met3 drop into channel A
-  set ysp [expr {$YA - 2.0}]
+  set ysp [expr {$YD - 2.0}]
   hrect $side m4 $SG $ysp [expr {$SG + 0.84}] $shi
   v3 [hx $side [expr {$SG + 0.42}]] $ysp
   dict lappend DROPTOP $side:s$side $ysp
 }
+# The integration units of d1 (left) and d2 (right), in the array's style, between the array and channel A, so
+# that d's wiring stays short: a row of NDINT units on a vss plate, the top strap out to a met3 pad at the outer
+# end, the pad and the plate's end each one met3 line down to channel A.
+for {set side 1} {$side <= 2} {incr side} {
+  set y $YD
+  hrect $side m3 [expr {$U0 - 0.14}] [expr {$y - 0.14}] [expr {$UD + 0.64}] [expr {$y + 1.14}]
+  for {set i 0} {$i < $NDINT} {incr i} {
+    set u [expr {$U0 + $i * $PX}]
+    hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+    hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]
+  }
+  set pu [expr {$UD + 1.5}]
+  hrect $side m4 [expr {$U0 + 0.08}] [expr {$y + 0.08}] [expr {$pu + 0.6}] [expr {$y + 0.92}]
+  hrect $side m3 $pu [expr {$y + 0.1}] [expr {$pu + 0.6}] [expr {$y + 1.0}]
+  v3 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.5}]
+  dict lappend DROPTOP $side:d$side [expr {$y + 0.5}]
+  hrect $side m3 [expr {$UD + 0.24}] [expr {$y + 0.5}] [expr {$UD + 0.64}] $y
+  dict lappend DROPTOP $side:vss $y
+}
+
 # each drop: one met3 line from its highest row down to its track in channel A
 dict for {key ys} $DROPTOP {
   lassign [split $key :] side net
