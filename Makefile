@@ -6,6 +6,8 @@
 #   make unit        the Python and logic unit tests
 #   make test        unit tests, then `signoff run` on every configuration in signoff/
 #   make tile        the DAC array's two-row tile, extracted: the wire loads per unit of the DAC schematic
+#   make layout      the slice drawn by design/layout/hauvra_slice.tcl in Magic: build/layout/hauvra_slice.gds
+#   make layout-png  its picture, docs/plots/hauvra_slice_layout.png
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -16,14 +18,14 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean
-all: netlist cosim
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png
+all: netlist cosim layout
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
 schematics:
 	$(PYTHON) design/xschem/schgen.py $(wildcard design/xschem/*.cell)
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/xschem/hauvra_slice.spice
 
 # xschem wants a user folder; an empty HOME has none.
 build/xschem/%.spice: design/xschem/%.sch $(wildcard design/xschem/*.sym)
@@ -46,7 +48,7 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # The sign-off: every configuration, whole. Its last line is the verdict; only SIGNOFF PASS is signed off.
-signoff: netlist cosim
+signoff: netlist cosim layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
@@ -69,3 +71,25 @@ crossings: netlist cosim
 
 clean:
 	rm -rf build
+
+# The slice's layout (design/layout/hauvra_slice.tcl) in Magic, batch: build/layout/hauvra_slice.gds and .mag.
+layout: build/layout/hauvra_slice.gds
+build/layout/hauvra_slice.gds: design/layout/hauvra_slice.tcl $(wildcard design/xschem/*.cell)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../design/layout/hauvra_slice.tcl >magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@grep '^hauvra_slice:' build/layout/magic.log
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+# The slice's leaf netlist for LVS: its own SPICE level over the four children's netlists. The estimated wire
+# loads (CW*, ideal capacitors that stand in for wiring on the schematic) are left out: extraction gives the wiring.
+slice-netlist: build/xschem/hauvra_slice.spice
+build/xschem/hauvra_slice.spice: design/spice/hauvra_slice.spice build/xschem/hauvra_stage1.spice \
+    build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice
+	cat build/xschem/hauvra_stage1.spice build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice \
+	  design/spice/hauvra_slice.spice | grep -v '^CW' >$@
+
+# A picture of the slice's layout for the docs (KLayout's layout view, design/layout/render.py).
+layout-png: build/layout/hauvra_slice.gds
+	@mkdir -p docs/plots
+	$${PYTHON_EXE:-$(PYTHON)} design/layout/render.py build/layout/hauvra_slice.gds docs/plots/hauvra_slice_layout.png

@@ -1,0 +1,477 @@
+# hauvra_slice: one comparator (design/spice/hauvra_slice.spice) drawn in Magic (architecture, section 10; R3, R13).
+# Run by `make layout` from build/layout; writes hauvra_slice.mag, its device cells and hauvra_slice.gds.
+#
+# Plan, top to bottom:
+#   - the capacitor array: s1's DAC in the left half, s2's in the mirrored right half. Rows of one met3 bottom plate
+#     each (one binary group, a half-step unit, Cfix or a dummy row); the groups' rows are placed common-centroid
+#     about the centre row (group 0). Each s row's met4 strap runs along its row over its own plate to one spine per
+#     half at the inner end; the plate's met2 bus runs under its own plate to the outer end, where one met3 drop
+#     per net goes down to the routing channel. The half step's second unit (top on its middle plate) leaves at the
+#     outer end through a met3 pad. Dummies (top and plate on vdd) fill each row out to an outer column, and a
+#     dummy row closes the array above and below.
+#   - the d nodes' integration units, one row a side in the array's style, just above channel A;
+#   - channel A (met2 tracks): sources, drains and bulk ties of every transistor, and the array's drops;
+#   - one row of transistors (Magic's sky130 generators, one finger each, each with its own guard ring);
+#   - channel B (met2 tracks): the gates. Nets with a gate and a drain cross the row in met1 in the gaps.
+# Devices and unit counts are read from the leaf cells (design/xschem/*.cell), so a new Cfix needs no edit here.
+# Routing is li/m1/m2; m3/m4 belong to the array.
+
+drc off
+snap internal
+set ROOT [file normalize [file join [file dirname [info script]] .. ..]]
+cellname rename (UNNAMED) hauvra_slice
+load hauvra_slice
+
+# ---- parameters -------------------------------------------------------------------------------------------
+set NR   16     ;# unit positions a row (group 5's half fills one row)
+set PX   1.84   ;# unit pitch along a row: 1.0 um capm + 0.84 um (capm.2a)
+set PY   2.48   ;# row pitch: 1.0 um capm + 1.34 um (capm.11) + 0.14 um plate surround (capm.3)
+set SG   2.0    ;# centre line to each spine's inner edge: the spines 4 um apart, for little s1-s2 coupling
+set XS   1.5    ;# spine's inner edge to the first unit of a row
+set GAP  1.4    ;# between device outlines: 1.27 um between n-wells, and room for two met1 crossings
+set TP   0.8    ;# channel track pitch: 0.4 um met2 tracks, 0.4 um apart
+set DP   0.9    ;# pitch of the met3 drops at the array's outer ends
+
+# ---- the leaf cells ---------------------------------------------------------------------------------------
+# Transistors: {name type w l d g s b}, one entry a finger (nf fingers become nf parallel devices of W/nf, which
+# LVS merges). Capacitors: unit counts by instance name.
+proc readcell {name} {
+  global ROOT
+  set f [open [file join $ROOT design xschem $name.cell]]
+  set mos {}; set caps [dict create]
+  foreach line [split [read $f] \n] {
+    if {[regexp {^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s+nf=(\d+)} $line \
+           -> n d g s b t w l nf]} {
+      for {set k 0} {$k < $nf} {incr k} { lappend mos [list $n:$k $t [expr {double($w) / $nf}] $l $d $g $s $b] }
+    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1} $line -> n hi top bot]} {
+      dict set caps $n [expr {$hi eq "" ? 1 : $hi + 1}]
+    }
+  }
+  close $f
+  return [list $mos $caps]
+}
+lassign [readcell hauvra_dac] DACMOS DACCAP
+lassign [readcell hauvra_stage1] STMOS STCAP
+lassign [readcell hauvra_latch] LAMOS LACAP
+set CFIX [dict get $DACCAP CF]
+set NDINT [dict get $STCAP C1]
+puts "hauvra_slice: Cfix $CFIX units a DAC, $NDINT integration units a d node"
+
+# ---- drawing helpers (um, on the 5 nm grid) ---------------------------------------------------------------
+proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x1 y1 x2 y2} {
+  box [g [expr {min($x1,$x2)}]]um [g [expr {min($y1,$y2)}]]um [g [expr {max($x1,$x2)}]]um [g [expr {max($y1,$y2)}]]um
+  paint $layer
+}
+# via1: 0.26 um; met1 0.03 um beyond it along y, met2 along x (via.5a, met2.5, directional)
+proc v1 {x y} {
+  rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+  rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+# via2: 0.28 um; met2 0.045 um beyond it along x (via2.4a), met3 0.03 all round
+proc v2 {x y} {
+  rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+  rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+  rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+# via3: 0.32 um; met3 0.03 um beyond it along x (via3.5), met4 0.01 all round
+proc v3 {x y} {
+  rect m3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+  rect m4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+  rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Terminals for the channels: channel A (above the row) and B (below), net -> list of {x kind}; kind m1 is a
+# met1 stub from a device (or a crossing), m3 a drop from the array. Stubs are drawn once the tracks are known.
+set TERM(A) [dict create]
+set TERM(B) [dict create]
+set STUBS {}
+proc term {ch net x kind y0} {
+  global TERM STUBS
+  dict lappend TERM($ch) $net $x
+  lappend STUBS [list $ch $net $x $kind $y0]
+}
+
+# ---- the transistor row -----------------------------------------------------------------------------------
+# Each device is generated with its gate contact below and its guard ring's left side in met1 (the bulk tie).
+# The generator places the device's fixed outline's lower left at the box; its drawn outline (wells) reaches
+# 0.265 um further. From the measured centre (ox, oy) and half outline (fx, fy), the generator's geometry gives:
+# source and drain stripes at ox -/+ (l/2 + 0.145), tops at oy + fy - 0.475, w long; the gate contact
+# 0.39 um below them; the ring's met1 at ox - fx.
+set XPOS 0.0
+set GAPS {}
+set NAMECOUNT 0
+proc device {dev net {flip 0}} {
+  global XPOS GAP GAPS NAMECOUNT
+  lassign $dev name type w l d gnet s b
+  set d [dict get $net $d]; set gnet [dict get $net $gnet]; set s [dict get $net $s]; set b [dict get $net $b]
+  set inst "m[incr NAMECOUNT]"
+  set bx [expr {$XPOS + 0.265}]
+  box [g $bx]um 0um [g $bx]um 0um
+  # a device right of the axis is the mirror image: drain on the left stripe, ring tie on the right side
+  set tie [expr {$flip ? "viagr" : "viagl"}]
+  magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf 1 guard 1 topc 0 botc 1 $tie 100 \
+    full_metal 1 viasrc 100 viadrn 100 viagate 100
+  select cell $inst
+  lassign [box values] x1 y1 x2 y2
+  select clear
+  set ox [expr {($x1 + $x2) / 400.0}]; set oy [expr {($y1 + $y2) / 400.0}]
+  set fx [expr {$ox - $bx}]; set fy [expr {$oy - 0.0}]
+  set sdx [expr {$l / 2.0 + 0.145}]
+  set ytop [expr {$oy + $fy - 0.475}]
+  set m [expr {$flip ? -1 : 1}]
+  term A $s [expr {$ox - $m * $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $d [expr {$ox + $m * $sdx}] m1 [expr {$ytop - 0.1}]
+  term A $b [expr {$ox - $m * $fx}] m1 [expr {$oy + $fy - 0.2}]
+  term B $gnet $ox m1 [expr {$ytop - $w - 0.3}]
+  set right [expr {$x2 / 200.0}]
+  lappend GAPS [list $right {}]
+  set XPOS [expr {$right + $GAP}]
+  return $right
+}
+
+# Net maps: each cell's own names to the slice's.
+proc dacmap {side} {
+  set m [dict create s s$side shift shift rst_b rst_b vdd vdd vss vss h [expr {$side == 1 ? "hp" : "hn"}]]
+  foreach k {0 1 2 3 4 5} {
+    dict set m b\[$k\] [expr {$side == 1 ? "dp$k" : "dn$k"}]
+    dict set m bot$k "bot$k.$side"; dict set m x$k "x$k.$side"
+  }
+  foreach n {hb hm xh} { dict set m $n "$n.$side" }
+  return $m
+}
+set STMAP [dict create]
+foreach n {vip vin s1 s2 d1 d2 rst_b cmp_b dres vdd vss x1 x2 cmp} { dict set STMAP $n $n }
+set LAMAP [dict create]
+foreach n {d1 d2 dres_b q qb vdd vss n1 n2 out1 out2 set0 setb set clr0 clrb clr pq1 pq2} { dict set LAMAP $n "$n" }
+foreach n {n1 n2 out1 out2 set0 setb set clr0 clrb clr pq1 pq2} { dict set LAMAP $n "l.$n" }
+
+proc pick {list names} {
+  set out {}
+  foreach n $names { foreach d $list { if {[regexp "^${n}:\\d+\$" [lindex $d 0]]} { lappend out $d } } }
+  return $out
+}
+# The row, left to right: s1's DAC drivers, the latch's and stage's first side, the input pair as a
+# common-centroid quad (M1 M2 M2 M1), the second side mirrored, s2's DAC drivers.
+set L1 [pick $LAMOS {M15 M16 M17 M18 M25 M26 M23 M24 M11 M12 M9 M7 M5 M3 M1}]
+set L2 [pick $LAMOS {M2 M4 M6 M8 M10 M14 M13 M28 M27 M30 M29 M22 M21 M20 M19}]
+set S1 [pick $STMOS {M11 M5 M7 M9 M3}]
+set S2 [pick $STMOS {M4 M10 M8 M6 M12}]
+set QUAD [list {*}[lrange [pick $STMOS M1] 0 0] {*}[lrange [pick $STMOS M2] 0 0] \
+               {*}[lrange [pick $STMOS M2] 1 1] {*}[lrange [pick $STMOS M1] 1 1]]
+foreach d $DACMOS { device $d [dacmap 1] }
+foreach d $L1 { device $d $LAMAP }
+foreach d $S1 { device $d $STMAP }
+set QX0 $XPOS
+set i 0
+foreach d $QUAD { device $d $STMAP [expr {[incr i] > 2}] }
+set XC [expr {($QX0 + $XPOS - $GAP) / 2.0}]   ;# the slice's axis: the quad's centre
+foreach d $S2 { device $d $STMAP 1 }
+foreach d $L2 { device $d $LAMAP 1 }
+foreach d [lreverse $DACMOS] { device $d [dacmap 2] 1 }
+set ROWTOP 0.0
+foreach s $STUBS { set ROWTOP [expr {max($ROWTOP, [lindex $s 4] + 0.3)}] }
+set ROWBOT -0.3
+foreach s $STUBS { if {[lindex $s 0] eq "B"} { set ROWBOT [expr {min($ROWBOT, [lindex $s 4] - 0.3)}] } }
+
+# The mirror image of each net: the row is drawn symmetric about the axis, and so are the crossings and tracks.
+proc mir {net} {
+  foreach {a b} {s1 s2 d1 d2 vip vin x1 x2 q qb hp hn l.out1 l.out2 l.n1 l.n2 l.set0 l.clr0 l.setb l.clrb
+                 l.set l.clr l.pq1 l.pq2 dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5} {
+    if {$net eq $a} { return $b }; if {$net eq $b} { return $a }
+  }
+  if {[regexp {^(.*)\.([12])$} $net -> base side]} { return "$base.[expr {3 - $side}]" }
+  return $net
+}
+# Nets with a gate and a source or drain cross the row in met1, in a gap near their terminals' mean; the mirror
+# net crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap).
+set GAPS [lrange $GAPS 0 end-1]
+set NG [llength $GAPS]
+set done {}
+foreach net [lsort [dict keys $TERM(B)]] {
+  if {![dict exists $TERM(A) $net] || $net in $done} continue
+  set pn [mir $net]
+  lappend done $net $pn
+  set xs [concat [dict get $TERM(A) $net] [dict get $TERM(B) $net]]
+  set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+  set best -1; set bd 1e9
+  for {set i 0} {$i < $NG} {incr i} {
+    lassign [lindex $GAPS $i] gx used
+    foreach off {0.45 0.95} {
+      set moff [expr {$off == 0.45 ? 0.95 : 0.45}]; set mi [expr {$NG - 1 - $i}]
+      if {$off in $used} continue
+      if {$pn ne $net && ($moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off))} continue
+      if {abs($gx + $off - $mean) < $bd} { set bd [expr {abs($gx + $off - $mean)}]; set best [list $i $off] }
+    }
+  }
+  lassign $best i off
+  set x [expr {[lindex $GAPS $i 0] + $off}]
+  lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
+  term A $net $x jump 0; dict lappend TERM(B) $net $x
+  if {$pn ne $net} {
+    set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
+    lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
+    set x [expr {[lindex $GAPS $mi 0] + $moff}]
+    term A $pn $x jump 0; dict lappend TERM(B) $pn $x
+  }
+}
+
+# ---- the capacitor array ----------------------------------------------------------------------------------
+# Rows, bottom to top, the same in both halves: {units plate top}; top s leaves through the spine, any other top
+# through the outer pad. Group k's two rows sit at equal distances above and below group 0's row.
+set below {}; set above {}
+foreach k {4 5 3 2 1} {
+  set n [dict get $DACCAP C$k]
+  lappend below [list [expr {$n / 2}] bot$k s]; lappend above [list [expr {$n - $n / 2}] bot$k s]
+}
+lappend above {1 hm s}; lappend below {1 hb hm}          ;# half step: CH1 on s, CH2 on the middle plate
+set left $CFIX
+set i 0
+while {$left > 0} {
+  set n [expr {min($NR, $left)}]; incr left -$n
+  if {$i % 2} { lappend above [list $n vdd s] } else { lappend below [list $n vdd s] }
+  incr i
+}
+set ROWS [list [list [expr {$NR + 2}] vdd vdd]]
+foreach r [lreverse $below] { lappend ROWS $r }
+lappend ROWS [list [dict get $DACCAP C0] bot0 s]
+foreach r $above { lappend ROWS $r }
+lappend ROWS [list [expr {$NR + 2}] vdd vdd]
+set NROWS [llength $ROWS]
+
+# Drop order at each outer end, innermost first, and the x of every drop (the spines' included): their
+# terminals in channel A are known before the array's height is.
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
+set U0 [expr {$SG + $XS}]
+set UEND [expr {$U0 + ($NR + 1) * $PX + 1.0}]   ;# the outer dummy column
+set UDROP [expr {$UEND + 0.64 + 1.5 + 0.6 + 1.0}]
+# x of a half-coordinate u (distance from the axis) on side 1 (left) or 2 (right)
+proc hx {side u} { global XC; return [expr {$side == 1 ? $XC - $u : $XC + $u}] }
+proc hrect {side layer u1 y1 u2 y2} { rect $layer [hx $side $u1] $y1 [hx $side $u2] $y2 }
+proc netof {side n} {
+  if {$n in {vdd vss}} { return $n }
+  if {$n eq "s"} { return s$side }
+  if {$n eq "d"} { return d$side }
+  return "$n.$side"
+}
+set UD [expr {$U0 + ($NDINT - 1) * $PX + 1.0}]   ;# the d row's last capm edge
+set DROPX [dict create]
+for {set side 1} {$side <= 2} {incr side} {
+  dict set DROPX $side:s$side [hx $side [expr {$SG + 0.42}]]
+  # the d row below the array: its top's pad and its plate's end go straight down to channel A
+  dict set DROPX $side:d$side [hx $side [expr {$UD + 1.8}]]
+  dict set DROPX $side:vss [hx $side [expr {$UD + 0.44}]]
+  foreach r $ROWS {
+    foreach n [lrange $r 1 2] {
+      if {$n eq "s"} continue
+      dict set DROPX $side:[netof $side $n] [hx $side [expr {$UDROP + [lsearch $DROPS $n] * $DP}]]
+    }
+  }
+}
+dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A) $net $x }
+
+# ---- channels: left-edge track assignment -----------------------------------------------------------------
+# Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
+# adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
+proc channel {ch y0 dir} {
+  global TERM TP
+  set span [dict create]
+  dict for {net xs} $TERM($ch) { dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
+  set items {}; set done {}
+  foreach net [dict keys $span] {
+    if {$net in $done} continue
+    set pn [mir $net]; lappend done $net $pn
+    lassign [dict get $span $net] lo hi
+    if {$pn eq $net || ![dict exists $span $pn]} { lappend items [list $lo [list [list [list $net $lo $hi]]]]; continue }
+    lassign [dict get $span $pn] plo phi
+    if {$hi + 1.0 < $plo || $phi + 1.0 < $lo} {
+      lappend items [list [expr {min($lo, $plo)}] [list [list [list $net $lo $hi] [list $pn $plo $phi]]]]
+    } else {
+      lappend items [list [expr {min($lo, $plo)}] [list [list [list $net $lo $hi]] [list [list $pn $plo $phi]]]]
+    }
+  }
+  # Pairs that cross the axis go first, each on two tracks of its own with an empty track after it, so that both
+  # nets of a pair see the same neighbours; the rest packs above them.
+  set tracks {}; set ty [dict create]
+  set cross {}; set rest {}
+  foreach it [lsort -real -index 0 $items] {
+    if {[llength [lindex $it 1]] == 2} { lappend cross $it } else { lappend rest $it }
+  }
+  foreach it $cross { lappend tracks {{-1e9 1e9}} {{-1e9 1e9}} {{-1e9 1e9}} }
+  set k 0
+  foreach it $cross {
+    foreach layer [lindex $it 1] {
+      lassign [lindex $layer 0] net lo hi
+      set y [expr {$y0 + $dir * $k * $TP}]
+      dict set ty $net $y
+      rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+      incr k
+    }
+    incr k
+  }
+  foreach it $rest {
+    set layers [lindex $it 1]
+    for {set t 0} {1} {incr t} {
+      set ok 1
+      for {set k 0} {$k < [llength $layers]} {incr k} {
+        foreach iv [lindex $layers $k] {
+          lassign $iv net lo hi
+          foreach used [lindex [concat $tracks [lrepeat [expr {$t + $k + 1}] {}]] [expr {$t + $k}]] {
+            lassign $used ulo uhi
+            if {!($hi + 1.0 < $ulo || $uhi + 1.0 < $lo)} { set ok 0 }
+          }
+        }
+      }
+      if {$ok} break
+    }
+    for {set k 0} {$k < [llength $layers]} {incr k} {
+      while {[llength $tracks] <= $t + $k} { lappend tracks {} }
+      foreach iv [lindex $layers $k] {
+        lassign $iv net lo hi
+        lset tracks [expr {$t + $k}] [concat [lindex $tracks [expr {$t + $k}]] [list [list $lo $hi]]]
+        set y [expr {$y0 + $dir * ($t + $k) * $TP}]
+        dict set ty $net $y
+        rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+      }
+    }
+  }
+  return [list $ty [llength $tracks]]
+}
+lassign [channel A [expr {$ROWTOP + 0.6}] 1] YTA NA
+lassign [channel B [expr {$ROWBOT - 0.6}] -1] YTB NB
+puts "hauvra_slice: channel A $NA tracks, channel B $NB tracks, array $NROWS rows a half"
+
+# Drop order at each outer end, innermost first.
+set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
+set YD [expr {$ROWTOP + 0.6 + $NA * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A
+set YA [expr {$YD + $PY}]                          ;# the array's bottom row
+
+set DROPTOP [dict create]
+for {set side 1} {$side <= 2} {incr side} {
+  set slo 1e9; set shi -1e9
+  for {set r 0} {$r < $NROWS} {incr r} {
+    lassign [lindex $ROWS $r] n plate top
+    set y [expr {$YA + $r * $PY}]
+    set ue [expr {$U0 + ($n - 1) * $PX + 1.0}]
+    hrect $side m3 [expr {$U0 - 0.14}] [expr {$y - 0.14}] [expr {$ue + 0.64}] [expr {$y + 1.14}]   ;# plate (capm.3)
+    for {set i 0} {$i < $n} {incr i} {
+      set u [expr {$U0 + $i * $PX}]
+      hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+      hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]   ;# capm.4
+      # via2 to the plate's bus in the gap after each unit, 0.28 um from the capm (capm.8 asks 0.1)
+      set uv [expr {$i < $n - 1 ? $u + 1.42 : $u + 1.38}]
+      hrect $side via2 [expr {$uv - 0.14}] [expr {$y + 0.06}] [expr {$uv + 0.14}] [expr {$y + 0.34}]
+    }
+    # the plate's met2 bus under its own plate (low band), out to its net's drop
+    set ud [expr {$UDROP + [lsearch $DROPS $plate] * $DP}]
+    hrect $side m2 [expr {$U0 + 1.0}] [expr {$y + 0.03}] [expr {$ud + 0.19}] [expr {$y + 0.37}]
+    set pn [netof $side $plate]
+    v2 [hx $side $ud] [expr {$y + 0.2}]
+    dict lappend DROPTOP $side:$pn [expr {$y + 0.2}]
+    if {$top eq "s"} {
+      # strap along the row over its own plate, from the spine
+      hrect $side m4 $SG [expr {$y + 0.08}] [expr {$ue - 0.08}] [expr {$y + 0.92}]
+      set slo [expr {min($slo, $y)}]; set shi [expr {max($shi, $y + 1.0)}]
+      # dummies fill the row out to position NR + 1 (the ring's outer column), one position apart from the group
+      # (capm.2b, 1.2 um between plates): their own plate, the top tied to it by a via3 beyond the last dummy, and
+      # the plate to vdd by the high band
+      set ud0 [expr {$U0 + ($n + 1) * $PX}]
+      set ude [expr {$U0 + ($NR + 1) * $PX + 1.0}]
+      hrect $side m3 [expr {$ud0 - 0.14}] [expr {$y - 0.14}] [expr {$ude + 0.64}] [expr {$y + 1.14}]
+      for {set u $ud0} {$u < $ude} {set u [expr {$u + $PX}]} {
+        hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+        hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]
+      }
+      hrect $side m4 [expr {$ud0 + 0.08}] [expr {$y + 0.08}] [expr {$ude + 0.56}] [expr {$y + 0.92}]
+      v3 [hx $side [expr {$ude + 0.38}]] [expr {$y + 0.3}]
+      v2 [hx $side [expr {$ude + 0.38}]] [expr {$y + 0.78}]
+      set uv [expr {$UDROP + [lsearch $DROPS vdd] * $DP}]
+      hrect $side m2 [expr {$ude + 0.19}] [expr {$y + 0.62}] [expr {$uv + 0.19}] [expr {$y + 0.96}]
+      v2 [hx $side $uv] [expr {$y + 0.78}]
+      dict lappend DROPTOP $side:vdd [expr {$y + 0.78}]
+    } else {
+      # strap out at the outer end to a met3 pad 1.5 um beyond the last capm (capm.11), then the high band
+      set pu [expr {$ue + 1.5}]
+      hrect $side m4 [expr {$U0 + 0.08}] [expr {$y + 0.08}] [expr {$pu + 0.6}] [expr {$y + 0.92}]
+      hrect $side m3 $pu [expr {$y + 0.1}] [expr {$pu + 0.6}] [expr {$y + 1.0}]
+      v3 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.32}]
+      v2 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.78}]
+      set ut [expr {$UDROP + [lsearch $DROPS $top] * $DP}]
+      hrect $side m2 [expr {$pu + 0.1}] [expr {$y + 0.62}] [expr {$ut + 0.19}] [expr {$y + 0.96}]
+      v2 [hx $side $ut] [expr {$y + 0.78}]
+      dict lappend DROPTOP $side:[netof $side $top] [expr {$y + 0.78}]
+    }
+  }
+  # the spine, down below the array to a via3 and a met3 drop into channel A
+  set ysp [expr {$YD - 2.0}]
+  hrect $side m4 $SG $ysp [expr {$SG + 0.84}] $shi
+  v3 [hx $side [expr {$SG + 0.42}]] $ysp
+  dict lappend DROPTOP $side:s$side $ysp
+}
+# The integration units of d1 (left) and d2 (right), in the array's style, between the array and channel A, so
+# that d's wiring stays short: a row of NDINT units on a vss plate, the top strap out to a met3 pad at the outer
+# end, the pad and the plate's end each one met3 line down to channel A.
+for {set side 1} {$side <= 2} {incr side} {
+  set y $YD
+  hrect $side m3 [expr {$U0 - 0.14}] [expr {$y - 0.14}] [expr {$UD + 0.64}] [expr {$y + 1.14}]
+  for {set i 0} {$i < $NDINT} {incr i} {
+    set u [expr {$U0 + $i * $PX}]
+    hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
+    hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]
+  }
+  set pu [expr {$UD + 1.5}]
+  hrect $side m4 [expr {$U0 + 0.08}] [expr {$y + 0.08}] [expr {$pu + 0.6}] [expr {$y + 0.92}]
+  hrect $side m3 $pu [expr {$y + 0.1}] [expr {$pu + 0.6}] [expr {$y + 1.0}]
+  v3 [hx $side [expr {$pu + 0.3}]] [expr {$y + 0.5}]
+  dict lappend DROPTOP $side:d$side [expr {$y + 0.5}]
+  hrect $side m3 [expr {$UD + 0.24}] [expr {$y + 0.5}] [expr {$UD + 0.64}] $y
+  dict lappend DROPTOP $side:vss $y
+}
+
+# each drop: one met3 line from its highest row down to its track in channel A
+dict for {key ys} $DROPTOP {
+  lassign [split $key :] side net
+  set x [dict get $DROPX $key]; set y [dict get $YTA $net]
+  rect m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
+  v2 $x $y
+}
+
+foreach s $STUBS {
+  lassign $s ch net x kind y0
+  if {$ch eq "A"} { set y [dict get $YTA $net] } else { set y [dict get $YTB $net] }
+  if {$kind eq "jump"} {
+    set yb [dict get $YTB $net]
+    rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $y
+    v1 $x $y; v1 $x $yb
+  } else {
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y0
+    v1 $x $y
+  }
+}
+
+# ---- labels: the ports in the schematic's order, then the probe nodes ------------------------------------
+set PORTS {vip vin rst_b shift cmp_b dres dres_b dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 hp hn q qb vdd vss}
+proc lab {net idx} {
+  global YTA YTB TERM
+  if {[dict exists $YTA $net]} { set y [dict get $YTA $net]; set xs [dict get $TERM(A) $net] } \
+  else { set y [dict get $YTB $net]; set xs [dict get $TERM(B) $net] }
+  set x [tcl::mathfunc::min {*}$xs]
+  box [g [expr {$x - 0.2}]]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.2}]]um
+  label $net c metal2
+  if {$idx > 0} { port make $idx }
+}
+set i 0
+foreach p $PORTS { lab $p [incr i] }
+foreach p {s1 s2 d1 d2} { lab $p 0 }
+
+select top cell
+save hauvra_slice
+writeall force
+gds write hauvra_slice.gds
+if {[info exists env(SLICE_DRC)]} {
+  drc on; select top cell; drc catchup; drc check; drc catchup
+  puts "hauvra_slice: Magic DRC [drc list count total] errors"
+  drc listall why
+}
+quit -noprompt
