@@ -34,17 +34,19 @@ set DP   0.9    ;# pitch of the met3 drops at the array's outer ends
 
 # ---- the leaf cells ---------------------------------------------------------------------------------------
 # Transistors: {name type w l d g s b}, one entry a finger (nf fingers become nf parallel devices of W/nf, which
-# LVS merges). Capacitors: unit counts by instance name.
+# LVS merges). Capacitors: unit counts by instance name, and each one's width in CAPW.
+set CAPW [dict create]
 proc readcell {name} {
-  global ROOT
+  global ROOT CAPW
   set f [open [file join $ROOT design xschem $name.cell]]
   set mos {}; set caps [dict create]
   foreach line [split [read $f] \n] {
     if {[regexp {^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s+nf=(\d+)} $line \
            -> n d g s b t w l nf]} {
       for {set k 0} {$k < $nf} {incr k} { lappend mos [list $n:$k $t [expr {double($w) / $nf}] $l $d $g $s $b] }
-    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1} $line -> n hi top bot]} {
+    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1\s+W=(\S+)\s+L=1\s} $line -> n hi top bot w]} {
       dict set caps $n [expr {$hi eq "" ? 1 : $hi + 1}]
+      dict set CAPW $name.$n $w
     }
   }
   close $f
@@ -225,7 +227,9 @@ foreach k {4 5 3 2 1} {
   set n [dict get $DACCAP C$k]
   lappend below [list [expr {$n / 2}] bot$k s]; lappend above [list [expr {$n - $n / 2}] bot$k s]
 }
-lappend above {1 hm s}; lappend below {1 hb hm}          ;# half step: CH1 on s, CH2 on the middle plate
+# half step: CH1 on s, CH2 on the middle plate, CH2 as wide as its description says (1.2 um: it makes up for the
+# middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given
+lappend above {1 hm s}; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
 set left $CFIX
 set i 0
 while {$left > 0} {
@@ -351,16 +355,17 @@ set DROPTOP [dict create]
 for {set side 1} {$side <= 2} {incr side} {
   set slo 1e9; set shi -1e9
   for {set r 0} {$r < $NROWS} {incr r} {
-    lassign [lindex $ROWS $r] n plate top
+    lassign [lindex $ROWS $r] n plate top wu
+    if {$wu eq ""} { set wu 1.0 }
     set y [expr {$YA + $r * $PY}]
-    set ue [expr {$U0 + ($n - 1) * $PX + 1.0}]
+    set ue [expr {$U0 + ($n - 1) * $PX + $wu}]
     hrect $side m3 [expr {$U0 - 0.14}] [expr {$y - 0.14}] [expr {$ue + 0.64}] [expr {$y + 1.14}]   ;# plate (capm.3)
     for {set i 0} {$i < $n} {incr i} {
       set u [expr {$U0 + $i * $PX}]
-      hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
-      hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]   ;# capm.4
+      hrect $side mimcap $u $y [expr {$u + $wu}] [expr {$y + 1}]
+      hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + $wu - 0.08}] [expr {$y + 0.92}]   ;# capm.4
       # via2 to the plate's bus in the gap after each unit, 0.28 um from the capm (capm.8 asks 0.1)
-      set uv [expr {$i < $n - 1 ? $u + 1.42 : $u + 1.38}]
+      set uv [expr {$i < $n - 1 ? $u + $wu + 0.42 : $u + $wu + 0.38}]
       hrect $side via2 [expr {$uv - 0.14}] [expr {$y + 0.06}] [expr {$uv + 0.14}] [expr {$y + 0.34}]
     }
     # the plate's met2 bus under its own plate (low band), out to its net's drop
