@@ -109,8 +109,8 @@ vlrb ldres_b 0 -1
 * the slice that runs the compares
 xst vip vin s1 s2 d1 d2 rst_b cmp_b dres vdd 0 hauvra_stage1
 xl d1 d2 dres_b q qb vdd 0 hauvra_latch
-xdp s1 dp5 dp4 dp3 dp2 dp1 dp0 shift vdd 0 hauvra_dac
-xdn s2 dn5 dn4 dn3 dn2 dn1 dn0 shift vdd 0 hauvra_dac
+xdp s1 dp5 dp4 dp3 dp2 dp1 dp0 0 shift rst_b vdd 0 hauvra_dac
+xdn s2 dn5 dn4 dn3 dn2 dn1 dn0 0 shift rst_b vdd 0 hauvra_dac
 * the stage frozen at the trip instant, and the latch whose input devices' noise is counted
 xsf fvip fvin fs1 fs2 fd1 fd2 frst_b fcmp_b fdres vdd 0 hauvra_stage1
 xlf ld1 ld2 ldres_b lq lqb vdd 0 hauvra_latch
