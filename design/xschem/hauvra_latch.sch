@@ -330,7 +330,7 @@ N 1780 450 1820 450 {lab=vss}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=M25
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 1820 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {set rises when out2 falls} 1830 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 750 0 0 {name=M26
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -460,7 +460,7 @@ N 1780 1350 1820 1350 {lab=vss}
 C {devices/lab_pin.sym} 1820 1350 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1500 0 0 {name=M29
 L=0.15
-W=0.84
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -482,7 +482,7 @@ C {devices/lab_pin.sym} 1820 1500 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {the mirror of M25} 1830 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 1650 0 0 {name=M30
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -501,10 +501,10 @@ N 1780 1680 1820 1680 {lab=vss}
 C {devices/lab_pin.sym} 1820 1680 0 1 {name=l87 sig_type=std_logic lab=vss}
 N 1780 1650 1820 1650 {lab=vss}
 C {devices/lab_pin.sym} 1820 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb). Both inputs low (reset) hold the last decision.} 2220 -220 0 0 0.25 0.25 {}
+T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb). Both inputs low (reset) hold the last decision. Twice the minimum, with set and clr's last inverters: q carries 34 fF of the drawn slice's wiring (extracted), and at the minimum sizes q rose 0.8 ns after set, past the sampling edge} 2220 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=M15
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -526,7 +526,7 @@ C {devices/lab_pin.sym} 2340 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {NOR qb, series PMOS (twice the width)} 2350 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 150 0 0 {name=M16
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 2340 150 0 1 {name=l96 sig_type=std_logic lab=vdd}
 T {NOR qb, series PMOS} 2350 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 300 0 0 {name=M17
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -570,7 +570,7 @@ C {devices/lab_pin.sym} 2340 300 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {NOR qb} 2350 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 450 0 0 {name=M18
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -592,7 +592,7 @@ C {devices/lab_pin.sym} 2340 450 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {NOR qb} 2350 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 600 0 0 {name=M19
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -614,7 +614,7 @@ C {devices/lab_pin.sym} 2340 600 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {NOR q, series PMOS} 2350 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 750 0 0 {name=M20
 L=0.15
-W=1.68
+W=3.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -636,7 +636,7 @@ C {devices/lab_pin.sym} 2340 750 0 1 {name=l112 sig_type=std_logic lab=vdd}
 T {NOR q, series PMOS} 2350 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 900 0 0 {name=M21
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -658,7 +658,7 @@ C {devices/lab_pin.sym} 2340 900 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {NOR q} 2350 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 1050 0 0 {name=M22
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -153,3 +153,74 @@ Each design failure met while building the quantizer, with its cause and its fix
   100, nor when the node's name is no .param.
 - **Fix:** hauvra_quantizer and the logic's wrapper (hauvra_cal_ngspice) take vdd and vss right after their control
   ports, so no port past the 100th shares a name with a parameter.
+
+## 13. The first stage redesigned for a step that follows VDD (R8) and for no memory (R9)
+- **Seen:** the landed stage's normalised step (the step over 30 codes of comparator 3 in the whole quantizer over
+  VDD/360; `step` bench of benches/design.toml, schematic, one run a corner) moved with the corner, and its memory
+  reached 4 mV at ss_hot:
+
+  | stage | sign | tt | ss_cold | ss_hot | ff_cold | memory mV tt/ss_cold/ss_hot/ff_cold |
+  |---|---|---|---|---|---|---|
+  | landed: PMOS compare switch 4/0.35 between s and the pair's source ps, pair 4/0.5, n-well at vdd | + | 0.9957 | -2.5 % | +0.9 % | not run | 0.0 / 0.7 / -4.0 / - |
+  | | - | 0.9950 | -6.3 % | +5.7 % | | |
+
+  Both signs move apart because the threshold at code 0 itself carries the memory (th(0) -2.6 mV at ss_cold,
+  +3.4 mV at ss_hot).
+- **Mechanisms, separated** (single-device operating points at each corner, and the step bench at corners that
+  move one thing at a time):
+  - the pair's drain dependence: 1 + gds/gm of pfet_01v8_lvt 4/1 is 1.015 to 1.018 with d low at every corner, but
+    1.05 to 1.13 at d = 0.7 V and 1.22 to 1.49 at 0.9 V, where the latch trips; the pair's vdsat is 0.55 V at
+    ss_cold and 0.76 to 0.83 V elsewhere, so the device nears triode at the decision, least at ss_cold and most
+    when hot. At L = 0.5 um gds/gm is 4.3 to 5.0 % with d low and 7 to 13 % at 0.7 V;
+  - the body effect with the n-well at vdd: gmbs/gm 0.10 (ff) to 0.145 (ss) at L = 0.5 um;
+  - the source switch's drop: the landed 4/0.35 adds 12 to 16 % to k and moves with the corner; 16/0.35 adds 1.1
+    to 1.5 %;
+  - capacitance on s that does not follow the MIM corners (the pair's gate while it sits on s, junctions, the
+    array's wiring): 3.2 % of Ctot at tt for the stage alone, 2.4 % at cap high, 4.3 % at cap low;
+  - the chosen stage (below) at corners that move one thing from tt: cap low -1.7 %, -40 C -2.7 %, 1.89 V -0.3 %,
+    ff devices +1.3 %; ss devices at 85 C with cap high and 1.71 V +3.0 %. Temperature (about +0.04 % a kelvin, the
+    drain dependence) and the cap corner (the non-tracking share) dominate.
+- **Variants**, each at the four corners (normalised step, and its spread against tt; runs of the step bench on
+  copies of the project, schematic; the rows marked "fine" with a 10 ps / 40 ps or 5 ps / 20 ps time step and no
+  device bypass, the others with the bench's earlier 20 ps / 100 ps and bypass, see note 14):
+
+  | family | variant (pair; switch) | tt (+ / -) | ss_cold | ss_hot | ff_cold | memory mV | other |
+  |---|---|---|---|---|---|---|---|
+  | source switch, pair's n-well on ps, ps held at vss in reset | 4/1.5; 8/0.35 | 0.636 / 0.584 | -0.0 / +2.6 % | -4.8 / +6.1 % | not run | 1.0 / 0 / 0 / - | the channel formed from ps = 0 kicked vip, vin |
+  | | 2/1; 8/0.35 | 0.698 / 0.755 | +2.7 / -5.1 % | +6.2 / -2.1 % | +4.8 / -2.8 % | 0.5 / 0.2 / 0 / -3.3 | latch kickback: decisions not monotonic near the threshold |
+  | | 4/1; 8/0.35 | 0.685 / 0.700 | +2.9 / -10.3 % | -0.3 / +10.3 % | not run | 0 | |
+  | | 4/0.5; 16/0.35 | 0.784 / 0.783 | -3.7 / -5.3 % | +1.7 / +1.8 % | -4.7 / -4.5 % | 0 at all four | |
+  | | 6/0.75; 16/0.35 | 0.689 / 0.688 | +1.3 / +0.7 % | +3.2 / +3.4 % | -4.0 / -3.6 % | 0.1 / 0.3 / 0 / 0 | 723 uA at tt (limit 550): ps recharged from vss each compare |
+  | | 8/1; 16/0.35 | 0.549 / 0.550 | +0.4 / -5.7 % | 0.0 / 0.0 % | -0.4 / -0.4 % | 0 | k = 0.76; the tuning bench could not run at ss_cold; 717 to 721 uA |
+  | | 1.4/1.5 | 0.750 / 0.709 | no decision | not run | not run | 1.1 at tt | latch too slow |
+  | pair's source and n-well on s, compare switch on the drain side | 2/1; nfet 1/0.15 | not run | no response | not run | 0.760 / 0.724 | | nfet switch cuts off once d passes 0.7 V at ss_cold |
+  | | 2/1; TG of standard devices | 0.704 / 0.870 | +18.8 / -3.9 % | not run | not run | 0 / 0.6 | dead band |
+  | | 2/1; lvt TG (n 1/0.15, p 2/0.35) | 0.734 / 0.804 | +1.3 / -9.9 % | +1.9 / -5.1 % | +17.5 / -14.1 % | 4.1 / 0.4 / 0 / 0.2 | erratic decisions near the threshold |
+  | | 2/2; lvt TG | not run | no response | stale q | not run | | |
+  | | **4/1; lvt TG (n 2/0.15, p 4/0.35)**, fine | 0.7130 / 0.7123 | -0.2 / +0.0 % | +3.0 % | -4.3 % | 0 / 0 / 0 / 0 | chosen; 0.75 mV noise, 499.5 uA, delay 1.53 ns at ss_cold |
+  | | same, latch inputs nfet_01v8_lvt, fine | 0.692 | no decision | +3.5 % | -5.2 % | 0 | third attempt at the spread: worse |
+  | | 8/1; nfet 2/0.15 (the review's row, again) | | +0.2 % | +5.2 % | | | the nfet's drop at ss_hot (0.37 V) and vdsat 0.74 V: 1 + gds/gm 1.139 against 1.078 at tt |
+
+- **Chosen:** the pair's source and n-well on s (no body effect, no switch in the source path), pfet_01v8_lvt 4/1 in
+  two fingers (W L = 4 um2: sigma about 7.7 mV), and a transmission gate of lvt devices between its drain x and d
+  as the compare switch, gated by cmp_b and by cmp from an inverter inside the stage. With the switch open, x is
+  pulled up to s by the pair's own channel, so no node of the stage floats: memory 0.0 mV at all four corners in
+  the step bench. k = 0.99 at tt, so the DAC was set again to 343 units (63 + Cfix 280), with the array tile's
+  wiring as wire loads (make tile).
+- **State:** the normalised step holds at ss_cold (-0.2 %) but not at ss_hot (+3.0 %) or ff_cold (-4.3 %), against
+  +-1.5 %: three families and the latch variant were tried, each recorded above; none holds at all four corners.
+  The rest is the pair near triode at the latch's trip (temperature) and the stage's non-tracking share of s (the
+  cap corner). What would attack both, not tried here: a latch that trips at a lower d (a lower-threshold latch
+  input failed to decide at ss_cold), or a cascode held at a fixed drop below s, so that the pair stays saturated
+  up to the trip. The rows gain_error, quantizer_thresholds and threshold_error carry the result at the corners.
+
+## 14. Decisions near the threshold moved with the solver's settings
+- **Seen:** in the step bench, the same stage gave th(0) = +1.15 mV at tt and -8.45 mV at ss_cold with ngspice's
+  device bypass and a 20 ps / 100 ps time step, against -0.05 and +0.05 mV (the circuit is mirror-symmetric at
+  code 0, so 0 is the answer) with 5 ps / 20 ps and no bypass; bypass alone moved the step over 30 codes by 1.3 %
+  at tt, and one variant's th(0) by 27 mV at ff_cold. The memory figure moved with it (0.9 mV against 0.0).
+- **Cause:** bypass skips re-evaluating a device whose terminals moved less than a tolerance, and a 100 ps step
+  spans much of the 0.3 ns integration: both blur the few-millivolt imbalance that the latch amplifies.
+- **Fix:** the decision bench (hauvra/qbench.py) runs with a 10 ps / 40 ps step and no bypass. At ff_cold its
+  thresholds agree with 5 ps / 20 ps within 0.4 mV (th(+-30) 107.6 against 107.2 mV, th(0) 0.05 mV both) at 0.66
+  of that run's time and 1.2 times the old settings' (195 s, 295 s and 162 s for the same 58 decisions).
