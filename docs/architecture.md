@@ -31,7 +31,7 @@ two levels above them are hand-written SPICE (design/spice).
 |---|---|---|---|
 | hauvra_mux | xschem | inp inn vcm cal vip vin | cal = 0: two TGs pass inp→vip, inn→vin. cal = 1: break-before-make, the pass TGs open first, then two TGs tie vip and vin to vcm (R1). |
 | hauvra_phasegen | xschem | clk rst_b shift cmp_b dres dres_b | The phases of section 4 from clk, by gate delays, each edge started by the one before it read back from its driven line. |
-| hauvra_stage1 | xschem | vip vin s1 s2 d1 d2 rst_b cmp_b dres | pfet_01v8_lvt input pair (R4) fed from s1, s2; precharge s1, s2 → vdd while rst_b is low; the pair conducts only while cmp_b is low; d1, d2 → vss while dres is high. Every internal node is driven to a fixed level each cycle (R9), and the step's gain k holds over corners (section 3, R8). The design note on the stage's variants gives the choice. |
+| hauvra_stage1 | xschem | vip vin s1 s2 d1 d2 rst_b cmp_b dres | pfet_01v8_lvt input pair (R4) with its source and n-well on s1, s2 (no body effect, no switch in the source path); the compare switch is a transmission gate of lvt devices between each device's drain x and its d node, closed while cmp_b is low (cmp from an inverter inside the stage); precharge s1, s2 → vdd while rst_b is low; d1, d2 → vss while dres is high. With the switch open, x is pulled up to s by the pair's own channel, so no node floats (R9). The design notes on the stage's variants give the choice and its spread over corners (R8). |
 | hauvra_latch | xschem | d1 d2 dres_b q qb | NMOS inputs on d1, d2 and a cross-coupled pair, outputs precharged high while dres_b is low; three inverters a side and a NOR SR latch hold q through reset. |
 | hauvra_dac | xschem | s b[5:0] h shift rst_b | 63 units in binary groups, a half step (two units in series) and Cfix units on the top plate s. Bottom plates sit at vdd until shift; then NAND(shift, b_k) pulls group k to vss. Step-down only, never above vdd. |
 | hauvra_slice | SPICE | vip vin rst_b shift cmp_b dres dres_b dp[5:0] dn[5:0] hp hn q qb | stage1 + latch + dac(s1; dp, hp) + dac(s2; dn, hn). |
@@ -134,7 +134,9 @@ on (R14). Not built yet (signoff/pending).
 | step | command (Python), design runs only | as trim | norm_step_p, norm_step_m, memory_mv |
 
 The project's own rows in signoff/hauvra.toml: `quantizer_thresholds` (≤ 12 mV, R2), `gain_error` (≤ 4.5 mV, R3),
-`timing_slack` (≥ 0.3 ns, R7), `memory` (≤ 0.5 mV, R9, R12), `search_residual` (≤ 0.5 step, R12).
+`timing_slack` (≥ 0.3 ns, R7), `memory` (≤ 0.5 mV, R9, R12), `search_residual` (≤ 0.5 step, R12). The drawn slice has
+its own configuration, signoff/slice.toml (kind analog: DRC, LVS, C extraction and the row `slice_decides` on the
+extracted slice alone).
 
 Every command bench runs one ngspice session and one running transient a run: each decision is a clock cycle of the
 running quantizer, with its stimuli set in the reset half before it (R5, R10). The whole `signoff run` aims at 30

@@ -224,3 +224,23 @@ Each design failure met while building the quantizer, with its cause and its fix
 - **Fix:** the decision bench (hauvra/qbench.py) runs with a 10 ps / 40 ps step and no bypass. At ff_cold its
   thresholds agree with 5 ps / 20 ps within 0.4 mV (th(+-30) 107.6 against 107.2 mV, th(0) 0.05 mV both) at 0.66
   of that run's time and 1.2 times the old settings' (195 s, 295 s and 162 s for the same 58 decisions).
+
+## 15. The drawn slice decided too late at ss_cold
+- **Seen:** with the slice as drawn and extracted (C only, `signoff extract signoff/slice.toml`) in the whole
+  quantizer, the step bench ran at tt (normalised step 1.016 with Cfix 280, th(0) +1.65 mV from the layout's own
+  asymmetry, memory -0.1 mV) but stopped at ss_cold in its first decision: q was still low when the clock sampled
+  it, though the latch had decided 1. A two-cycle transient at ss_cold (+20 mV in the second cycle) read the clock
+  fall to dres at 2.8 ns, the latch deciding 1.4 ns after dres, and set reaching the SR latch 0.7 ns after that: the
+  whole half period.
+- **Cause:** the drawn slice's wiring against the schematic's estimates: the latch's outputs 25 fF each (1 fF
+  estimated), q and qb 34 fF (5 fF), d1 and d2 23 fF beyond their MIM units (2 fF), and on the phase lines 70 fF
+  (shift) and 40 fF (rst_b) a slice. The transistors sit in one 380 um row with two routing channels, so the latch's
+  internal nets and the phase lines run long. At tt the clock fall to dres had grown from 1.95 ns to 3.07 ns.
+- **Fix, first part (kept):** the phase generator's rst_b and shift drivers upsized (14/7 and 20/10 from 5/2.5 and
+  8/4, with their buffers), its delay taps shortened (L = 0.35 and 0.25 um from 0.5 and 0.35), and the SR latch at
+  twice the minimum: on the extracted slices at tt the clock fall to dres went from 3.07 to 2.16 ns and q rose 1.8 ns
+  after dres at +20 mV; at ss_cold the clock fall to dres is still 2.8 ns.
+- **State:** the whole-quantizer benches of the sign-off still simulate the schematic slice; the extracted slice is
+  judged alone in signoff/slice.toml (DRC, LVS, extraction, its row slice_decides at the four corners). The layout
+  needs the latch and the d nodes drawn compact beside the stage, with short phase lines (signoff/pending,
+  slice_extracted).

@@ -1,7 +1,7 @@
 # Hauvra: the project's review table
 
-The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R12 of the
-later review, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
+The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R13 of the
+later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
 under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
 which names the run.
 
@@ -14,4 +14,9 @@ which names the run.
 | R5: the benches do not fit 30 minutes | one ngspice session per run, one decision per search step, timing of the whole run | hauvra/qbench.py keeps one ngspice session per run and sets stimuli by `alter` (no re-parse); the search takes one decision a step; the whole `signoff run` is timed on every change and the time stands in the README | one session per run: done. The 30 minutes: not met; the whole run on a clean clone took 51 min 42 s on 8 cores (README, Results), most of it the trim bench's 36 runs |
 | R6: the model cannot agree with the extracted slice as planned | a model test on a known odd curve at both signs, and the row model_agreement | the model and its bench are not built yet | open: signoff/pending (model) |
 | R7: the SR latch hides a late or missing decision | a bisection test whose q never toggles must fail; the project's row `timing_slack` at every corner | hauvra/decision.py refuses a decision whose latch outputs have not separated by the cycle's end, a q that disagrees with the latch, a missing forced answer and a q pulse; hauvra/bisection.py refuses a q that never toggles; tests/test_decision.py, tests/test_bisection.py and tests/test_ngspice.py cover them. Every measured decision follows a cycle forced the other way. `tuning` prints `timing_slack_ns`; the project's row `timing_slack` | tests run in CI; the row runs at every corner |
+| R8: the trim step's gain k moves with the corner | gain_error_mv at every corner (row gain_error, 4.5 mV); a design note with the project's table of stage variants at the four corners | the stage redesigned (pair's source and n-well on s, lvt transmission-gate switch on the drain side), its mechanisms separated and its variants tabled (design notes, 13); the `step` bench of benches/design.toml prints the normalised step; Cfix set again for k = 0.99 | open: the normalised step holds at ss_cold but not at ss_hot (+3.0 %) or ff_cold (-4.3 %) after three recorded attempts (design notes, 13); gain_error as the README's table gives it |
+| R9: a floating node remembers the last decision | every node driven each cycle; row `memory` (<= 0.5 mV) | the new stage has no floating node (x is pulled to s by the pair's channel); the half step's middle plate is set to vdd in reset; `tuning` prints `memory_mv` at codes 0 and +-63, row `memory` | runs in CI at every corner; the step bench read 0.0 mV at all four corners (design notes, 13) |
+| R10: the sign-off run takes 52 minutes | the whole run timed in the README, <= 30 minutes aimed, never above 60 | one running transient a run with one clock cycle a decision (hauvra/decision.py); brackets from the half step and the gain already measured; resolution 0.2 mV (1.6 mV for the reported uncalibrated figure) | the whole run's time stands in the README |
+| R11: the project cites a plan that is not in the project | every citation resolves inside the project | docs/architecture.md, the project's own architecture (blocks, phases, budgets), cited as "architecture, section N"; this table for R1 to R15 | done |
 | R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). The half step is about 0.46 of a step on transistors (design notes, 11), so the bound is about [-0.54, 0.46) of a step | run at tt only, schematic, with 8 mismatch samples: residual_steps 0.07 to 0.51 (design notes, 11); the other corners not run yet |
+| R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted (`make tile`: 0.19 fF a unit to its own plate, 0.074 fF a unit to the substrate) and carried into the DAC schematic's wire loads | open: the whole-quantizer benches still simulate the schematic slice (signoff/pending, slice_extracted), so the extracted checks at ff_cold and ss_cold have not run |
