@@ -154,23 +154,41 @@ proc pick {list names} {
   foreach n $names { foreach d $list { if {[regexp "^${n}:\\d+\$" [lindex $d 0]]} { lappend out $d } } }
   return $out
 }
-# The row, left to right: s1's DAC drivers, the latch's and stage's first side, the input pair as a
-# common-centroid quad (M1 M2 M2 M1), the second side mirrored, s2's DAC drivers.
-set L1 [pick $LAMOS {M15 M16 M17 M18 M25 M26 M23 M24 M11 M12 M9 M7 M5 M3 M1}]
-set L2 [pick $LAMOS {M2 M4 M6 M8 M10 M14 M13 M28 M27 M30 M29 M22 M21 M20 M19}]
-set S1 [pick $STMOS {M11 M5 M7 M9 M3}]
-set S2 [pick $STMOS {M4 M10 M8 M6 M12}]
+# The row, left to right: s1's DAC drivers, the first side (latch and stage), the input pair as a common-centroid
+# quad (M1 M2 M2 M1), the second side as the first one's mirror image, s2's DAC drivers.
+# The first side, outer end first, as {cell device}. Inward: the stage's cmp inverter and s precharge, the SR
+# latch's NOR on q and the clr chain, the d node's devices (switches, reset, the latch's input M1 and M9), the
+# out1 buffer, and next to the quad the devices that drain out1 (M7 M3 M5): the cross-coupled outputs, the
+# regenerating nodes, cross the axis over the quad only, and q over the clr chain and the d devices only.
+set SIDE1 {{st M11} {st M5} {la M19} {la M20} {la M21} {la M22} {la M29} {la M30} {la M27} {la M28}
+           {st M7} {st M9} {st M3} {la M9} {la M1} {la M14} {la M13} {la M7} {la M3} {la M5}}
+if {[info exists env(SLICE_SIDE1)]} { set SIDE1 $env(SLICE_SIDE1) }
+# the mirror device of the second side (the stage's cmp inverter is split: its PMOS left, its NMOS right)
+set MIRDEV [dict create st.M11 st.M12]
+foreach {a b} {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M13 M12 M14 M23 M27 M24 M28 M25 M29 M26 M30
+               M15 M19 M16 M20 M17 M21 M18 M22} { dict set MIRDEV la.$a la.$b; dict set MIRDEV la.$b la.$a }
+foreach {a b} {M3 M4 M5 M6 M7 M8 M9 M10} { dict set MIRDEV st.$a st.$b; dict set MIRDEV st.$b st.$a }
+proc sidedevs {list} {
+  global LAMOS STMOS LAMAP STMAP
+  set out {}
+  foreach e $list {
+    lassign $e c n
+    if {$c eq "la"} { foreach d [pick $LAMOS $n] { lappend out [list $d $LAMAP] } } \
+    else { foreach d [pick $STMOS $n] { lappend out [list $d $STMAP] } }
+  }
+  return $out
+}
+set SIDE2 {}
+foreach e [lreverse $SIDE1] { lassign $e c n; lappend SIDE2 [list $c [lindex [split [dict get $MIRDEV $c.$n] .] 1]] }
 set QUAD [list {*}[lrange [pick $STMOS M1] 0 0] {*}[lrange [pick $STMOS M2] 0 0] \
                {*}[lrange [pick $STMOS M2] 1 1] {*}[lrange [pick $STMOS M1] 1 1]]
 foreach d $DACMOS { device $d [dacmap 1] }
-foreach d $L1 { device $d $LAMAP }
-foreach d $S1 { device $d $STMAP }
+foreach e [sidedevs $SIDE1] { device {*}$e }
 set QX0 $XPOS
 set i 0
 foreach d $QUAD { device $d $STMAP [expr {[incr i] > 2}] }
 set XC [expr {($QX0 + $XPOS - $GAP) / 2.0}]   ;# the slice's axis: the quad's centre
-foreach d $S2 { device $d $STMAP 1 }
-foreach d $L2 { device $d $LAMAP 1 }
+foreach e [sidedevs $SIDE2] { device {*}$e 1 }
 foreach d [lreverse $DACMOS] { device $d [dacmap 2] 1 }
 set ROWTOP 0.0
 foreach s $STUBS { set ROWTOP [expr {max($ROWTOP, [lindex $s 4] + 0.3)}] }
