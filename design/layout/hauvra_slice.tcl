@@ -84,33 +84,38 @@ proc v3 {x y} {
   rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# Terminals for the channels: channel A (above the row) and B (below), net -> list of {x kind}; kind m1 is a
-# met1 stub from a device (or a crossing), m3 a drop from the array. Stubs are drawn once the tracks are known.
-set TERM(A) [dict create]
-set TERM(B) [dict create]
+# Terminals for the channels, net -> list of x. Each transistor row r has its own two met2 channels: A$r above it
+# (sources, drains, bulk ties; channel A1 also takes the array's drops) and B$r below it (gates). Stubs are drawn
+# once the tracks and the rows' heights are known: {channel net x kind y0 row}, y0 from the row's origin.
+array set TERM {}
 set STUBS {}
-proc term {ch net x kind y0} {
+proc term {ch net x kind y0 {row 0}} {
   global TERM STUBS
+  if {![info exists TERM($ch)]} { set TERM($ch) [dict create] }
   dict lappend TERM($ch) $net $x
-  lappend STUBS [list $ch $net $x $kind $y0]
+  lappend STUBS [list $ch $net $x $kind $y0 $row]
 }
 
-# ---- the transistor row -----------------------------------------------------------------------------------
-# Each device is generated with its gate contact below and its guard ring's left side in met1 (the bulk tie).
-# The generator places the device's fixed outline's lower left at the box; its drawn outline (wells) reaches
-# 0.265 um further. From the measured centre (ox, oy) and half outline (fx, fy), the generator's geometry gives:
-# source and drain stripes at ox -/+ (l/2 + 0.145), tops at oy + fy - 0.475, w long; the gate contact
-# 0.39 um below them; the ring's met1 at ox - fx.
-set XPOS 0.0
-set GAPS {}
+# ---- the transistor rows ----------------------------------------------------------------------------------
+# Four rows, each symmetric about the slice's axis (x = 0), so that the latch's and the stage's halves are mirror
+# images. The rows are stacked below the array so that each circuit's nets stay inside one short row:
+#   1. the stage: the input pair's common-centroid quad (M1 M2 M2 M1) on the axis, then the compare switches and
+#      the d reset (d's ends meet the integration units' drops, about 23 um out), the cmp inverter, s precharge;
+#   2. the latch's core: out1's devices next to the axis, so the cross-coupled outputs cross only each other;
+#   3. the SR latch on the axis (q and qb cross there) and the set/clr chains outward;
+#   4. the DAC drivers, each side's shift-gated devices inward (shift stays short), the b-gated ones outward.
+# Each device is generated with its gate contact below and its guard ring's side in met1 (the bulk tie), then
+# moved to its place. From the measured centre (ox, oy) and half outline (fx, fy), the generator's geometry gives:
+# source and drain stripes at ox -/+ (l/2 + 0.145), tops at oy + fy - 0.475, w long; the gate contact 0.39 um
+# below them; the ring's met1 at ox - fx.
 set NAMECOUNT 0
-proc device {dev net {flip 0}} {
-  global XPOS GAP GAPS NAMECOUNT
-  lassign $dev name type w l d gnet s b
-  set d [dict get $net $d]; set gnet [dict get $net $gnet]; set s [dict get $net $s]; set b [dict get $net $b]
+proc gen {dev net flip row} {
+  global NAMECOUNT
   set inst "m[incr NAMECOUNT]"
-  set bx [expr {$XPOS + 0.265}]
-  box [g $bx]um 0um [g $bx]um 0um
+  lassign $dev name type w l
+  # each device generated apart from the others (two identical cells may not sit on each other), then moved
+  set x0 [expr {0.265 + 20 * $NAMECOUNT}]
+  box ${x0}um [expr {-300 * $row}]um ${x0}um [expr {-300 * $row}]um
   # a device right of the axis is the mirror image: drain on the left stripe, ring tie on the right side
   set tie [expr {$flip ? "viagr" : "viagl"}]
   magic::gencell sky130::sky130_fd_pr__$type $inst w $w l $l nf 1 guard 1 topc 0 botc 1 $tie 100 \
@@ -118,19 +123,33 @@ proc device {dev net {flip 0}} {
   select cell $inst
   lassign [box values] x1 y1 x2 y2
   select clear
+  return [list $inst [expr {($x2 - $x1) / 200.0}] $dev $net $flip $row]
+}
+proc put {rec left} {
+  global ROWINST ROWDEV
+  lassign $rec inst wid dev net flip row
+  lassign $dev name type w l d gnet s b
+  set d [dict get $net $d]; set gnet [dict get $net $gnet]; set s [dict get $net $s]; set b [dict get $net $b]
+  select cell $inst
+  lassign [box values] x1 y1 x2 y2
+  move to [g $left]um [g [expr {$y1 / 200.0}]]um
+  select cell $inst
+  lassign [box values] x1 y1 x2 y2
+  select clear
+  set bx [expr {$left + 0.265}]
   set ox [expr {($x1 + $x2) / 400.0}]; set oy [expr {($y1 + $y2) / 400.0}]
-  set fx [expr {$ox - $bx}]; set fy [expr {$oy - 0.0}]
+  set oy [expr {$oy + 300.0 * $row}]
+  set fx [expr {$ox - $bx}]; set fy $oy
   set sdx [expr {$l / 2.0 + 0.145}]
   set ytop [expr {$oy + $fy - 0.475}]
   set m [expr {$flip ? -1 : 1}]
-  term A $s [expr {$ox - $m * $sdx}] m1 [expr {$ytop - 0.1}]
-  term A $d [expr {$ox + $m * $sdx}] m1 [expr {$ytop - 0.1}]
-  term A $b [expr {$ox - $m * $fx}] m1 [expr {$oy + $fy - 0.2}]
-  term B $gnet $ox m1 [expr {$ytop - $w - 0.3}]
-  set right [expr {$x2 / 200.0}]
-  lappend GAPS [list $right {}]
-  set XPOS [expr {$right + $GAP}]
-  return $right
+  term A$row $s [expr {$ox - $m * $sdx}] m1 [expr {$ytop - 0.1}] $row
+  term A$row $d [expr {$ox + $m * $sdx}] m1 [expr {$ytop - 0.1}] $row
+  term A$row $b [expr {$ox - $m * $fx}] m1 [expr {$oy + $fy - 0.2}] $row
+  term B$row $gnet $ox m1 [expr {$ytop - $w - 0.3}] $row
+  lappend ROWINST($row) $inst
+  lappend ROWDEV($row) [list [expr {$x1 / 200.0}] [expr {$x2 / 200.0}]]
+  return [expr {$x2 / 200.0}]
 }
 
 # Net maps: each cell's own names to the slice's.
@@ -154,48 +173,68 @@ proc pick {list names} {
   foreach n $names { foreach d $list { if {[regexp "^${n}:\\d+\$" [lindex $d 0]]} { lappend out $d } } }
   return $out
 }
-# The row, left to right: s1's DAC drivers, the first side (latch and stage), the input pair as a common-centroid
-# quad (M1 M2 M2 M1), the second side as the first one's mirror image, s2's DAC drivers.
-# The first side, outer end first, as {cell device}. Inward: the stage's cmp inverter and s precharge, the SR
-# latch's NOR on q and the clr chain, the d node's devices (switches, reset, the latch's input M1 and M9), the
-# out1 buffer, and next to the quad the devices that drain out1 (M7 M3 M5): the cross-coupled outputs, the
-# regenerating nodes, cross the axis over the quad only, and q over the clr chain and the d devices only.
-set SIDE1 {{st M11} {st M5} {la M19} {la M20} {la M21} {la M22} {la M29} {la M30} {la M27} {la M28}
-           {st M7} {st M9} {st M3} {la M9} {la M1} {la M14} {la M13} {la M7} {la M3} {la M5}}
-if {[info exists env(SLICE_SIDE1)]} { set SIDE1 $env(SLICE_SIDE1) }
+# Each row's first (left) side, outer end first, as {cell device}; the second side is its mirror image.
+# Row 2: out1 is drained by M5 M3 M7 and read by its buffer M13 M14 (the clr side), all on the left, and by M4 M6
+# just right of the axis; the stack node's M1 and M9 outermost, where d1 comes down.
+# Row 3: NOR q (M22 M20 M19 M21) next to the axis, so q reaches NOR qb's gates (M18 M16) over four devices.
+set SIDES(1) {{st M5} {st M11} {st M7} {st M9} {st M3}}
+set SIDES(2) {{la M9} {la M1} {la M14} {la M13} {la M7} {la M3} {la M5}}
+set SIDES(3) {{la M28} {la M27} {la M30} {la M29} {la M21} {la M19} {la M20} {la M22}}
+set SIDES(4) {}
+foreach k {2 4 6 8 10 12 14 16 18 20 22 24 26 28} { lappend SIDES(4) [list da M$k] }
+foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27 29} { lappend SIDES(4) [list da M$k] }
+foreach r {1 2 3 4} { if {[info exists env(SLICE_ROW$r)]} { set SIDES($r) $env(SLICE_ROW$r) } }
+set NTROW 4
 # the mirror device of the second side (the stage's cmp inverter is split: its PMOS left, its NMOS right)
 set MIRDEV [dict create st.M11 st.M12]
 foreach {a b} {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M13 M12 M14 M23 M27 M24 M28 M25 M29 M26 M30
                M15 M19 M16 M20 M17 M21 M18 M22} { dict set MIRDEV la.$a la.$b; dict set MIRDEV la.$b la.$a }
 foreach {a b} {M3 M4 M5 M6 M7 M8 M9 M10} { dict set MIRDEV st.$a st.$b; dict set MIRDEV st.$b st.$a }
-proc sidedevs {list} {
-  global LAMOS STMOS LAMAP STMAP
+for {set k 1} {$k <= 29} {incr k} { dict set MIRDEV da.M$k da.M$k }
+proc sidedevs {list side} {
+  global LAMOS STMOS DACMOS LAMAP STMAP
   set out {}
   foreach e $list {
     lassign $e c n
-    if {$c eq "la"} { foreach d [pick $LAMOS $n] { lappend out [list $d $LAMAP] } } \
-    else { foreach d [pick $STMOS $n] { lappend out [list $d $STMAP] } }
+    switch $c {
+      la { foreach d [pick $LAMOS $n] { lappend out [list $d $LAMAP] } }
+      st { foreach d [pick $STMOS $n] { lappend out [list $d $STMAP] } }
+      da { foreach d [pick $DACMOS $n] { lappend out [list $d [dacmap $side]] } }
+    }
   }
   return $out
 }
-set SIDE2 {}
-foreach e [lreverse $SIDE1] { lassign $e c n; lappend SIDE2 [list $c [lindex [split [dict get $MIRDEV $c.$n] .] 1]] }
 set QUAD [list {*}[lrange [pick $STMOS M1] 0 0] {*}[lrange [pick $STMOS M2] 0 0] \
                {*}[lrange [pick $STMOS M2] 1 1] {*}[lrange [pick $STMOS M1] 1 1]]
-foreach d $DACMOS { device $d [dacmap 1] }
-foreach e [sidedevs $SIDE1] { device {*}$e }
-set QX0 $XPOS
-set i 0
-foreach d $QUAD { device $d $STMAP [expr {[incr i] > 2}] }
-set XC [expr {($QX0 + $XPOS - $GAP) / 2.0}]   ;# the slice's axis: the quad's centre
-foreach e [sidedevs $SIDE2] { device {*}$e 1 }
-foreach d [lreverse $DACMOS] { device $d [dacmap 2] 1 }
-set ROWTOP 0.0
-foreach s $STUBS { set ROWTOP [expr {max($ROWTOP, [lindex $s 4] + 0.3)}] }
-set ROWBOT -0.3
-foreach s $STUBS { if {[lindex $s 0] eq "B"} { set ROWBOT [expr {min($ROWBOT, [lindex $s 4] - 0.3)}] } }
+set XC 0.0   ;# the slice's axis
+for {set r 1} {$r <= $NTROW} {incr r} {
+  set ROWINST($r) {}; set ROWDEV($r) {}
+  set xr [expr {$GAP / 2.0}]
+  if {$r == 1} {
+    # the quad, centred on the axis
+    set recs {}; set tot [expr {-$GAP}]; set i 0
+    foreach d $QUAD { set rec [gen $d $STMAP [expr {[incr i] > 2}] 1]; lappend recs $rec; set tot [expr {$tot + [lindex $rec 1] + $GAP}] }
+    set x [expr {-$tot / 2.0}]
+    foreach rec $recs { set x [expr {[put $rec $x] + $GAP}] }
+    set xr $x
+  }
+  set xl [expr {-$xr}]
+  foreach e [sidedevs [lreverse $SIDES($r)] 1] {
+    set rec [gen {*}$e 0 $r]
+    set left [expr {$xl - [lindex $rec 1]}]
+    put $rec $left
+    set xl [expr {$left - $GAP}]
+  }
+  set S2 {}
+  foreach e $SIDES($r) { lassign $e c n; lappend S2 [list $c [lindex [split [dict get $MIRDEV $c.$n] .] 1]] }
+  set x [expr {$r == 1 ? $xr : $GAP / 2.0}]
+  foreach e [sidedevs [lreverse $S2] 2] {
+    set rec [gen {*}$e 1 $r]
+    set x [expr {[put $rec $x] + $GAP}]
+  }
+}
 
-# The mirror image of each net: the row is drawn symmetric about the axis, and so are the crossings and tracks.
+# The mirror image of each net: the rows are drawn symmetric about the axis, and so are the crossings and tracks.
 proc mir {net} {
   foreach {a b} {s1 s2 d1 d2 vip vin x1 x2 q qb hp hn l.out1 l.out2 l.n1 l.n2 l.set0 l.clr0 l.setb l.clrb
                  l.set l.clr l.pq1 l.pq2 dp0 dn0 dp1 dn1 dp2 dn2 dp3 dn3 dp4 dn4 dp5 dn5} {
@@ -203,38 +242,6 @@ proc mir {net} {
   }
   if {[regexp {^(.*)\.([12])$} $net -> base side]} { return "$base.[expr {3 - $side}]" }
   return $net
-}
-# Nets with a gate and a source or drain cross the row in met1, in a gap near their terminals' mean; the mirror
-# net crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap).
-set GAPS [lrange $GAPS 0 end-1]
-set NG [llength $GAPS]
-set done {}
-foreach net [lsort [dict keys $TERM(B)]] {
-  if {![dict exists $TERM(A) $net] || $net in $done} continue
-  set pn [mir $net]
-  lappend done $net $pn
-  set xs [concat [dict get $TERM(A) $net] [dict get $TERM(B) $net]]
-  set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-  set best -1; set bd 1e9
-  for {set i 0} {$i < $NG} {incr i} {
-    lassign [lindex $GAPS $i] gx used
-    foreach off {0.45 0.95} {
-      set moff [expr {$off == 0.45 ? 0.95 : 0.45}]; set mi [expr {$NG - 1 - $i}]
-      if {$off in $used} continue
-      if {$pn ne $net && ($moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off))} continue
-      if {abs($gx + $off - $mean) < $bd} { set bd [expr {abs($gx + $off - $mean)}]; set best [list $i $off] }
-    }
-  }
-  lassign $best i off
-  set x [expr {[lindex $GAPS $i 0] + $off}]
-  lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
-  term A $net $x jump 0; dict lappend TERM(B) $net $x
-  if {$pn ne $net} {
-    set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
-    lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
-    set x [expr {[lindex $GAPS $mi 0] + $moff}]
-    term A $pn $x jump 0; dict lappend TERM(B) $pn $x
-  }
 }
 
 # ---- the capacitor array ----------------------------------------------------------------------------------
@@ -291,13 +298,97 @@ for {set side 1} {$side <= 2} {incr side} {
     }
   }
 }
-dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A) $net $x }
+dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A1) $net $x }
+
+# ---- crossings between rows: met3 lines --------------------------------------------------------------------
+# A net on several rows goes from its lowest channel of one row to its highest of the next by a met3 line with a
+# via2 at each end, near its terminals' mean and 0.9 um from any other met3 line below the array (drops included).
+# The mirror net crosses at the mirror image; a net that is its own mirror crosses twice, at +-x.
+set M3X {}
+dict for {key x} $DROPX { lappend M3X $x }
+proc freex {x} { global M3X; foreach u $M3X { if {abs($u - $x) < 0.9} { return 0 } }; return 1 }
+proc rowsof {net} {
+  global TERM NTROW
+  set rows {}
+  for {set r 1} {$r <= $NTROW} {incr r} {
+    if {[dict exists $TERM(A$r) $net] || [dict exists $TERM(B$r) $net]} { lappend rows $r }
+  }
+  return $rows
+}
+for {set r 1} {$r <= $NTROW} {incr r} {
+  foreach ch "A$r B$r" { if {![info exists TERM($ch)]} { set TERM($ch) [dict create] } }
+}
+set ALLNETS {}
+foreach ch [array names TERM] { lappend ALLNETS {*}[dict keys $TERM($ch)] }
+set M3J {}
+set done {}
+foreach net [lsort -unique $ALLNETS] {
+  if {$net in $done} continue
+  set pn [mir $net]; lappend done $net $pn
+  set rows [rowsof $net]
+  foreach r1 [lrange $rows 0 end-1] r2 [lrange $rows 1 end] {
+    set cu [expr {[dict exists $TERM(B$r1) $net] ? "B$r1" : "A$r1"}]
+    set cl [expr {[dict exists $TERM(A$r2) $net] ? "A$r2" : "B$r2"}]
+    set xs [concat [dict get $TERM($cu) $net] [expr {[dict exists $TERM($cl) $net] ? [dict get $TERM($cl) $net] : {}}]]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    if {$pn eq $net} { set mean [expr {abs($mean) < 0.45 ? 0.45 : abs($mean)}] }
+    for {set k 0} {1} {incr k} {
+      set x [expr {$mean + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+      if {[freex $x] && [freex [expr {-$x}]] && abs($x) >= 0.45} break
+    }
+    lappend M3X $x [expr {-$x}]
+    foreach {n xx} [list $net $x $pn [expr {-$x}]] {
+      dict lappend TERM($cu) $n $xx; dict lappend TERM($cl) $n $xx
+      lappend M3J [list $n $xx $cu $cl]
+    }
+  }
+}
+
+# ---- crossings of a row: met1 in the gaps ------------------------------------------------------------------
+# Nets with terminals above and below a row cross it in met1, in a gap near their terminals' mean; the mirror net
+# crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap).
+for {set r 1} {$r <= $NTROW} {incr r} {
+  set GAPS {}
+  foreach dv [lsort -real -index 0 $ROWDEV($r)] { lappend GAPS [list [lindex $dv 1] {}] }
+  set GAPS [lrange $GAPS 0 end-1]
+  set NG [llength $GAPS]
+  set done {}
+  foreach net [lsort [dict keys $TERM(B$r)]] {
+    if {![dict exists $TERM(A$r) $net] || $net in $done} continue
+    set pn [mir $net]
+    lappend done $net $pn
+    set xs [concat [dict get $TERM(A$r) $net] [dict get $TERM(B$r) $net]]
+    set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+    set best -1; set bd 1e9
+    for {set i 0} {$i < $NG} {incr i} {
+      lassign [lindex $GAPS $i] gx used
+      foreach off {0.45 0.95} {
+        set moff [expr {$off == 0.45 ? 0.95 : 0.45}]; set mi [expr {$NG - 1 - $i}]
+        if {$off in $used} continue
+        if {$pn ne $net && ($moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off))} continue
+        if {abs($gx + $off - $mean) < $bd} { set bd [expr {abs($gx + $off - $mean)}]; set best [list $i $off] }
+      }
+    }
+    if {$best == -1} { error "row $r: no gap left for $net" }
+    lassign $best i off
+    set x [expr {[lindex $GAPS $i 0] + $off}]
+    lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
+    term A$r $net $x jump 0 $r; dict lappend TERM(B$r) $net $x
+    if {$pn ne $net} {
+      set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
+      lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
+      set x [expr {[lindex $GAPS $mi 0] + $moff}]
+      term A$r $pn $x jump 0 $r; dict lappend TERM(B$r) $pn $x
+    }
+  }
+}
 
 # ---- channels: left-edge track assignment -----------------------------------------------------------------
-# Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
+# Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
 # adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
-proc channel {ch y0 dir} {
+proc channel {ch} {
   global TERM TP
+  set segs {}
   set span [dict create]
   dict for {net xs} $TERM($ch) { dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
   set items {}; set done {}
@@ -325,9 +416,8 @@ proc channel {ch y0 dir} {
   foreach it $cross {
     foreach layer [lindex $it 1] {
       lassign [lindex $layer 0] net lo hi
-      set y [expr {$y0 + $dir * $k * $TP}]
-      dict set ty $net $y
-      rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+      dict set ty $net $k
+      lappend segs [list $net $lo $hi $k]
       incr k
     }
     incr k
@@ -352,21 +442,58 @@ proc channel {ch y0 dir} {
       foreach iv [lindex $layers $k] {
         lassign $iv net lo hi
         lset tracks [expr {$t + $k}] [concat [lindex $tracks [expr {$t + $k}]] [list [list $lo $hi]]]
-        set y [expr {$y0 + $dir * ($t + $k) * $TP}]
-        dict set ty $net $y
-        rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+        dict set ty $net [expr {$t + $k}]
+        lappend segs [list $net $lo $hi [expr {$t + $k}]]
       }
     }
   }
-  return [list $ty [llength $tracks]]
+  return [list $ty [llength $tracks] $segs]
 }
-lassign [channel A [expr {$ROWTOP + 0.6}] 1] YTA NA
-lassign [channel B [expr {$ROWBOT - 0.6}] -1] YTB NB
-puts "hauvra_slice: channel A $NA tracks, channel B $NB tracks, array $NROWS rows a half"
+set SEGS [dict create]
+for {set r 1} {$r <= $NTROW} {incr r} {
+  foreach ch "A$r B$r" { lassign [channel $ch] TK($ch) NT($ch) segs; dict set SEGS $ch $segs }
+}
+# The rows' heights from their stubs, and the rows stacked downward: each one's channel A 1.2 um below the
+# channel B above it.
+for {set r 1} {$r <= $NTROW} {incr r} {
+  set TOP($r) 0.0; set BOT($r) -0.3
+  foreach s $STUBS {
+    lassign $s ch net x kind y0 row
+    if {$row != $r || $kind ne "m1"} continue
+    if {$ch eq "A$r"} { set TOP($r) [expr {max($TOP($r), $y0 + 0.3)}] } else { set BOT($r) [expr {min($BOT($r), $y0 - 0.3)}] }
+  }
+}
+set ROWY(1) 0.0
+for {set r 2} {$r <= $NTROW} {incr r} {
+  set p [expr {$r - 1}]
+  set yb [expr {$ROWY($p) + $BOT($p) - 0.6 - max($NT(B$p) - 1, 0) * $TP}]
+  set ROWY($r) [expr {$yb - 1.2 - ($TOP($r) + 0.6 + max($NT(A$r) - 1, 0) * $TP)}]
+}
+for {set r 1} {$r <= $NTROW} {incr r} {
+  foreach inst $ROWINST($r) {
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    move to [g [expr {$x1 / 200.0}]]um [g [expr {$y1 / 200.0 + 300 * $r + $ROWY($r)}]]um
+    select clear
+  }
+}
+for {set r 1} {$r <= $NTROW} {incr r} {
+  foreach {ch y0 dir} [list A$r [expr {$ROWY($r) + $TOP($r) + 0.6}] 1 B$r [expr {$ROWY($r) + $BOT($r) - 0.6}] -1] {
+    set YT($ch) [dict create]
+    dict for {net k} $TK($ch) { dict set YT($ch) $net [expr {$y0 + $dir * $k * $TP}] }
+    foreach sg [dict get $SEGS $ch] {
+      lassign $sg net lo hi k
+      set y [expr {$y0 + $dir * $k * $TP}]
+      rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
+    }
+  }
+  puts "hauvra_slice: row $r, [llength $ROWINST($r)] devices at y = [g $ROWY($r)], channels A $NT(A$r) and B $NT(B$r) tracks"
+}
+puts "hauvra_slice: array $NROWS rows a half"
 
 # Drop order at each outer end, innermost first.
 set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
-set YD [expr {$ROWTOP + 0.6 + $NA * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A
+set YD [expr {$TOP(1) + 0.6 + $NT(A1) * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A1
 set YA [expr {$YD + $PY}]                          ;# the array's bottom row
 
 set DROPTOP [dict create]
@@ -455,30 +582,41 @@ for {set side 1} {$side <= 2} {incr side} {
 # each drop: one met3 line from its highest row down to its track in channel A
 dict for {key ys} $DROPTOP {
   lassign [split $key :] side net
-  set x [dict get $DROPX $key]; set y [dict get $YTA $net]
+  set x [dict get $DROPX $key]; set y [dict get $YT(A1) $net]
   rect m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
   v2 $x $y
 }
 
 foreach s $STUBS {
-  lassign $s ch net x kind y0
-  if {$ch eq "A"} { set y [dict get $YTA $net] } else { set y [dict get $YTB $net] }
+  lassign $s ch net x kind y0 row
+  set y [dict get $YT($ch) $net]
   if {$kind eq "jump"} {
-    set yb [dict get $YTB $net]
+    set yb [dict get $YT(B$row) $net]
     rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $y
     v1 $x $y; v1 $x $yb
   } else {
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $y0
+    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y0 + $ROWY($row)}]
     v1 $x $y
   }
 }
+foreach j $M3J {
+  lassign $j net x cu cl
+  set y1 [dict get $YT($cu) $net]; set y2 [dict get $YT($cl) $net]
+  rect m3 [expr {$x - 0.17}] $y2 [expr {$x + 0.17}] $y1
+  v2 $x $y1; v2 $x $y2
+}
+
 
 # ---- labels: the ports in the schematic's order, then the probe nodes ------------------------------------
 set PORTS {vip vin rst_b shift cmp_b dres dres_b dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 hp hn q qb vdd vss}
 proc lab {net idx} {
-  global YTA YTB TERM
-  if {[dict exists $YTA $net]} { set y [dict get $YTA $net]; set xs [dict get $TERM(A) $net] } \
-  else { set y [dict get $YTB $net]; set xs [dict get $TERM(B) $net] }
+  global YT TERM NTROW
+  for {set r 1} {$r <= $NTROW} {incr r} {
+    foreach ch "A$r B$r" {
+      if {[dict exists $YT($ch) $net]} { set y [dict get $YT($ch) $net]; set xs [dict get $TERM($ch) $net]; break }
+    }
+    if {[info exists y]} break
+  }
   set x [tcl::mathfunc::min {*}$xs]
   box [g [expr {$x - 0.2}]]um [g [expr {$y - 0.2}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.2}]]um
   label $net c metal2
