@@ -101,7 +101,7 @@ proc term {ch net x kind y0 {row 0}} {
 # images. The rows are stacked below the array so that each circuit's nets stay inside one short row:
 #   1. the stage: the input pair's common-centroid quad (M1 M2 M2 M1) on the axis, then the compare switches and
 #      the d reset (d's ends meet the integration units' drops, about 23 um out), the cmp inverter, s precharge;
-#   2. the latch's core: out1's devices next to the axis, so the cross-coupled outputs cross only each other;
+#   2. the latch's core and the first inverter of each output, out1's and out2's devices next to the axis;
 #   3. the SR latch on the axis (q and qb cross there) and the set/clr chains outward;
 #   4. the DAC drivers, each side's shift-gated devices inward (shift stays short), the b-gated ones outward.
 # Each device is generated with its gate contact below and its guard ring's side in met1 (the bulk tie), then
@@ -174,12 +174,14 @@ proc pick {list names} {
   return $out
 }
 # Each row's first (left) side, outer end first, as {cell device}; the second side is its mirror image.
-# Row 2: out1 is drained by M5 M3 M7 and read by its buffer M13 M14 (the clr side), all on the left, and by M4 M6
-# just right of the axis; the stack node's M1 and M9 outermost, where d1 comes down.
-# Row 3: NOR q (M22 M20 M19 M21) next to the axis, so q reaches NOR qb's gates (M18 M16) over four devices.
+# Row 2: out1 is drained by M5 M3 M7 on the left, next to the axis, and read by M4 M6 and its buffer M13 M14 on
+# the right: its gate loads all on one side, so that out1 and out2 overlap only where they cross (channel A2; with
+# the buffer beside the drains they overlapped in channel B2 too, next to dres_b, 0.5 fF apart, and every compare
+# went to q = 1). The stack node's M1 and M9 outermost, where d1 comes down.
+# Row 3: NOR qb (M18 M16 M15 M17) next to the axis, so qb reaches NOR q's gates (M22 M20) over four devices.
 set SIDES(1) {{st M5} {st M11} {st M7} {st M9} {st M3}}
-set SIDES(2) {{la M9} {la M1} {la M14} {la M13} {la M7} {la M3} {la M5}}
-set SIDES(3) {{la M28} {la M27} {la M30} {la M29} {la M21} {la M19} {la M20} {la M22}}
+set SIDES(2) {{la M9} {la M1} {la M12} {la M11} {la M7} {la M3} {la M5}}
+set SIDES(3) {{la M24} {la M23} {la M26} {la M25} {la M17} {la M15} {la M16} {la M18}}
 set SIDES(4) {}
 foreach k {2 4 6 8 10 12 14 16 18 20 22 24 26 28} { lappend SIDES(4) [list da M$k] }
 foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27 29} { lappend SIDES(4) [list da M$k] }
@@ -346,7 +348,8 @@ foreach net [lsort -unique $ALLNETS] {
 
 # ---- crossings of a row: met1 in the gaps ------------------------------------------------------------------
 # Nets with terminals above and below a row cross it in met1, in a gap near their terminals' mean; the mirror net
-# crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap).
+# crosses at the mirror image (slot 0.45 um into a gap mirrors to 0.95 um into the mirror gap), and so does a net
+# that is its own mirror.
 for {set r 1} {$r <= $NTROW} {incr r} {
   set GAPS {}
   foreach dv [lsort -real -index 0 $ROWDEV($r)] { lappend GAPS [list [lindex $dv 1] {}] }
@@ -365,7 +368,7 @@ for {set r 1} {$r <= $NTROW} {incr r} {
       foreach off {0.45 0.95} {
         set moff [expr {$off == 0.45 ? 0.95 : 0.45}]; set mi [expr {$NG - 1 - $i}]
         if {$off in $used} continue
-        if {$pn ne $net && ($moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off))} continue
+        if {$moff in [lindex $GAPS $mi 1] || ($mi == $i && $moff == $off)} continue
         if {abs($gx + $off - $mean) < $bd} { set bd [expr {abs($gx + $off - $mean)}]; set best [list $i $off] }
       }
     }
@@ -374,7 +377,9 @@ for {set r 1} {$r <= $NTROW} {incr r} {
     set x [expr {[lindex $GAPS $i 0] + $off}]
     lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
     term A$r $net $x jump 0 $r; dict lappend TERM(B$r) $net $x
-    if {$pn ne $net} {
+    # a net that is its own mirror crosses twice, at the mirror images (one crossing by the quad's inner
+    # fingers loaded x2 with cmp 0.5 fF more than x1)
+    if {1} {
       set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
       lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
       set x [expr {[lindex $GAPS $mi 0] + $moff}]
@@ -386,6 +391,7 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 # ---- channels: left-edge track assignment -----------------------------------------------------------------
 # Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
 # adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
+set SPLIT [dict create]
 proc channel {ch} {
   global TERM TP
   set segs {}
@@ -411,16 +417,40 @@ proc channel {ch} {
   foreach it [lsort -real -index 0 $items] {
     if {[llength [lindex $it 1]] == 2} { lappend cross $it } else { lappend rest $it }
   }
-  foreach it $cross { lappend tracks {{-1e9 1e9}} {{-1e9 1e9}} {{-1e9 1e9}} }
+  # A pair whose two nets each keep to one side but for a crossing (the latch's out1 and out2: drains on one side,
+  # the crossing to the other side's gates) is split: each net's own part, from its outer end to its innermost
+  # terminal xt on its own side, shares track k with its mirror; only the crossing parts, from xt on, take tracks
+  # k+1 and k+2, then an empty track. The stub at xt reaches both tracks. Other pairs take two whole tracks and an empty one.
   set k 0
   foreach it $cross {
-    foreach layer [lindex $it 1] {
-      lassign [lindex $layer 0] net lo hi
-      dict set ty $net $k
-      lappend segs [list $net $lo $hi $k]
-      incr k
+    lassign [lindex $it 1 0 0] net lo hi
+    lassign [lindex $it 1 1 0] pn plo phi
+    set own [expr {abs($lo) > abs($hi) ? -1 : 1}]
+    set xt ""
+    foreach x [dict get $TERM($ch) $net] {
+      if {$x * $own > 0.5 && ($xt eq "" || abs($x) < abs($xt))} { set xt $x }
     }
-    incr k
+    lappend tracks {{-1e9 1e9}} {{-1e9 1e9}} {{-1e9 1e9}}
+    # only for a pair drawn as mirror images (not the quad's nets, interleaved about the axis)
+    set mx {}; foreach x [dict get $TERM($ch) $pn] { lappend mx [g [expr {-$x}]] }
+    set nx {}; foreach x [dict get $TERM($ch) $net] { lappend nx [g $x] }
+    if {$xt ne "" && [lsort -real $mx] eq [lsort -real $nx]} {
+      global SPLIT
+      dict set ty $net $k; dict set ty $pn $k
+      foreach {n a b kc x} [list $net $lo $hi [expr {$k + 1}] $xt $pn $plo $phi [expr {$k + 2}] [expr {-$xt}]] {
+        if {$own * ($n eq $net ? 1 : -1) < 0} { set o1 $a; set o2 $x; set c1 $x; set c2 $b } \
+        else { set o1 $x; set o2 $b; set c1 $a; set c2 $x }
+        lappend segs [list $n $o1 $o2 $k] [list $n $c1 $c2 $kc]
+        dict set SPLIT $ch $n [list $kc $x [expr {$own * ($n eq $net ? 1 : -1)}]]
+      }
+      # and an empty track after them: a net next to only one crossing part gave out2 0.5 fF more than out1
+      lappend tracks {{-1e9 1e9}}
+      incr k 4
+    } else {
+      dict set ty $net $k; lappend segs [list $net $lo $hi $k]
+      dict set ty $pn [expr {$k + 1}]; lappend segs [list $pn $plo $phi [expr {$k + 1}]]
+      incr k 3
+    }
   }
   foreach it $rest {
     set layers [lindex $it 1]
@@ -479,10 +509,11 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 }
 for {set r 1} {$r <= $NTROW} {incr r} {
   foreach {ch y0 dir} [list A$r [expr {$ROWY($r) + $TOP($r) + 0.6}] 1 B$r [expr {$ROWY($r) + $BOT($r) - 0.6}] -1] {
-    set YT($ch) [dict create]
+    set YT($ch) [dict create]; set CHY($ch) [list $y0 $dir]
     dict for {net k} $TK($ch) { dict set YT($ch) $net [expr {$y0 + $dir * $k * $TP}] }
     foreach sg [dict get $SEGS $ch] {
       lassign $sg net lo hi k
+      if {[info exists env(SLICE_DEBUG)]} { puts "track $ch $k $net [g $lo] [g $hi]" }
       set y [expr {$y0 + $dir * $k * $TP}]
       rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
     }
@@ -579,29 +610,44 @@ for {set side 1} {$side <= 2} {incr side} {
   dict lappend DROPTOP $side:vss $y
 }
 
+# The tracks a terminal at x reaches: a split net's crossing track beyond xt, both tracks at xt, else its own.
+proc ysfor {ch net x} {
+  global YT SPLIT CHY TP
+  set y [dict get $YT($ch) $net]
+  if {![dict exists $SPLIT $ch $net]} { return [list $y] }
+  lassign [dict get $SPLIT $ch $net] kc xt side
+  lassign $CHY($ch) y0 dir
+  set yc [expr {$y0 + $dir * $kc * $TP}]
+  if {abs($x - $xt) < 0.01} { return [list $y $yc] }
+  if {($x - $xt) * $side < 0} { return [list $yc] }
+  return [list $y]
+}
+proc far {y0 ys} { set b [lindex $ys 0]; foreach y $ys { if {abs($y - $y0) > abs($b - $y0)} { set b $y } }; return $b }
+
 # each drop: one met3 line from its highest row down to its track in channel A
 dict for {key ys} $DROPTOP {
   lassign [split $key :] side net
-  set x [dict get $DROPX $key]; set y [dict get $YT(A1) $net]
+  set x [dict get $DROPX $key]; set y [lindex [ysfor A1 $net $x] 0]
   rect m3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] [tcl::mathfunc::max {*}$ys]
   v2 $x $y
 }
 
 foreach s $STUBS {
   lassign $s ch net x kind y0 row
-  set y [dict get $YT($ch) $net]
+  set ys [ysfor $ch $net $x]
   if {$kind eq "jump"} {
-    set yb [dict get $YT(B$row) $net]
-    rect m1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] $y
-    v1 $x $y; v1 $x $yb
+    lappend ys {*}[ysfor B$row $net $x]
+    rect m1 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
+    foreach y $ys { v1 $x $y }
   } else {
-    rect m1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y0 + $ROWY($row)}]
-    v1 $x $y
+    set yr [expr {$y0 + $ROWY($row)}]
+    rect m1 [expr {$x - 0.115}] [far $yr $ys] [expr {$x + 0.115}] $yr
+    foreach y $ys { v1 $x $y }
   }
 }
 foreach j $M3J {
   lassign $j net x cu cl
-  set y1 [dict get $YT($cu) $net]; set y2 [dict get $YT($cl) $net]
+  set y1 [lindex [ysfor $cu $net $x] 0]; set y2 [lindex [ysfor $cl $net $x] 0]
   rect m3 [expr {$x - 0.17}] $y2 [expr {$x + 0.17}] $y1
   v2 $x $y1; v2 $x $y2
 }
@@ -610,10 +656,14 @@ foreach j $M3J {
 # ---- labels: the ports in the schematic's order, then the probe nodes ------------------------------------
 set PORTS {vip vin rst_b shift cmp_b dres dres_b dp5 dp4 dp3 dp2 dp1 dp0 dn5 dn4 dn3 dn2 dn1 dn0 hp hn q qb vdd vss}
 proc lab {net idx} {
-  global YT TERM NTROW
+  global YT TERM NTROW SPLIT
   for {set r 1} {$r <= $NTROW} {incr r} {
     foreach ch "A$r B$r" {
-      if {[dict exists $YT($ch) $net]} { set y [dict get $YT($ch) $net]; set xs [dict get $TERM($ch) $net]; break }
+      if {[dict exists $YT($ch) $net]} {
+        set y [dict get $YT($ch) $net]; set xs [dict get $TERM($ch) $net]
+        if {[dict exists $SPLIT $ch $net]} { set xs [list [lindex [dict get $SPLIT $ch $net] 1]] }
+        break
+      }
     }
     if {[info exists y]} break
   }
