@@ -177,10 +177,10 @@ proc pick {list names} {
 # Row 2: out1 is drained by M5 M3 M7 on the left, next to the axis, and read by M4 M6 and its buffer M13 M14 on
 # the right: its gate loads all on one side, so that out1 and out2 overlap only where they cross (channel A2; with
 # the buffer beside the drains they overlapped in channel B2 too, next to dres_b, 0.5 fF apart, and every compare
-# went to q = 1). The stack node's M1 and M9 outermost, where d1 comes down.
+# went to q = 1). The stack node's M9 and M1 outermost, M1 where d1 comes down.
 # Row 3: NOR qb (M18 M16 M15 M17) next to the axis, so qb reaches NOR q's gates (M22 M20) over four devices.
 set SIDES(1) {{st M5} {st M11} {st M7} {st M9} {st M3}}
-set SIDES(2) {{la M9} {la M1} {la M12} {la M11} {la M7} {la M3} {la M5}}
+set SIDES(2) {{la M1} {la M9} {la M12} {la M11} {la M7} {la M3} {la M5}}
 set SIDES(3) {{la M24} {la M23} {la M26} {la M25} {la M17} {la M15} {la M16} {la M18}}
 set SIDES(4) {}
 foreach k {2 4 6 8 10 12 14 16 18 20 22 24 26 28} { lappend SIDES(4) [list da M$k] }
@@ -308,7 +308,7 @@ dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A1)
 # The mirror net crosses at the mirror image; a net that is its own mirror crosses twice, at +-x.
 set M3X {}
 dict for {key x} $DROPX { lappend M3X $x }
-proc freex {x} { global M3X; foreach u $M3X { if {abs($u - $x) < 0.9} { return 0 } }; return 1 }
+proc freex {x} { global M3X; foreach u $M3X { if {abs($u - $x) < 1.6} { return 0 } }; return 1 }
 proc rowsof {net} {
   global TERM NTROW
   set rows {}
@@ -392,8 +392,9 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 # Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
 # adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
 set SPLIT [dict create]
+set PRIO {l.out1 l.out2 q qb d1 d2}
 proc channel {ch} {
-  global TERM TP
+  global TERM TP PRIO
   set segs {}
   set span [dict create]
   dict for {net xs} $TERM($ch) { dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] }
@@ -452,6 +453,11 @@ proc channel {ch} {
       incr k 3
     }
   }
+  # The timing-critical nets (PRIO) pack first, nearest the row, and keep the track after them free over their
+  # span: dres_b next to out1 and out2 in channel B2 added 1.2 fF to each.
+  set r1 {}; set r2 {}
+  foreach it $rest { if {[lindex $it 1 0 0 0] in $PRIO} { lappend r1 $it } else { lappend r2 $it } }
+  set rest [concat $r1 $r2]
   foreach it $rest {
     set layers [lindex $it 1]
     for {set t 0} {1} {incr t} {
@@ -472,6 +478,10 @@ proc channel {ch} {
       foreach iv [lindex $layers $k] {
         lassign $iv net lo hi
         lset tracks [expr {$t + $k}] [concat [lindex $tracks [expr {$t + $k}]] [list [list $lo $hi]]]
+        if {$net in $PRIO} {
+          while {[llength $tracks] <= $t + $k + 1} { lappend tracks {} }
+          lset tracks [expr {$t + $k + 1}] [concat [lindex $tracks [expr {$t + $k + 1}]] [list [list $lo $hi]]]
+        }
         dict set ty $net [expr {$t + $k}]
         lappend segs [list $net $lo $hi [expr {$t + $k}]]
       }
