@@ -333,7 +333,12 @@ foreach net [lsort -unique $ALLNETS] {
     set cl [expr {[dict exists $TERM(A$r2) $net] ? "A$r2" : "B$r2"}]
     set xs [concat [dict get $TERM($cu) $net] [expr {[dict exists $TERM($cl) $net] ? [dict get $TERM($cl) $net] : {}}]]
     set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-    if {$pn eq $net} { set mean [expr {abs($mean) < 0.45 ? 0.45 : abs($mean)}] }
+    # vdd and vss: at their terminals' mean distance from the axis, off the latch's crossings there; other nets that
+    # are their own mirror cross near the axis
+    if {$pn eq $net && $net in {vdd vss}} {
+      set mean 0.0; foreach x $xs { set mean [expr {$mean + abs($x) / [llength $xs]}] }
+      set mean [expr {max($mean, 0.45)}]
+    } elseif {$pn eq $net} { set mean [expr {abs($mean) < 0.45 ? 0.45 : abs($mean)}] }
     for {set k 0} {1} {incr k} {
       set x [expr {$mean + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
       if {[freex $x] && [freex [expr {-$x}]] && abs($x) >= 0.45} break
