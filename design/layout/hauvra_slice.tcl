@@ -99,8 +99,9 @@ proc term {ch net x kind y0 {row 0}} {
 # ---- the transistor rows ----------------------------------------------------------------------------------
 # Four rows, each symmetric about the slice's axis (x = 0), so that the latch's and the stage's halves are mirror
 # images. The rows are stacked below the array so that each circuit's nets stay inside one short row:
-#   1. the stage: the input pair's common-centroid quad (M1 M2 M2 M1) on the axis, then the compare switches and
-#      the d reset (d's ends meet the integration units' drops, about 23 um out), the cmp inverter, s precharge;
+#   1. the stage: the input pair's common-centroid quad (M1 M2 M2 M1) on the axis, then the cmp inverter (its PMOS
+#      left, its NMOS right), the compare switches and the d reset (d's ends meet the integration units' drops,
+#      about 23 um out), s precharge;
 #   2. the latch's core and the first inverter of each output, out1's and out2's devices next to the axis;
 #   3. the SR latch on the axis (q and qb cross there) and the set/clr chains outward;
 #   4. the DAC drivers, each side's shift-gated devices inward (shift stays short), the b-gated ones outward.
@@ -179,7 +180,7 @@ proc pick {list names} {
 # the buffer beside the drains they overlapped in channel B2 too, next to dres_b, 0.5 fF apart, and every compare
 # went to q = 1). The stack node's M9 and M1 outermost, M1 where d1 comes down.
 # Row 3: NOR qb (M18 M16 M15 M17) next to the axis, so qb reaches NOR q's gates (M22 M20) over four devices.
-set SIDES(1) {{st M5} {st M11} {st M7} {st M9} {st M3}}
+set SIDES(1) {{st M5} {st M7} {st M9} {st M3} {st M11}}
 set SIDES(2) {{la M1} {la M9} {la M12} {la M11} {la M7} {la M3} {la M5}}
 set SIDES(3) {{la M24} {la M23} {la M26} {la M25} {la M17} {la M15} {la M16} {la M18}}
 set SIDES(4) {}
