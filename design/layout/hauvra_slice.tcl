@@ -340,9 +340,17 @@ foreach net [lsort -unique $ALLNETS] {
       set mean 0.0; foreach x $xs { set mean [expr {$mean + abs($x) / [llength $xs]}] }
       set mean [expr {max($mean, 0.45)}]
     } elseif {$pn eq $net} { set mean [expr {abs($mean) < 0.45 ? 0.45 : abs($mean)}] }
-    for {set k 0} {1} {incr k} {
-      set x [expr {$mean + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
-      if {[freex $x] && [freex [expr {-$x}]] && abs($x) >= 0.45} break
+    set dk ""
+    foreach side {1 2} { if {$net ni {vdd vss} && [dict exists $DROPX $side:$net]} { set dk $side:$net } }
+    if {$dk ne "" && $r1 == 1} {
+      # a net that comes down from the array continues its drop's met3 line (hm's crossing 1.6 um from d1's, near
+      # the mean, gave d1 1.6 fF of hm)
+      set x [dict get $DROPX $dk]
+    } else {
+      for {set k 0} {1} {incr k} {
+        set x [expr {$mean + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+        if {[freex $x] && [freex [expr {-$x}]] && abs($x) >= 0.45} break
+      }
     }
     lappend M3X $x [expr {-$x}]
     foreach {n xx} [list $net $x $pn [expr {-$x}]] {
@@ -663,6 +671,7 @@ foreach s $STUBS {
 }
 foreach j $M3J {
   lassign $j net x cu cl
+  if {[info exists env(SLICE_DEBUG)]} { puts "m3 $net [g $x] $cu $cl" }
   set y1 [lindex [ysfor $cu $net $x] 0]; set y2 [lindex [ysfor $cl $net $x] 0]
   rect m3 [expr {$x - 0.17}] $y2 [expr {$x + 0.17}] $y1
   v2 $x $y1; v2 $x $y2
