@@ -307,9 +307,12 @@ dict for {key x} $DROPX { lassign [split $key :] side net; dict lappend TERM(A1)
 # A net on several rows goes from its lowest channel of one row to its highest of the next by a met3 line with a
 # via2 at each end, near its terminals' mean and 0.9 um from any other met3 line below the array (drops included).
 # The mirror net crosses at the mirror image; a net that is its own mirror crosses twice, at +-x.
+# the timing-critical nets, kept clear of others in the channels and between the rows
+set PRIO {l.out1 l.out2 q qb d1 d2}
 set M3X {}
-dict for {key x} $DROPX { lappend M3X $x }
-proc freex {x} { global M3X; foreach u $M3X { if {abs($u - $x) < 1.6} { return 0 } }; return 1 }
+dict for {key x} $DROPX { lassign [split $key :] side net; lappend M3X [list $x [expr {$net in $PRIO ? 3.0 : 1.6}]] }
+# M3X: {x clearance}; the timing-critical nets' lines keep other lines 3 um off
+proc freex {x} { global M3X; foreach u $M3X { lassign $u ux ur; if {abs($ux - $x) < $ur} { return 0 } }; return 1 }
 proc rowsof {net} {
   global TERM NTROW
   set rows {}
@@ -352,7 +355,8 @@ foreach net [lsort -unique $ALLNETS] {
         if {[freex $x] && [freex [expr {-$x}]] && abs($x) >= 0.45} break
       }
     }
-    lappend M3X $x [expr {-$x}]
+    set cl3 [expr {$net in $PRIO ? 3.0 : 1.6}]
+    lappend M3X [list $x $cl3] [list [expr {-$x}] $cl3]
     foreach {n xx} [list $net $x $pn [expr {-$x}]] {
       dict lappend TERM($cu) $n $xx; dict lappend TERM($cl) $n $xx
       lappend M3J [list $n $xx $cu $cl]
@@ -406,7 +410,6 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 # Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
 # adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
 set SPLIT [dict create]
-set PRIO {l.out1 l.out2 q qb d1 d2}
 proc channel {ch} {
   global TERM TP PRIO
   set segs {}
