@@ -373,6 +373,9 @@ for {set r 1} {$r <= $NTROW} {incr r} {
   foreach dv [lsort -real -index 0 $ROWDEV($r)] { lappend GAPS [list [lindex $dv 1] {}] }
   set GAPS [lrange $GAPS 0 end-1]
   set NG [llength $GAPS]
+  # no crossing between the quad's fingers or beside it: cmp's crossings ran beside x2's drains only (0.6 fF more
+  # on x2), or beside s1's outer sources only
+  if {$r == 1} { for {set i [expr {$NG / 2 - 2}]} {$i <= $NG / 2 + 2} {incr i} { lset GAPS $i 1 {0.45 0.95} } }
   set done {}
   foreach net [lsort [dict keys $TERM(B$r)]] {
     if {![dict exists $TERM(A$r) $net] || $net in $done} continue
