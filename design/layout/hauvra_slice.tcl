@@ -473,6 +473,8 @@ proc channel {ch} {
       incr k 3
     }
   }
+  # two free tracks after the last pair: the net beyond (cmp over x1 and x2) is then as far from both
+  if {[llength $cross]} { lappend tracks {{-1e9 1e9}} }
   # The timing-critical nets (PRIO) pack first, nearest the row, and keep the track after them free over their
   # span: dres_b next to out1 and out2 in channel B2 added 1.2 fF to each.
   set r1 {}; set r2 {}
