@@ -9,12 +9,15 @@
 #     per net goes down to the routing channel. The half step's second unit (top on its middle plate) leaves at the
 #     outer end through a met3 pad. Dummies (top and plate on vdd) fill each row out to an outer column, and a
 #     dummy row closes the array above and below.
-#   - the d nodes' integration units, one row a side in the array's style, just above channel A;
-#   - channel A (met2 tracks): sources, drains and bulk ties of every transistor, and the array's drops;
-#   - one row of transistors (Magic's sky130 generators, one finger each, each with its own guard ring);
-#   - channel B (met2 tracks): the gates. Nets with a gate and a drain cross the row in met1 in the gaps.
+#   - the d nodes' integration units, one row a side in the array's style, just above channel A1;
+#   - four rows of transistors (stage, latch core, SR latch, DAC drivers; Magic's sky130 generators, one finger
+#     each, each with its own guard ring), each symmetric about the axis, each with its own two met2 channels:
+#     A above (sources, drains, bulk ties; A1 also the array's drops), B below (gates). Nets with a gate and a
+#     drain cross their row in met1 in the gaps; nets on several rows go between them in met3 lines.
+#     One long row (380 um) gave the latch's outputs 25 fF, q 34 fF and shift 70 fF; four rows keep each
+#     circuit's nets inside its own short row.
 # Devices and unit counts are read from the leaf cells (design/xschem/*.cell), so a new Cfix needs no edit here.
-# Routing is li/m1/m2; m3/m4 belong to the array.
+# Routing is li/m1/m2, with m3 lines between the rows below the array; m3/m4 above belong to the array.
 
 drc off
 snap internal
@@ -186,6 +189,7 @@ set SIDES(3) {{la M24} {la M23} {la M26} {la M25} {la M17} {la M15} {la M16} {la
 set SIDES(4) {}
 foreach k {2 4 6 8 10 12 14 16 18 20 22 24 26 28} { lappend SIDES(4) [list da M$k] }
 foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27 29} { lappend SIDES(4) [list da M$k] }
+# for trials: SLICE_ROWn replaces row n's list; SLICE_DEBUG prints the tracks and met3 lines to the log
 foreach r {1 2 3 4} { if {[info exists env(SLICE_ROW$r)]} { set SIDES($r) $env(SLICE_ROW$r) } }
 set NTROW 4
 # the mirror device of the second side (the stage's cmp inverter is split: its PMOS left, its NMOS right)
