@@ -189,8 +189,6 @@ set SIDES(3) {{la M24} {la M23} {la M26} {la M25} {la M17} {la M15} {la M16} {la
 set SIDES(4) {}
 foreach k {2 4 6 8 10 12 14 16 18 20 22 24 26 28} { lappend SIDES(4) [list da M$k] }
 foreach k {1 3 5 7 9 11 13 15 17 19 21 23 25 27 29} { lappend SIDES(4) [list da M$k] }
-# for trials: SLICE_ROWn replaces row n's list; SLICE_DEBUG prints the tracks and met3 lines to the log
-foreach r {1 2 3 4} { if {[info exists env(SLICE_ROW$r)]} { set SIDES($r) $env(SLICE_ROW$r) } }
 set NTROW 4
 # the mirror device of the second side (the stage's cmp inverter is split: its PMOS left, its NMOS right)
 set MIRDEV [dict create st.M11 st.M12]
@@ -549,7 +547,6 @@ for {set r 1} {$r <= $NTROW} {incr r} {
     dict for {net k} $TK($ch) { dict set YT($ch) $net [expr {$y0 + $dir * $k * $TP}] }
     foreach sg [dict get $SEGS $ch] {
       lassign $sg net lo hi k
-      if {[info exists env(SLICE_DEBUG)]} { puts "track $ch $k $net [g $lo] [g $hi]" }
       set y [expr {$y0 + $dir * $k * $TP}]
       rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
     }
@@ -683,7 +680,6 @@ foreach s $STUBS {
 }
 foreach j $M3J {
   lassign $j net x cu cl
-  if {[info exists env(SLICE_DEBUG)]} { puts "m3 $net [g $x] $cu $cl" }
   set y1 [lindex [ysfor $cu $net $x] 0]; set y2 [lindex [ysfor $cl $net $x] 0]
   rect m3 [expr {$x - 0.17}] $y2 [expr {$x + 0.17}] $y1
   v2 $x $y1; v2 $x $y2
