@@ -240,7 +240,14 @@ Each design failure met while building the quantizer, with its cause and its fix
   8/4, with their buffers), its delay taps shortened (L = 0.35 and 0.25 um from 0.5 and 0.35), and the SR latch at
   twice the minimum: on the extracted slices at tt the clock fall to dres went from 3.07 to 2.16 ns and q rose 1.8 ns
   after dres at +20 mV; at ss_cold the clock fall to dres is still 2.8 ns.
-- **State:** the whole-quantizer benches of the sign-off still simulate the schematic slice; the extracted slice is
-  judged alone in signoff/slice.toml (DRC, LVS, extraction, its row slice_decides at the four corners). The layout
-  needs the latch and the d nodes drawn compact beside the stage, with short phase lines (signoff/pending,
-  slice_extracted).
+- **Fix, second part (kept):** the slice redrawn in four short rows of devices (the stage with the input quad on the
+  axis, the latch's core, the SR latch, the DAC drivers), each symmetric about the axis with its own two channels:
+  out1/out2 8.4 / 8.7 fF, q/qb 7.5 / 7.7 fF, d1/d2 16.1 fF, shift 19 fF, rst_b 23 fF, dres_b 6.7 fF; 31,600 um2
+  against 45,500. Matching sets the drawing: with out1 0.5 fF heavier than out2 (dres_b beside one output only)
+  every compare gave q = 1, and 0.75 fF more from cmp into x2 than x1 failed the slice at ss_hot.
+- **State:** in the whole quantizer the redrawn extracted slice reads a normalised step of 1.0003 at tt (Cfix 280
+  needs no new setting: the step at tt is 5.00 mV extracted against 5.08 mV on the first drawing), memory 0.0 mV,
+  th(0) -0.45 mV; at ss_cold the step bench still stops, at its eighth decision, on a q that is late for the
+  sampling edge within a fraction of a millivolt of the threshold. The whole-quantizer benches of the sign-off
+  therefore still simulate the schematic slice, and the extracted slice is judged alone in signoff/slice.toml
+  (DRC, LVS, extraction, its row slice_decides at the four corners; signoff/pending, slice_extracted).
