@@ -28,7 +28,11 @@ def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.4
                 low, seen_low = middle, True
         return low, high, seen_low, seen_high
 
-    low, high, seen_low, seen_high = halve(expected - half_width, expected + half_width, False, False)
+    # The bracket sits a quarter of the resolution above the expected value, so that no decision is asked exactly
+    # at a threshold that symmetry puts on the expected value (code 0 of the nominal circuit): there the latch
+    # resolves only from the solver's rounding, too slowly at the slow corners.
+    centre = expected + resolution / 4
+    low, high, seen_low, seen_high = halve(centre - half_width, centre + half_width, False, False)
     if seen_low and seen_high:
         return (low + high) / 2
     # Every answer went one way: the threshold lies outside the bracket, or the output is wrong.
