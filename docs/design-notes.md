@@ -143,6 +143,10 @@ Each design failure met while building the quantizer, with its cause and its fix
     size allows; the search decides with the inputs tied by the mux and the bisection through the pass gates, so
     the two see slightly different kick and memory), error_mv 1.85 to 6.2.
 
+- **Later fix:** the second unit is drawn 1.2 x 1 um, 17 % larger by the middle plate's parasitic, so that the pair
+  makes half a unit: CH1 CH2 / (CH1 + CH2 + Cp) = Cu/2. Not measured on transistors on its own; the sign-off run's
+  residual_steps is the README's figure.
+
 ## 12. A supply port past the 100th node of a subcircuit call was silently disconnected
 - **Seen:** with the half-step bits, hauvra_quantizer had 112 ports with vdd and vss last. Every node of the
   quantizer sat near 0.08 V, the trim bench's first forced decision failed, and the quantizer bench read 0 uA and

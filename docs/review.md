@@ -18,5 +18,5 @@ which names the run.
 | R9: a floating node remembers the last decision | every node driven each cycle; row `memory` (<= 0.5 mV) | the new stage has no floating node (x is pulled to s by the pair's channel); the half step's middle plate is set to vdd in reset; `tuning` prints `memory_mv` at codes 0 and +-63, row `memory` | runs in CI at every corner; the step bench read 0.0 mV at all four corners (design notes, 13) |
 | R10: the sign-off run takes 52 minutes | the whole run timed in the README, <= 30 minutes aimed, never above 60 | one running transient a run with one clock cycle a decision (hauvra/decision.py); brackets from the half step and the gain already measured; resolution 0.2 mV (1.6 mV for the reported uncalibrated figure) | the whole run's time stands in the README |
 | R11: the project cites a plan that is not in the project | every citation resolves inside the project | docs/architecture.md, the project's own architecture (blocks, phases, budgets), cited as "architecture, section N"; this table for R1 to R15 | done |
-| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). The half step is about 0.46 of a step on transistors (design notes, 11), so the bound is about [-0.54, 0.46) of a step | run at tt only, schematic, with 8 mismatch samples: residual_steps 0.07 to 0.51 (design notes, 11); the other corners not run yet |
+| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). With two equal units the half step was 0.46 of a step on transistors (design notes, 11) | open: the half step is now a unit in series with a 1.2 x 1 um unit (half a unit with the middle plate); the sign-off run reads residual_steps above 0.5 in some samples (signoff/pending, search_residual) |
 | R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted (`make tile`: 0.19 fF a unit to its own plate, 0.074 fF a unit to the substrate) and carried into the DAC schematic's wire loads | open: the whole-quantizer benches still simulate the schematic slice (signoff/pending, slice_extracted), so the extracted checks at ff_cold and ss_cold have not run |
