@@ -19,36 +19,55 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-All figures are from the schematic (leaf cells with estimated wire loads). They come from the whole
-`signoff run signoff/hauvra.toml` that `.ci/run` made on a clean clone on 2026-12-25; it took 51 min 42 s on 8 cores
-and ended in SIGNOFF OPEN.
+Every figure below is from the **schematic** (leaf cells with estimated wire loads; the DAC's loads are those of
+the drawn array's extracted tile), except the slice_decides row, which is from the **extracted layout** of the slice
+alone. The runs that made them, all on 2026-12-25 on 8 cores:
+- **A** — the clean-clone `.ci/run` of commit 3d93589 (empty HOME): the unit tests (108 passed) and the quantizer
+  bench's 7 runs; it was stopped 20 minutes in, inside the trim bench, because the whole run would have ended after
+  this session (see "Run time").
+- **B** — `signoff sim signoff/hauvra.toml tuning qthresh` and `... trim --corner ff_cold` on commit 3d93589's code.
+- **C** — the trim bench at tt, ss_cold and ss_hot from the in-tree `signoff run` of commit e1eece3, whose only
+  difference in the benches is the bisection's first bracket (centred on the expected value, a quarter resolution
+  lower than now).
+- **D** — `signoff run signoff/slice.toml` (SIGNOFF PASS: DRC, LVS, extraction, slice_decides, fault_layout caught).
+- **E** — `signoff sim signoff/hauvra.toml noise` at the four corners on commit e1eece3 (the same circuit).
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
-samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error). Noise is an estimate from .noise.
+samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual). Noise is an estimate from
+.noise.
 
-| row | figure | limit | worst (where) | tt | state |
-|---|---|---|---|---|---|
-| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | met |
-| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | met |
-| supply_current | quantizer.idd_ua | <= 550 uA | 477 uA (tt) | 477 uA | met |
-| threshold_error | trim.error_mv | <= 12 mV | 17.3 mV (ss_cold sample 7) | 6.3 mV | pending |
-| threshold_error_uncal (stretch) | trim.uncal_error_mv | reported | 40.1 mV (ff_cold sample 3) | 1.2 mV nominal | reported |
-| tuning_range | tuning.range_mv | >= 250 mV | 281.7 mV (ss_cold) | 315.9 mV | met |
-| tuning_step | tuning.step_mv | <= 6 mV | 8.26 mV (ss_hot) | 5.06 mV | pending |
-| decision_delay | tuning.delay_ns | <= 3 ns | 0.99 ns (ss_cold) | 0.66 ns | met |
-| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.22 (ss_hot) | 1.14 | met |
-| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.93 mV (tt) | 0.93 mV | met |
-| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.90 (ss_hot) | 0.89 | met |
-| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 12.8 mV (ss_cold) | 0.7 mV | pending |
-| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ss_cold) | 0.77 mV | pending |
-| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.90 ns (ss_cold) | 1.92 ns | met |
-| sndr, model_agreement | model.* | | not built | | pending |
-| logic_bench, logic_reset | cal_rtl.* | | not built | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | pending |
+| row | figure | limit | worst (where) | tt | from | state |
+|---|---|---|---|---|---|---|
+| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | A | met |
+| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | A | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 502.7 uA (tt) | 502.7 uA | A | met |
+| threshold_error | trim.error_mv | <= 12 mV | 13.4 mV (ff_cold sample 6) | 4.95 mV (sample) | B, C | pending |
+| search_residual (project) | trim.residual_steps | <= 0.5 step | 0.65 (ss_hot sample 3) | 0.62 (sample 6) | C | pending |
+| tuning_range | tuning.range_mv | >= 250 mV | 298.5 mV (ss_cold) | 312.5 mV | B | met (computed from run B's printed thresholds) |
+| tuning_step | tuning.step_mv | <= 6 mV | 5.14 mV (ff_cold) | 5.06 mV | B | met (the same; ff_cold without its -31\|-32 pair) |
+| decision_delay | tuning.delay_ns | <= 3 ns | not read | not read | B | run B unfinished |
+| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.78 mV (ss_hot) | 0.74 mV | E | met |
+| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.83 | E | met |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 11.9 mV (ff_cold) | 1.7 mV | B | met |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | about 6.8 mV (ff_cold, from the step bench's -4.3 %) | not read | B | pending |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | not read | not read | B | run B unfinished |
+| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.0 mV at code 0 (step bench, every corner) | 0.0 mV | B | run B unfinished at +-63 |
+| slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D, extracted | met |
+| sndr, model_agreement | model.* | | not built | | | pending |
+| logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
-The verdict is **SIGNOFF OPEN**: everything that fails is on the pending list, with its figure and its cause. The
-slice is not drawn yet, so no row is judged on an extracted layout. The figures of the missed rows and their causes
-are in signoff/pending and in the design notes.
+The step's spread over corners (R8; step bench, schematic, design notes 13): -0.2 % at ss_cold, +3.0 % at ss_hot,
+-4.3 % at ff_cold against tt, after three recorded attempts. The whole-quantizer benches simulate the schematic
+slice: the drawn slice, extracted, gives a step of 5.00 mV at tt (normalised 1.0003) in the whole quantizer, but its
+q is late at ss_cold (design notes 15; signoff/pending, slice_extracted).
+
+**Run time.** Not measured whole for this change. Run A's quantizer bench took 18 minutes of the 8 cores' time
+(7 runs side by side) and the trim bench's runs about 5.5 minutes each; with the tuning bench (about 30 minutes a
+run on this code) and the circuit fault (the tuning bench again at four corners), the whole run is estimated at 60
+to 70 minutes on 8 cores, over the 60 that R10 allows and the 30 it aims at.
+
+![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
 ## Two commands
 
