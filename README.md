@@ -26,6 +26,9 @@ alone. The runs that made them, all on 2026-12-25 on 8 cores:
   bench's 7 runs; it was stopped 20 minutes in, inside the trim bench, because the whole run would have ended after
   this session (see "Run time").
 - **B** — `signoff sim signoff/hauvra.toml tuning qthresh` and `... trim --corner ff_cold` on commit 3d93589's code.
+  The tuning bench stopped at its 20-minute time-out at every corner, after its bisections over the codes and
+  before its delay and memory measures: range and step are computed from the thresholds it had printed. Its
+  time-out is now 60 minutes (the quantizer's 40).
 - **C** — the trim bench at tt, ss_cold and ss_hot from the in-tree `signoff run` of commit e1eece3, whose only
   difference in the benches is the bisection's first bracket (centred on the expected value, a quarter resolution
   lower than now).
@@ -65,7 +68,7 @@ q is late at ss_cold (design notes 15; signoff/pending, slice_extracted).
 **Run time.** Not measured whole for this change. Run A's quantizer bench took 18 minutes of the 8 cores' time
 (7 runs side by side) and the trim bench's runs about 5.5 minutes each; with the tuning bench (about 30 minutes a
 run on this code) and the circuit fault (the tuning bench again at four corners), the whole run is estimated at 60
-to 70 minutes on 8 cores, over the 60 that R10 allows and the 30 it aims at.
+to 70 minutes on 8 cores or more, over the 60 that R10 allows and the 30 it aims at.
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
