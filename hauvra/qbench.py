@@ -15,7 +15,7 @@ decision the wrong way), a 40 ps largest time step and no device bypass. With by
 within a few mV of the threshold moved with the solver's settings: the threshold at code 0 read 1 mV off at ff_cold
 and up to 8 mV off at ss_cold, and the step over 30 codes moved by up to 1.3 %. At 10 ps / 40 ps without bypass the
 thresholds agree with a 5 ps / 20 ps run within 0.4 mV, at 1.2 times the cost of the old settings and 0.66 of
-the finer ones (design notes 13).
+the finer ones (design notes 14).
 """
 
 import os
