@@ -41,6 +41,7 @@ def main():
             print(f"threshold_{i}_mv = {th * 1e3:.2f}")
         print(f"error_mv = {max(errors) * 1e3:.3f}")
         print(f"decisions = {bench.decisions}")
+        print(f"unresolved = {bench.unresolved}")
 
 
 if __name__ == "__main__":

@@ -42,6 +42,7 @@ def main():
         print(f"norm_step_m = {(zero - down) / SPAN / step:.4f}")
         print(f"memory_mv = {(after1 - after0) * 1e3:.2f}")
         print(f"decisions = {bench.decisions}")
+        print(f"unresolved = {bench.unresolved}")
 
 
 if __name__ == "__main__":

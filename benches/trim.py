@@ -10,14 +10,14 @@ behind 1 kOhm (R1). Then the slice under test takes each comparator's role in tu
 c_off + n_i is bisected and compared with the target (i - 3) * VDD/36.
 
 The cost of each threshold is cut by what the search already knows (R10), never by coverage:
-- resolution 0.2 mV for the calibrated thresholds, whose limit is 12 mV (and 0.5 step for the residual); 1.6 mV
-  for the thresholds before calibration, a reported figure;
-- role 3 first, in +-3.2 mV: the half step leaves its residual within +-step/2 (R12);
-- then the roles outwards, each in +-1.6 mV about the value that the residual and the gain error already measured
-  on its side predict (the error grows in proportion to the nominal code); a bracket that misses is widened.
-The thresholds before calibration (nominal codes n_i alone) are bisected about the calibrated ones moved back by
-c_off design steps, in +-3.2 mV.
-
+- role 3 first, in +-3.2 mV about its target, to 0.2 mV: the half step leaves its residual within +-step/2 (R12),
+  and the residual row reads it in steps of 5 mV;
+- then the roles outwards (2, 4, 1, 5, 0, 6), each about the threshold that a straight line on each side of code 0
+  (hauvra/sides.py), fitted to the roles already measured in the run, predicts at its code: in +-3.2 mV for roles 2
+  and 4 (their line still has the design step on the side that has no measured code yet), +-1.6 mV for the rest;
+  to 0.4 mV, a thirtieth of the 12 mV limit; a bracket that misses is widened by the bisection;
+- the thresholds before calibration (nominal codes n_i alone), a reported figure, about the same line at n_i, in
+  +-3.2 mV to 1.6 mV.
 Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off, each
 threshold, and the search's residual (R12): residual_mv = th(c_off), the calibrated threshold of role 3 minus its
 target 0, and residual_steps = |th(c_off)| / (VDD/360), which the half step of the search holds within 0.5 (plus
@@ -30,6 +30,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
+from hauvra.sides import SideLines                          # noqa: E402
 from hauvra.trimsearch import nominal, saturate             # noqa: E402
 
 UNDER_TEST = 3
@@ -44,24 +45,23 @@ def main():
         print(f"c_off = {c_off}")
         errors, calibrated = [], {}
         step = vdd / 360
-        for i in sorted(range(COUNT), key=lambda i: abs(i - 3)):     # 3, 2, 4, 1, 5, 0, 6
+        line = SideLines(step)
+        for i in (3, 2, 4, 1, 5, 0, 6):
             goal = target(i, vdd)
             code, clipped = saturate(c_off + nominal(i))
             if clipped:
                 print(f"# role {i}: c_off + n_i = {c_off + nominal(i)} is clipped to {code}")
             if i == 3:
-                expected, half_width = goal, 3.2e-3
+                expected, half_width, resolution = goal, 3.2e-3, 0.2e-3
             else:
-                near = i - 1 if i > 3 else i + 1          # the role measured just before, on the same side
-                gain = 0.0 if near == 3 else (calibrated[near] - target(near, vdd) - calibrated[3]) / (near - 3)
-                expected, half_width = goal + calibrated[3] + gain * (i - 3), 1.6e-3 if near != 3 else 3.2e-3
-            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.2e-3)
+                expected, half_width, resolution = line(code), 3.2e-3 if i in (2, 4) else 1.6e-3, 0.4e-3
+            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, resolution)
+            line.add(code, calibrated[i])
             errors.append(abs(calibrated[i] - goal))
         uncal = []
         for i in range(COUNT):
             goal = target(i, vdd)
-            expected = calibrated[i] - c_off * step     # the same slice without its trim
-            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 3.2e-3, 1.6e-3)
+            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, line(nominal(i)), 3.2e-3, 1.6e-3)
             uncal.append(abs(th - goal))
             print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
         for i in range(COUNT):
@@ -72,6 +72,7 @@ def main():
         print(f"error_mv = {max(errors) * 1e3:.3f}")
         print(f"uncal_error_mv = {max(uncal) * 1e3:.3f}")
         print(f"decisions = {bench.decisions}")
+        print(f"unresolved = {bench.unresolved}")
 
 
 if __name__ == "__main__":

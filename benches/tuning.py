@@ -3,15 +3,18 @@
 tuning_step, decision_delay, delay_ratio, and the project's gain_error and timing_slack).
 
 The circuit is the same as the trim bench's: the whole quantizer, comparator 3 under test, the other six active at
-their nominal codes (R2). Thresholds are found by bisection to 0.1 mV:
-- at codes 0 and +-63 (range_mv: the smaller of th(+63) - th(0) and th(0) - th(-63));
+their nominal codes (R2). Thresholds are found by bisection:
+- at codes 0 and +-63 in +-12.8 mV to 0.1 mV (range_mv: the smaller of th(+63) - th(0) and th(0) - th(-63));
 - on both sides of every binary carry of both signs (1|2, 3|4, 7|8, 15|16, 31|32) and across -1|0|+1
-  (step_mv: the largest step between adjacent codes);
+  (step_mv: the largest step between adjacent codes), each in +-1.6 mV about the straight line through th(0) and
+  th(+-63) on its side (hauvra/sides.py), to 0.2 mV: a step's error is within 0.2 mV of the 6 mV limit;
 - at c_off and c_off -+ 30 after the start-up search (gain_error_mv, R3: the larger of
-  |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6).
-Each of those decisions is one clock cycle of the running quantizer, after whatever the cycle before decided. That
-this is honest is the row memory (R9): at codes 0 and +-63 the threshold is bisected again after a cycle forced to
-q = 1 and after one forced to q = 0, and memory_mv is the largest |th(after 1) - th(after 0)|.
+  |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6), in +-1.6 mV about the line, to 0.2 mV.
+A bracket that misses is widened by the bisection. Each of those decisions is one clock cycle of the running
+quantizer, after whatever the cycle before decided. That this is honest is the row memory (R9): at codes 0 and +-63
+the threshold is bisected again after a cycle forced to q = 1 and after one forced to q = 0, in +-0.8 mV about the
+threshold already measured, to 0.1 mV (the row's limit is 0.5 mV), and memory_mv is the largest
+|th(after 1) - th(after 0)|.
 Delay is measured at 1 mV overdrive on both sides of th(+63) and th(-63) (delay_ns, the worst) and of th(0)
 (delay_ratio = delay_ns over the mid-code worst), from dres at the slice falling through vdd/2 to the later of q and
 the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7). Where a
@@ -26,6 +29,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
+from hauvra.sides import SideLines                          # noqa: E402
 from hauvra.trimsearch import FULL, nominal, saturate       # noqa: E402
 
 UNDER_TEST = 3
@@ -41,21 +45,22 @@ def main():
         others = {i: nominal(i) for i in range(COUNT)}
         th = {}
 
-        def at(code, expected, half_width=3e-3):
+        def at(code, expected, half_width=1.6e-3, resolution=0.2e-3):
             if code not in th:
-                th[code] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, 0.1e-3)
+                th[code] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, resolution)
                 print(f"th_{code}_mv = {th[code] * 1e3:.2f}".replace("th_-", "th_m"))
             return th[code]
 
-        zero = at(0, 0.0, 12.8e-3)
-        slope = {+1: (at(FULL, zero + FULL * step, 12.8e-3) - zero) / FULL,
-                 -1: (zero - at(-FULL, zero - FULL * step, 12.8e-3)) / FULL}
+        line = SideLines(step)
+        for code in (0, FULL, -FULL):
+            line.add(code, at(code, line(code), 12.8e-3, 0.1e-3))
+        zero = th[0]
         for sign in (+1, -1):
             for low in (1, *CARRIES):
                 for code in (low, low + 1):
-                    at(sign * code, zero + sign * code * slope[sign])
-        at(-1, zero - slope[-1])
-        steps = [abs(at(c + 1, 0) - at(c, 0)) for c in (-1, 0)]
+                    at(sign * code, line(sign * code))
+        at(-1, line(-1))
+        steps = [abs(th[c + 1] - th[c]) for c in (-1, 0)]
         for sign in (+1, -1):
             steps += [abs(th[sign * (c + 1)] - th[sign * c]) for c in CARRIES]
             steps.append(abs(th[sign * 2] - th[sign * 1]))
@@ -63,17 +68,16 @@ def main():
 
         c_off = bench.trim_search([UNDER_TEST], others, HELD_INPUT)[UNDER_TEST]
         print(f"c_off = {c_off}")
-        base = at(c_off, zero + c_off * slope[1 if c_off >= 0 else -1])
+        base = at(c_off, line(c_off))
         gains = []
         for i in (0, 6):
             code, _ = saturate(c_off + nominal(i))
-            sign = 1 if code >= 0 else -1
-            value = at(code, zero + code * slope[sign])
+            value = at(code, line(code))
             gains.append(abs(value - base - target(i, vdd)))
 
         memory = []
         for code in (0, FULL, -FULL):
-            after = {force: bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, th[code], 3.2e-3, 0.1e-3, force)
+            after = {force: bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, th[code], 0.8e-3, 0.1e-3, force)
                      for force in (True, False)}
             memory.append(after[True] - after[False])
             print(f"memory_{code}_mv = {memory[-1] * 1e3:.2f}".replace("_-", "_m"))
@@ -110,6 +114,7 @@ def main():
         print(f"clk_to_dres_ns = {max(dres) * 1e9:.4f}")
         print(f"timing_slack_ns = {slack:.4f}")
         print(f"decisions = {bench.decisions}")
+        print(f"unresolved = {bench.unresolved}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,25 @@ interval whose lower end was seen to give q = 0 and whose upper end was seen to 
 proved by the decisions themselves. Where every decision went one way, the bracket is widened on that side,
 doubling each time, up to the widest input allowed; if the answer still has not changed there, the other end is
 tried: q = 1 below and q = 0 above is a swapped output, one answer at both ends a comparator that never toggles.
+
+A decision may be unresolved (decide raises Unresolved): the comparator had not decided by the sampling edge, which
+a latch does close enough to its threshold. The specification times the comparator at 1 mV of overdrive, so the
+input is then checked 1 mV below (q = 0) and 1 mV above (q = 1), each a clean decision; if both hold, the threshold is
+that input (the band in which the latch is late is far narrower than the resolution), and otherwise the bisection
+fails.
 """
+
+WINDOW = 1e-3       # overdrive at which the comparator must decide in time (decision_delay, timing_slack)
+
+
+class Unresolved(RuntimeError):
+    """The decision at this input had not reached the comparator's output when it was sampled."""
+
+
+class _Found(Exception):
+    def __init__(self, value):
+        super().__init__(value)
+        self.value = value
 
 
 class BisectionError(RuntimeError):
@@ -17,7 +35,27 @@ def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.4
     """Threshold in volts. decide: v -> bool. limit: the widest input the circuit may be driven with."""
     if not 0 < resolution < half_width:
         raise ValueError("the resolution must be positive and below the half width")
+    try:
+        return _threshold(_checked(decide), expected, half_width, resolution, limit)
+    except _Found as found:
+        return found.value
 
+
+def _checked(decide):
+    """decide, where an unresolved decision at v ends the search at v once v -+ 1 mV decide 0 and 1."""
+    def ask(v):
+        try:
+            return decide(v)
+        except Unresolved as late:
+            below, above = decide(v - WINDOW), decide(v + WINDOW)
+            if below or not above:
+                raise BisectionError(f"unresolved at {v * 1e3:.3f} mV ({late}), and q was {int(below)} 1 mV below and "
+                                     f"{int(above)} 1 mV above: not a threshold") from late
+            raise _Found(v) from None
+    return ask
+
+
+def _threshold(decide, expected, half_width, resolution, limit):
     def halve(low, high, seen_low, seen_high):
         """Bisect [low, high]; seen_*: whether that end was decided (low: q = 0, high: q = 1)."""
         while high - low > resolution * (1 + 1e-9):

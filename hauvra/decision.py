@@ -13,9 +13,15 @@ comparator's memory). Once the stage keeps no memory, the cycle before a thresho
 
 A decision is refused, with DecisionError, when
 - a forced answer did not appear (the comparator does not respond at all),
-- the latch outputs had not separated by half the supply at the end of the cycle (a late or missing decision),
-- the SR output disagrees with the latch outputs (a stale q, or a swapped output), or
+- in a forced cycle, the latch outputs had not separated by half the supply at its end, or q disagreed with them,
+- q disagrees with the latch outputs and is not the last cycle's answer (a swapped output), or
 - q pulsed in a cycle whose answer did not change.
+A measured cycle whose decision had not reached q when the cycle ended (the latch outputs not yet half the supply
+apart, or apart while q still holds the last cycle's answer) is unresolved: q is returned as the logic would sample
+it, and the comparator is listed in Decider.unresolved with the reason. Near the threshold every latch takes longer
+to decide; the specification times the comparator at 1 mV of overdrive (decision_delay, timing_slack), so an
+unresolved decision closer than that is the circuit's, and the bisection (hauvra/bisection.py) accepts it only after
+checking that 1 mV below and above decide, cleanly and the right way.
 """
 
 import dataclasses
@@ -78,6 +84,7 @@ class Decider:
         self.edge = 50e-12
         self.count = 0          # decisions judged
         self.extra = {}
+        self.unresolved = {}    # {comparator: reason} of the last measured cycle
 
     def _set(self, values, m):
         """alter commands for the sources whose value changes in cycle m."""
@@ -147,29 +154,36 @@ class Decider:
         self.count += 1
         self.extra = {name: got[name] for name, _ in extra if name}
         where = f"decision {self.count} (cycle {m})"
-        answers = {}
+        answers, self.unresolved = {}, {}
         for key in forced:
             if first is not None:
-                q = self._judge(key, got, "f", f"comparator {key}, {where}, forced cycle")
+                q, late = self._judge(key, got, "f", f"comparator {key}, {where}, forced cycle")
+                if late:
+                    raise DecisionError(f"comparator {key}, {where}, forced cycle: {late}")
                 if q != forced[key]:
                     raise DecisionError(f"comparator {key}, {where}: the forced cycle was to give q={int(forced[key])} "
                                         f"and gave q={int(q)}; the comparator did not respond")
-            answers[key] = self._judge(key, got, "", f"comparator {key}, {where}")
+            answers[key], late = self._judge(key, got, "", f"comparator {key}, {where}")
+            if late:
+                self.unresolved[key] = f"comparator {key}, {where}: {late}"
         return answers
 
     def _judge(self, key, got, tag, where):
+        """(q as sampled, None) for a clean decision, (q as sampled, reason) for one that had not reached q."""
         half = self.timing.vdd / 2
         q = got[f"q{tag}_{key}"] > half
         o1, o2 = got[f"o1{tag}_{key}"], got[f"o2{tag}_{key}"]
+        previous = got.get(f"qp{tag}_{key}")
         if abs(o1 - o2) < half:
-            raise DecisionError(f"{where}: the latch outputs ({o1:.3f} V, {o2:.3f} V) had not separated when the cycle ended")
+            return q, f"the latch outputs ({o1:.3f} V, {o2:.3f} V) had not separated when the cycle ended"
         latch = o2 < o1
         if latch != q:
-            raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (stale or swapped output)")
-        previous = got.get(f"qp{tag}_{key}")
+            if previous is not None and (previous > half) == q:
+                return q, f"q={int(q)} still held the last cycle's answer while the latch had decided {int(latch)} (late)"
+            raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (swapped output)")
         if previous is not None and (previous > half) == q and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half:
             raise DecisionError(f"{where}: q pulsed in a cycle whose answer did not change")
-        return q
+        return q, None
 
 
 __all__ = ["Decider", "DecisionError", "Probe", "Timing", "SimulationError"]

@@ -22,7 +22,7 @@ import os
 from pathlib import Path
 
 from . import bisection
-from .decision import Decider, Probe, Timing
+from .decision import Decider, DecisionError, Probe, Timing
 from .ngspice import Session
 from .trimsearch import NO_HALF, bits, search
 
@@ -118,6 +118,7 @@ class QuantizerBench:
         self.session = Session(path, workdir / "decide.log", cwd=workdir)
         probes = {i: Probe(f"q{i}", f"xq.xs{i}.xl.out1", f"xq.xs{i}.xl.out2") for i in range(COUNT)}
         self.decider = Decider(self.session, probes, self.timing, tran_step=tran_step, max_step=max_step)
+        self.unresolved = 0     # decisions that had not reached q by the sampling edge (hauvra/decision.py)
 
     def decide(self, codes, vd, cal, forced, extra=(), halves=(None, None)):
         """One decision. codes, vd, cal, halves: (forced cycle, measured cycle) pairs, the forced cycle's entries None
@@ -134,19 +135,27 @@ class QuantizerBench:
         threshold after a forced 1 minus that after a forced 0)."""
         def decide(v):
             if force is None:
-                return self.decide((None, codes), (None, v), (None, 0), {i: None})[i]
-            first = expected + OVERDRIVE if force else expected - OVERDRIVE
-            return self.decide((codes, codes), (first, v), (0, 0), {i: force})[i]
+                q = self.decide((None, codes), (None, v), (None, 0), {i: None})[i]
+            else:
+                first = expected + OVERDRIVE if force else expected - OVERDRIVE
+                q = self.decide((codes, codes), (first, v), (0, 0), {i: force})[i]
+            if i in self.decider.unresolved:
+                self.unresolved += 1
+                raise bisection.Unresolved(self.decider.unresolved[i])
+            return q
         return bisection.threshold(decide, expected, half_width, resolution)
 
     def trim_search(self, comparators, codes, held):
         """The start-up search of architecture section 7 for the given comparators at once, one decision a step,
         with the inputs tied by the mux (cal = 1) and `held` volts on inp - inn. The other comparators keep
         `codes`. As in the logic, each step is the next clock cycle, with nothing forced before it, and the half
-        step of the magnitude steps (trimsearch, R12) is held as the logic holds it."""
+        step of the magnitude steps (trimsearch, R12) is held as the logic holds it. A decision that had not reached q
+        by the sampling edge gives q as sampled, as the logic would take it (counted in `unresolved`)."""
         def decide_all(trial, halves):
-            return self.decide((None, codes | trial), (None, held), (None, 1), {i: None for i in comparators},
-                               halves=(None, halves))
+            got = self.decide((None, codes | trial), (None, held), (None, 1), {i: None for i in comparators},
+                              halves=(None, halves))
+            self.unresolved += len(self.decider.unresolved)    # q as the logic samples it, late or not
+            return got
         return search(decide_all, comparators)
 
     def delay(self, i, codes, vd, answer):
@@ -156,7 +165,10 @@ class QuantizerBench:
         the comparator gave the other answer (the input was inside its memory of the forced cycle)."""
         half = self.vdd / 2
         first = vd - OVERDRIVE if answer else vd + OVERDRIVE
-        if self.decide((codes, codes), (first, vd), (0, 0), {i: not answer})[i] != answer:
+        got = self.decide((codes, codes), (first, vd), (0, 0), {i: not answer})[i]
+        if i in self.decider.unresolved:    # the delay is specified at this overdrive: a late decision fails
+            raise DecisionError(self.decider.unresolved[i])
+        if got != answer:
             return None
         edge = "rise" if answer else "fall"
         start = self.decider.window[0]      # the reset half before the measured compare half

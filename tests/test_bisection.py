@@ -6,7 +6,7 @@ Every bisection is held to a budget of decisions: on transistors each one is a t
 
 import pytest
 
-from hauvra.bisection import BisectionError, threshold
+from hauvra.bisection import BisectionError, Unresolved, threshold
 from hauvra.decision import DecisionError, Timing
 from hauvra.qbench import QuantizerBench
 
@@ -73,6 +73,31 @@ def test_threshold_next_to_limit():
     assert abs(threshold(comparator(0.4499), 0.43715, HALF_WIDTH) - 0.4499) < TOLERANCE
 
 
+def late_comparator(th, band, wrong=False):
+    """A comparator whose decision is late (Unresolved) within band of th; wrong: 1 mV below it answers 1."""
+    def decide(v):
+        if abs(v - th) < band:
+            raise Unresolved(f"late at {v}")
+        if wrong and th - 1.5e-3 < v < th:
+            return True
+        return v > th
+    return decide
+
+
+def test_late_decision_near_the_threshold_ends_the_search_there():
+    assert threshold(late_comparator(1.234e-3, 0.3e-3), 0.0, 3.2e-3, 0.1e-3) == pytest.approx(1.234e-3, abs=0.3e-3)
+
+
+def test_late_decision_with_1_mV_around_it_late_too_fails():
+    with pytest.raises(Unresolved):
+        threshold(late_comparator(1.234e-3, 1.5e-3), 0.0, 3.2e-3, 0.1e-3)
+
+
+def test_late_decision_whose_neighbours_disagree_fails():
+    with pytest.raises(BisectionError, match="not a threshold"):
+        threshold(late_comparator(0.0, 0.3e-3, wrong=True), 0.0, 3.2e-3, 0.1e-3)
+
+
 # ---- QuantizerBench.threshold: the stimulus it builds, judged by a model comparator ----
 
 class ModelDecider:
@@ -80,7 +105,7 @@ class ModelDecider:
     A forced cycle, where there is one, must give the forced answer, as on transistors."""
 
     def __init__(self, off, vdd=1.8):
-        self.off, self.vdd, self.count, self.extra = off, vdd, 0, {}
+        self.off, self.vdd, self.count, self.extra, self.unresolved = off, vdd, 0, {}, {}
 
     def q(self, stimulus, i):
         code = sum(((stimulus[f"vdn{i}_{b}"] > self.vdd / 2) - (stimulus[f"vdp{i}_{b}"] > self.vdd / 2)) << b
@@ -100,7 +125,7 @@ class ModelDecider:
 
 def model_bench(off):
     bench = object.__new__(QuantizerBench)      # no deck and no ngspice
-    bench.vdd, bench.timing, bench.decider = 1.8, Timing(), ModelDecider(off)
+    bench.vdd, bench.timing, bench.decider, bench.unresolved = 1.8, Timing(), ModelDecider(off), 0
     return bench
 
 

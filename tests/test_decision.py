@@ -50,15 +50,30 @@ def test_clean_decision_gives_q(got, forced, q):
 
 @pytest.mark.parametrize("got, forced, match", [
     (canned(VDD, VDD, VDD, 0.0), False, "did not respond"),            # the forced cycle gave 1, 0 was forced
-    (canned(0.0, VDD, 1.2, 0.6), False, "had not separated"),          # 0.6 V apart, less than vdd/2
-    (canned(0.0, 0.0, VDD, 0.0), False, "stale or swapped"),           # latch says 1, q still 0
-    (canned(0.0, VDD, 0.0, VDD), False, "stale or swapped"),           # latch says 0, q says 1
+    (canned(0.0, VDD, 0.0, VDD), False, "swapped"),                    # latch says 0, q says 1 (q moved)
     (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within the cycle
     (canned(VDD, VDD, VDD, 0.0, qmin=0.0), True, "pulsed"),
 ])
 def test_unclean_decision_is_refused(got, forced, match):
     with pytest.raises(DecisionError, match=match):
         decide(got, forced)
+
+
+@pytest.mark.parametrize("got, match", [
+    (canned(0.0, VDD, 1.2, 0.6), "had not separated"),           # 0.6 V apart, less than vdd/2
+    (canned(0.0, 0.0, VDD, 0.0), "still held the last cycle's answer"),   # latch says 1, q still 0: late
+])
+def test_late_decision_is_listed_with_q_as_sampled(got, match):
+    decider, answers = decide(got, False)
+    assert answers == {0: got["q_0"] > VDD / 2}
+    assert match in decider.unresolved[0]
+
+
+def test_clean_decision_clears_the_list():
+    decider = Decider(FakeSession(canned(0.0, VDD, VDD, 0.0)), {0: Probe("q0", "a.out1", "a.out2")}, Timing(vdd=VDD))
+    decider.unresolved = {0: "from an earlier decision"}
+    decider.decide({"vp": 0.25, "vn": 0.35}, {"vp": 0.31, "vn": 0.29}, {0: False})
+    assert decider.unresolved == {}
 
 
 def test_forced_cycle_is_judged_too():
@@ -110,10 +125,11 @@ def test_timing_of_the_cycles():
 class FakeDecider:
     """Decider.decide: q of cycle 2 is `got`, or the opposite of the forced answer."""
 
-    def __init__(self, got=None):
-        self.got = got
+    def __init__(self, got=None, late=False):
+        self.got, self.late, self.unresolved = got, late, {}
 
     def decide(self, first, second, forced, extra=()):
+        self.unresolved = {i: "late" for i in forced} if self.late else {}
         return {i: (not answer) if self.got is None else self.got for i, answer in forced.items()}
 
 
@@ -150,3 +166,10 @@ def test_delay_gives_none_for_the_other_answer():
     session = TimingSession({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0})
     assert bench(FakeDecider(got=False), session).delay(3, {i: 0 for i in range(7)}, 1e-3, True) is None
     assert session.commands == {}       # no timing is read from a decision that went the other way
+
+
+def test_delay_refuses_a_late_decision():
+    """The delay is specified at 1 mV of overdrive: a decision not at q by the sampling edge fails the bench."""
+    session = TimingSession({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0})
+    with pytest.raises(DecisionError, match="late"):
+        bench(FakeDecider(late=True), session).delay(3, {i: 0 for i in range(7)}, 1e-3, True)

@@ -129,5 +129,5 @@ def test_swapped_comparator_through_ngspice_is_refused(tmp_path):
 def test_swapped_latch_outputs_through_ngspice_are_refused(tmp_path):
     with session(tmp_path) as s:
         decider = make_decider(s, Probe("q", "out2", "out1"))
-        with pytest.raises(DecisionError, match="stale or swapped"):
+        with pytest.raises(DecisionError, match="swapped output"):
             comparator_decide(decider, 0.0)(20e-3)

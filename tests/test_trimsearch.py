@@ -125,7 +125,7 @@ class ModelDecider:
     is the next clock cycle. halves collects the (hp, hn) of each decision."""
 
     def __init__(self, offsets, vdd=1.8):
-        self.offsets, self.vdd, self.count, self.extra, self.halves = offsets, vdd, 0, {}, []
+        self.offsets, self.vdd, self.count, self.extra, self.halves, self.unresolved = offsets, vdd, 0, {}, [], {}
 
     def half(self, stimulus, i):
         return int(stimulus[f"vhp{i}"] > self.vdd / 2), int(stimulus[f"vhn{i}"] > self.vdd / 2)
@@ -147,7 +147,7 @@ class ModelDecider:
 def test_bench_trim_search_on_model():
     offsets = {0: -12.3, 1: 12.3, 2: 0.0, 3: -40.7, 4: 33.2, 5: 0.4, 6: -3.6}
     bench = object.__new__(QuantizerBench)      # no deck and no ngspice
-    bench.vdd, bench.timing, bench.decider = 1.8, Timing(), ModelDecider(offsets)
+    bench.vdd, bench.timing, bench.decider, bench.unresolved = 1.8, Timing(), ModelDecider(offsets), 0
     got = bench.trim_search(list(offsets), {i: 0 for i in range(7)}, 0.0)
     assert got == {0: 12, 1: -12, 2: 0, 3: 41, 4: -33, 5: 0, 6: 4}
     assert all(abs(offsets[i] + got[i]) <= 0.5 for i in offsets)
@@ -161,7 +161,7 @@ def test_bench_trim_search_on_model():
 
 def test_bench_trim_search_leaves_other_comparators_without_half_step():
     bench = object.__new__(QuantizerBench)
-    bench.vdd, bench.timing, bench.decider = 1.8, Timing(), ModelDecider({3: -7.2})
+    bench.vdd, bench.timing, bench.decider, bench.unresolved = 1.8, Timing(), ModelDecider({3: -7.2}), 0
     assert bench.trim_search([3], {i: nominal(i) for i in range(7)}, 0.0) == {3: 7}
     assert all(step[i] == NO_HALF for step in bench.decider.halves for i in range(7) if i != 3)
 
