@@ -8,10 +8,11 @@ doubling each time, up to the widest input allowed; if the answer still has not 
 tried: q = 1 below and q = 0 above is a swapped output, one answer at both ends a comparator that never toggles.
 
 A decision may be unresolved (decide raises Unresolved): the comparator had not decided by the sampling edge, which
-a latch does close enough to its threshold. The specification times the comparator at 1 mV of overdrive, so the
-input is then checked 1 mV below (q = 0) and 1 mV above (q = 1), each a clean decision; if both hold, the threshold is
-that input (the band in which the latch is late is far narrower than the resolution), and otherwise the bisection
-fails.
+a latch does close enough to its threshold. The specification times the comparator at 1 mV of overdrive after the
+opposite decision (decision_delay, timing_slack), so the input is then checked 1 mV below and 1 mV above by
+check(v, answer), a decision after a cycle forced to the other answer; if each gives its answer cleanly, the
+threshold is that input (the band in which the latch is late is far narrower than the resolution), and otherwise
+the bisection fails.
 """
 
 WINDOW = 1e-3       # overdrive at which the comparator must decide in time (decision_delay, timing_slack)
@@ -31,23 +32,25 @@ class BisectionError(RuntimeError):
     """The decisions can't give a threshold."""
 
 
-def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.45):
-    """Threshold in volts. decide: v -> bool. limit: the widest input the circuit may be driven with."""
+def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.45, check=None):
+    """Threshold in volts. decide: v -> bool. limit: the widest input the circuit may be driven with.
+    check: (v, answer) -> q, a decision after a cycle forced to the other answer (default: decide(v))."""
     if not 0 < resolution < half_width:
         raise ValueError("the resolution must be positive and below the half width")
     try:
-        return _threshold(_checked(decide), expected, half_width, resolution, limit)
+        return _threshold(_checked(decide, check or (lambda v, answer: decide(v))), expected, half_width, resolution,
+                          limit)
     except _Found as found:
         return found.value
 
 
-def _checked(decide):
+def _checked(decide, check):
     """decide, where an unresolved decision at v ends the search at v once v -+ 1 mV decide 0 and 1."""
     def ask(v):
         try:
             return decide(v)
         except Unresolved as late:
-            below, above = decide(v - WINDOW), decide(v + WINDOW)
+            below, above = check(v - WINDOW, False), check(v + WINDOW, True)
             if below or not above:
                 raise BisectionError(f"unresolved at {v * 1e3:.3f} mV ({late}), and q was {int(below)} 1 mV below and "
                                      f"{int(above)} 1 mV above: not a threshold") from late

@@ -15,10 +15,11 @@ A decision is refused, with DecisionError, when
 - a forced answer did not appear (the comparator does not respond at all),
 - in a forced cycle, the latch outputs had not separated by half the supply at its end, or q disagreed with them,
 - q disagrees with the latch outputs and is not the last cycle's answer (a swapped output), or
-- q pulsed in a cycle whose answer did not change.
+- q pulsed in a forced cycle whose answer did not change.
 A measured cycle whose decision had not reached q when the cycle ended (the latch outputs not yet half the supply
-apart, or apart while q still holds the last cycle's answer) is unresolved: q is returned as the logic would sample
-it, and the comparator is listed in Decider.unresolved with the reason. Near the threshold every latch takes longer
+apart, or apart while q still holds the last cycle's answer), or in which q pulsed with the answer unchanged (the
+SR latch finishing a late decision of the cycle before), is unresolved: q is returned as the logic would sample it,
+and the comparator is listed in Decider.unresolved with the reason. Near the threshold every latch takes longer
 to decide; the specification times the comparator at 1 mV of overdrive (decision_delay, timing_slack), so an
 unresolved decision closer than that is the circuit's, and the bisection (hauvra/bisection.py) accepts it only after
 checking that 1 mV below and above decide, cleanly and the right way.
@@ -182,7 +183,7 @@ class Decider:
                 return q, f"q={int(q)} still held the last cycle's answer while the latch had decided {int(latch)} (late)"
             raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (swapped output)")
         if previous is not None and (previous > half) == q and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half:
-            raise DecisionError(f"{where}: q pulsed in a cycle whose answer did not change")
+            return q, "q pulsed in a cycle whose answer did not change (a late decision before it, or this one)"
         return q, None
 
 

@@ -143,7 +143,15 @@ class QuantizerBench:
                 self.unresolved += 1
                 raise bisection.Unresolved(self.decider.unresolved[i])
             return q
-        return bisection.threshold(decide, expected, half_width, resolution)
+
+        def check(v, answer):
+            """q at v after a cycle forced to the other answer, as the delay is measured (R7); late fails."""
+            first = v + OVERDRIVE if answer else v - OVERDRIVE
+            q = self.decide((codes, codes), (first, v), (0, 0), {i: not answer})[i]
+            if i in self.decider.unresolved:
+                raise DecisionError(f"{self.decider.unresolved[i]}, 1 mV from a late decision's input")
+            return q
+        return bisection.threshold(decide, expected, half_width, resolution, check=check)
 
     def trim_search(self, comparators, codes, held):
         """The start-up search of architecture section 7 for the given comparators at once, one decision a step,

@@ -51,20 +51,20 @@ def test_clean_decision_gives_q(got, forced, q):
 @pytest.mark.parametrize("got, forced, match", [
     (canned(VDD, VDD, VDD, 0.0), False, "did not respond"),            # the forced cycle gave 1, 0 was forced
     (canned(0.0, VDD, 0.0, VDD), False, "swapped"),                    # latch says 0, q says 1 (q moved)
-    (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within the cycle
-    (canned(VDD, VDD, VDD, 0.0, qmin=0.0), True, "pulsed"),
 ])
 def test_unclean_decision_is_refused(got, forced, match):
     with pytest.raises(DecisionError, match=match):
         decide(got, forced)
 
 
-@pytest.mark.parametrize("got, match", [
-    (canned(0.0, VDD, 1.2, 0.6), "had not separated"),           # 0.6 V apart, less than vdd/2
-    (canned(0.0, 0.0, VDD, 0.0), "still held the last cycle's answer"),   # latch says 1, q still 0: late
+@pytest.mark.parametrize("got, forced, match", [
+    (canned(0.0, VDD, 1.2, 0.6), False, "had not separated"),           # 0.6 V apart, less than vdd/2
+    (canned(0.0, 0.0, VDD, 0.0), False, "still held the last cycle's answer"),   # latch says 1, q still 0: late
+    (canned(0.0, 0.0, 0.0, VDD, qmax=VDD), False, "pulsed"),           # q went up and back within the cycle
+    (canned(VDD, VDD, VDD, 0.0, qmin=0.0), True, "pulsed"),
 ])
-def test_late_decision_is_listed_with_q_as_sampled(got, match):
-    decider, answers = decide(got, False)
+def test_late_decision_is_listed_with_q_as_sampled(got, forced, match):
+    decider, answers = decide(got, forced)
     assert answers == {0: got["q_0"] > VDD / 2}
     assert match in decider.unresolved[0]
 
