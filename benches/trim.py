@@ -16,8 +16,9 @@ The cost of each threshold is cut by what the search already knows (R10), never 
   (hauvra/sides.py), fitted to the roles already measured in the run, predicts at its code: in +-3.2 mV for roles 2
   and 4 (their line still has the design step on the side that has no measured code yet), +-1.6 mV for the rest;
   to 0.4 mV, a thirtieth of the 12 mV limit; a bracket that misses is widened by the bisection;
-- the thresholds before calibration (nominal codes n_i alone), a reported figure, about the same line at n_i, in
-  +-3.2 mV to 1.6 mV.
+- the thresholds before calibration (nominal codes n_i alone), about the same line at n_i, in +-3.2 mV to 1.6 mV,
+  only in the nominal run of each corner: their row, threshold_error_uncal, is a stretch row without samples, so
+  signoff judges it there and nowhere else (a mismatch sample prints no uncal_error_mv).
 Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off, each
 threshold, and the search's residual (R12): residual_mv = th(c_off), the calibrated threshold of role 3 minus its
 target 0, and residual_steps = |th(c_off)| / (VDD/360), which the half step of the search holds within 0.5 (plus
@@ -29,7 +30,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
+from hauvra.qbench import COUNT, QuantizerBench, mismatch_sample, target     # noqa: E402
 from hauvra.sides import SideLines                          # noqa: E402
 from hauvra.trimsearch import nominal, saturate             # noqa: E402
 
@@ -59,7 +60,7 @@ def main():
             line.add(code, calibrated[i])
             errors.append(abs(calibrated[i] - goal))
         uncal = []
-        for i in range(COUNT):
+        for i in range(0 if mismatch_sample() else COUNT):
             goal = target(i, vdd)
             th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, line(nominal(i)), 3.2e-3, 1.6e-3)
             uncal.append(abs(th - goal))
@@ -70,7 +71,8 @@ def main():
         print(f"residual_mv = {residual * 1e3:.3f}")
         print(f"residual_steps = {abs(residual) / step:.3f}")
         print(f"error_mv = {max(errors) * 1e3:.3f}")
-        print(f"uncal_error_mv = {max(uncal) * 1e3:.3f}")
+        if uncal:
+            print(f"uncal_error_mv = {max(uncal) * 1e3:.3f}")
         print(f"decisions = {bench.decisions}")
         print(f"unresolved = {bench.unresolved}")
 

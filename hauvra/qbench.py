@@ -40,6 +40,15 @@ def corner_vdd():
         raise SystemExit("SIGNOFF_VDD is not set: run this bench through signoff") from None
 
 
+def mismatch_sample():
+    """Whether this run is a mismatch sample: signoff's header for the run switches the kit's mismatch on."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        raise SystemExit("SIGNOFF_HEADER is not set: run this bench through signoff")
+    return any(line.replace(" ", "").lower().startswith(".parammc_mm_switch=1")
+               for line in Path(header).read_text().splitlines())
+
+
 def target(i, vdd):
     """Target threshold of comparator i: (i - 3) * VDD/36."""
     return (i - 3) * vdd / 36
