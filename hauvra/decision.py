@@ -155,22 +155,26 @@ class Decider:
         self.count += 1
         self.extra = {name: got[name] for name, _ in extra if name}
         where = f"decision {self.count} (cycle {m})"
-        answers, self.unresolved = {}, {}
+        # a comparator late in the decision before finishes that decision after its sampling edge: the first cycle
+        # of this one may see q swing back with its answer unchanged, which is no fault of this decision
+        after_late, (answers, self.unresolved) = set(self.unresolved), ({}, {})
         for key in forced:
             if first is not None:
-                q, late = self._judge(key, got, "f", f"comparator {key}, {where}, forced cycle")
+                q, late = self._judge(key, got, "f", f"comparator {key}, {where}, forced cycle", key in after_late)
+                after_late.discard(key)
                 if late:
                     raise DecisionError(f"comparator {key}, {where}, forced cycle: {late}")
                 if q != forced[key]:
                     raise DecisionError(f"comparator {key}, {where}: the forced cycle was to give q={int(forced[key])} "
                                         f"and gave q={int(q)}; the comparator did not respond")
-            answers[key], late = self._judge(key, got, "", f"comparator {key}, {where}")
+            answers[key], late = self._judge(key, got, "", f"comparator {key}, {where}", key in after_late)
             if late:
                 self.unresolved[key] = f"comparator {key}, {where}: {late}"
         return answers
 
-    def _judge(self, key, got, tag, where):
-        """(q as sampled, None) for a clean decision, (q as sampled, reason) for one that had not reached q."""
+    def _judge(self, key, got, tag, where, after_late=False):
+        """(q as sampled, None) for a clean decision, (q as sampled, reason) for one that had not reached q.
+        after_late: the cycle follows a late decision, whose q may still swing in it (no pulse is judged)."""
         half = self.timing.vdd / 2
         q = got[f"q{tag}_{key}"] > half
         o1, o2 = got[f"o1{tag}_{key}"], got[f"o2{tag}_{key}"]
@@ -182,7 +186,8 @@ class Decider:
             if previous is not None and (previous > half) == q:
                 return q, f"q={int(q)} still held the last cycle's answer while the latch had decided {int(latch)} (late)"
             raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (swapped output)")
-        if previous is not None and (previous > half) == q and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half:
+        if (not after_late and previous is not None and (previous > half) == q
+                and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half):
             return q, "q pulsed in a cycle whose answer did not change (a late decision before it, or this one)"
         return q, None
 

@@ -173,3 +173,15 @@ def test_delay_refuses_a_late_decision():
     session = TimingSession({"t_clk": 0, "t_dres": 0, "t_q": 0, "t_latch": 0})
     with pytest.raises(DecisionError, match="late"):
         bench(FakeDecider(late=True), session).delay(3, {i: 0 for i in range(7)}, 1e-3, True)
+
+
+def test_pulse_after_a_late_decision_is_not_judged():
+    """The SR latch finishing the late decision before swings q in the next cycle: not this decision's pulse."""
+    got = canned(0.0, 0.0, 0.0, VDD, qmax=VDD)
+    decider = Decider(FakeSession(got), {0: Probe("q0", "a.out1", "a.out2")}, Timing(vdd=VDD))
+    decider.cycle, decider.unresolved = 4, {0: "late in the decision before"}
+    decider.sources = {"vp": 0.29, "vn": 0.31}
+    assert decider.decide(None, {"vp": 0.29, "vn": 0.31}, {0: None}) == {0: False}
+    assert decider.unresolved == {}
+    decider.decide(None, {"vp": 0.29, "vn": 0.31}, {0: None})      # the same swing after a clean decision
+    assert "pulsed" in decider.unresolved[0]
