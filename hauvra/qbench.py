@@ -155,7 +155,7 @@ class QuantizerBench:
 
         def check(v, answer):
             """q at v after a cycle forced to the other answer, as the delay is measured (R7); late fails."""
-            first = v + OVERDRIVE if answer else v - OVERDRIVE
+            first = v - OVERDRIVE if answer else v + OVERDRIVE
             q = self.decide((codes, codes), (first, v), (0, 0), {i: not answer})[i]
             if i in self.decider.unresolved:
                 raise DecisionError(f"{self.decider.unresolved[i]}, 1 mV from a late decision's input")

@@ -104,8 +104,8 @@ class ModelDecider:
     """Decider.decide for comparators of threshold off[i] + code * VDD/360, read back from the PWL stimulus.
     A forced cycle, where there is one, must give the forced answer, as on transistors."""
 
-    def __init__(self, off, vdd=1.8):
-        self.off, self.vdd, self.count, self.extra, self.unresolved = off, vdd, 0, {}, {}
+    def __init__(self, off, vdd=1.8, band=0.0):
+        self.off, self.vdd, self.count, self.extra, self.unresolved, self.band = off, vdd, 0, {}, {}, band
 
     def q(self, stimulus, i):
         code = sum(((stimulus[f"vdn{i}_{b}"] > self.vdd / 2) - (stimulus[f"vdp{i}_{b}"] > self.vdd / 2)) << b
@@ -120,12 +120,18 @@ class ModelDecider:
         for i, answer in forced.items():
             if first is not None and self.q(first, i) != answer:
                 raise DecisionError(f"comparator {i}: the forced cycle did not give the forced answer")
+        self.unresolved = {i: "late" for i in forced if abs(self.overdrive(second, i)) < self.band}
         return {i: self.q(second, i) for i in forced}
 
+    def overdrive(self, stimulus, i):
+        code = sum(((stimulus[f"vdn{i}_{b}"] > self.vdd / 2) - (stimulus[f"vdp{i}_{b}"] > self.vdd / 2)) << b
+                   for b in range(6))
+        return stimulus["vp"] - stimulus["vn"] - (self.off[i] + code * self.vdd / 360)
 
-def model_bench(off):
+
+def model_bench(off, band=0.0):
     bench = object.__new__(QuantizerBench)      # no deck and no ngspice
-    bench.vdd, bench.timing, bench.decider, bench.unresolved = 1.8, Timing(), ModelDecider(off), 0
+    bench.vdd, bench.timing, bench.decider, bench.unresolved = 1.8, Timing(), ModelDecider(off, band=band), 0
     return bench
 
 
@@ -136,3 +142,11 @@ def test_bench_threshold_on_model(i, th, code):
     want = th + code * 1.8 / 360
     assert abs(bench.threshold(i, codes, (i - 3) * 0.05) - want) < TOLERANCE
     assert bench.decisions <= 20
+
+
+def test_bench_threshold_with_a_late_band():
+    """Late decisions within 0.3 mV of the threshold: the bisection ends on one, after its 1 mV neighbours, each
+    after a cycle forced the other way (the model refuses a forced cycle that gives the wrong answer)."""
+    bench = model_bench({3: 1.03e-3}, band=0.3e-3)
+    assert abs(bench.threshold(3, {k: 0 for k in range(7)}, 0.0, 3.2e-3) - 1.03e-3) < 0.3e-3
+    assert bench.unresolved >= 1
