@@ -36,7 +36,12 @@
 * line a code with the window, trip level, source levels, threshold, gain and the two shares.
 
 *---- Include
-* none: signoff supplies the models and the cells (hauvra_stage1, hauvra_latch, hauvra_dac)
+* The frozen-stage method needs the stage, the latch and the DACs as cells of their own, so this bench takes their
+* schematics (the xschem netlists with their estimated wire loads, `make netlist`), not the extracted slice, whose
+* stage and latch are one flat cell: the noise figure is a schematic estimate. signoff supplies the models.
+.include $ROOT/build/xschem/hauvra_stage1.spice
+.include $ROOT/build/xschem/hauvra_latch.spice
+.include $ROOT/build/xschem/hauvra_dac.spice
 
 *---- Options
 * the default sparse solver: KLU breaks .noise

@@ -12,8 +12,8 @@
 * missing_codes, bubbles, the seven final trims, the half steps still held after calibration (none expected: the
 * logic releases them at done, R12) and each comparator's transition against its target.
 
-*---- Include: signoff supplies models and the leaf cells; the SPICE levels above them and the logic's wrapper
-.include $ROOT/design/spice/hauvra_slice.spice
+*---- Include: signoff supplies models and the leaf cells (the extracted slice, the phase generator, the mux);
+* the SPICE level above them and the logic's wrapper
 .include $ROOT/design/spice/hauvra_quantizer.spice
 .include $ROOT/benches/hauvra_cal_cosim.spice
 

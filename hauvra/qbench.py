@@ -1,7 +1,7 @@
 """The whole quantizer as a decision bench: one ngspice session and one running transient a run (R5, R10).
 
-The deck holds hauvra_quantizer (mux, phase generator and seven slices) as signoff supplies its cells at the
-corner and sample of the run. Inputs come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps
+The deck holds hauvra_quantizer (mux, phase generator and seven slices) over the leaf cells that signoff supplies
+at the corner and sample of the run: the slice extracted from its layout, the phase generator and the mux. Inputs come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps
 edges behind 100 Ohm and runs for the whole run, and every trim bit is a source that the Decider steps to its next
 value during the reset half before the cycle that uses it, while shift is low (architecture, section 4). All seven
 slices decide every cycle on the shared input and phase lines (R2).
@@ -30,6 +30,9 @@ ROOT = Path(__file__).resolve().parents[1]
 COUNT = 7
 VCM = 0.3
 OVERDRIVE = 0.1     # of the forced opposite decision in the cycle before a measured one (R7)
+# The latch's regenerating outputs inside a slice: the extracted slice is flat, and keeps the schematic's net
+# names with the instance path joined by "_" (xl/out1 becomes xl_out1).
+OUT1, OUT2 = "xl_out1", "xl_out2"
 
 
 def corner_vdd():
@@ -66,7 +69,6 @@ def deck(header, netlist, timing, extra_save=(), options=""):
         "* Hauvra decision bench: the whole quantizer, two clock cycles a decision",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT}/design/spice/hauvra_slice.spice",
         f".include {ROOT}/design/spice/hauvra_quantizer.spice",
         *([f".options {options}"] if options else []),
         "vdd vdd 0 {vdd}",
@@ -89,7 +91,7 @@ def deck(header, netlist, timing, extra_save=(), options=""):
             ports.append(name)
     lines.append("xq inp inn vcm clk cal vdd vss " + " ".join(ports) + " " +
                  " ".join(f"q{i}" for i in range(COUNT)) + " hauvra_quantizer")
-    saves = [f"v(q{i})" for i in range(COUNT)] + [f"v(xq.xs{i}.xl.out1) v(xq.xs{i}.xl.out2)" for i in range(COUNT)]
+    saves = [f"v(q{i})" for i in range(COUNT)] + [f"v(xq.xs{i}.{OUT1}) v(xq.xs{i}.{OUT2})" for i in range(COUNT)]
     lines.append(".save " + " ".join(saves + ["v(xq.dres)", "v(clk)", "v(xq.vip)", "v(xq.vin)", *extra_save]))
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -125,7 +127,7 @@ class QuantizerBench:
         path = workdir / "decide.sp"
         path.write_text(deck(header, netlist, self.timing, extra_save, options))
         self.session = Session(path, workdir / "decide.log", cwd=workdir)
-        probes = {i: Probe(f"q{i}", f"xq.xs{i}.xl.out1", f"xq.xs{i}.xl.out2") for i in range(COUNT)}
+        probes = {i: Probe(f"q{i}", f"xq.xs{i}.{OUT1}", f"xq.xs{i}.{OUT2}") for i in range(COUNT)}
         self.decider = Decider(self.session, probes, self.timing, tran_step=tran_step, max_step=max_step)
         self.unresolved = 0     # decisions that had not reached q by the sampling edge (hauvra/decision.py)
 
@@ -195,7 +197,7 @@ class QuantizerBench:
             "t_q": f"meas tran t_q when v(q{i})={half:g} {edge}=1 from={start:g}",
             "t_latch": f"meas tran t_latch when vlatch={half if answer else -half:g} {edge}=1 from={start:g}",
         }
-        e = self.session.values([f"let vlatch = v(xq.xs{i}.xl.out1) - v(xq.xs{i}.xl.out2)", *timing.values()],
+        e = self.session.values([f"let vlatch = v(xq.xs{i}.{OUT1}) - v(xq.xs{i}.{OUT2})", *timing.values()],
                                 list(timing))
         return max(e["t_q"], e["t_latch"]) - e["t_dres"], e["t_dres"] - e["t_clk"]
 
