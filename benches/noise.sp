@@ -37,8 +37,9 @@
 
 *---- Include
 * The frozen-stage method needs the stage, the latch and the DACs as cells of their own, so this bench takes their
-* schematics (the xschem netlists with their estimated wire loads, `make netlist`), not the extracted slice, whose
-* stage and latch are one flat cell: the noise figure is a schematic estimate. signoff supplies the models.
+* schematics (the xschem netlists, `make netlist`), not the extracted slice, whose stage and latch are one flat cell,
+* and adds the drawn slice's wiring on d and s as lumped capacitors (below): the noise figure is a schematic
+* estimate with the extracted wiring. signoff supplies the models.
 .include $ROOT/build/xschem/hauvra_stage1.spice
 .include $ROOT/build/xschem/hauvra_latch.spice
 .include $ROOT/build/xschem/hauvra_dac.spice
@@ -116,6 +117,15 @@ xst vip vin s1 s2 d1 d2 rst_b cmp_b dres vdd 0 hauvra_stage1
 xl d1 d2 dres_b q qb vdd 0 hauvra_latch
 xdp s1 dp5 dp4 dp3 dp2 dp1 dp0 0 shift rst_b vdd 0 hauvra_dac
 xdn s2 dn5 dn4 dn3 dn2 dn1 dn0 0 shift rst_b vdd 0 hauvra_dac
+* the drawn slice's wiring, typed from its extraction (design notes 15) and the DAC tile's (design notes 13):
+* d to the latch 16 fF; each s 28.5 fF to substrate, 12 fF of straps over its own plates (lumped to ground here,
+* about 7 % less shift at code 63 than the array gives) and 53 fF over Cfix's rows to vdd
+cwd1 d1 0 16f
+cwd2 d2 0 16f
+cws1 s1 0 40.5f
+cws2 s2 0 40.5f
+cwf1 s1 vdd 53f
+cwf2 s2 vdd 53f
 * the stage frozen at the trip instant, and the latch whose input devices' noise is counted
 xsf fvip fvin fs1 fs2 fd1 fd2 frst_b fcmp_b fdres vdd 0 hauvra_stage1
 xlf ld1 ld2 ldres_b lq lqb vdd 0 hauvra_latch
