@@ -10,7 +10,8 @@ plates (c0) on s. While shift is low every bottom plate sits at vdd
 group k to vss, and s steps down by dVs = VDD * Csel / Ctot: never above vdd, step-down only.
 Ctot / Cu = 360 k, k the input-referred shift per volt of source shift, so that one code is VDD/360 at tt
 (architecture, section 3). The first stage with its pair's source and n-well on s has k = 0.99 (step bench, tt,
-design notes 13), so Ctot is 343 units: 63 binary + Cfix 280, with the array's straps as wire loads below. Cfix is
+design notes 13), so Ctot is 343 units: 63 binary + Cfix 280, with the array's straps (the two-row tile, extracted: 0.19 fF a
+unit to its own plate, 0.074 fF a unit and 3 fF of spine to substrate
 the same unit, so the ratio follows the cap corners
 Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.
 Half step (R12): input h adds about half a unit's step. The start-up search holds it during its magnitude steps,
@@ -18,8 +19,8 @@ on the side opposite to the trim's direction, and releases it at done (rtl/hauvr
 ends with |th(c_off)| <= step/2. It is two units in series, the second 17 % larger so that the pair makes half a
 unit despite the middle plate's parasitic (two equal units made 0.46 of a step, design notes 11)
 MIM corners like the groups
-cycle.} -400 -530 0 0 0.3 0.3 {}
-T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -570 0 0 0.3 0.3 {}
+cycle.} -400 -548 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -588 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=h}
@@ -723,76 +724,3 @@ C {devices/lab_pin.sym} 1800 -30 0 1 {name=l133 sig_type=std_logic lab=s}
 N 1760 30 1800 30 {lab=vdd}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l134 sig_type=std_logic lab=vdd}
 T {narrows the span to 63 steps of VDD/360 for k = 0.99 (design notes 13)} 1830 -50 0 0 0.2 0.2 {}
-T {wire loads from the extracted two-row tile of the array (make tile, Magic, nominal} 2220 -220 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2280 0 0 0 {name=CW1 m=1 value=28.5f footprint=1206 device="estimated wire load"}
-N 2280 -30 2320 -30 {lab=s}
-C {devices/lab_pin.sym} 2320 -30 0 1 {name=l135 sig_type=std_logic lab=s}
-N 2280 30 2320 30 {lab=vss}
-C {devices/lab_pin.sym} 2320 30 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {s to substrate: 0.074 fF x 345 units + 3 fF of spine: 2.8 % of Ctot at tt, which does not follow the MIM corners} 2350 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 150 0 0 {name=CW5 m=1 value=6.1f footprint=1206 device="estimated wire load"}
-N 2280 120 2320 120 {lab=s}
-C {devices/lab_pin.sym} 2320 120 0 1 {name=l137 sig_type=std_logic lab=s}
-N 2280 180 2320 180 {lab=bot5}
-C {devices/lab_pin.sym} 2320 180 0 1 {name=l138 sig_type=std_logic lab=bot5}
-T {strap of group 5's two rows over their own plate: 0.19 fF x 32} 2350 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 300 0 0 {name=CW4 m=1 value=3.0f footprint=1206 device="estimated wire load"}
-N 2280 270 2320 270 {lab=s}
-C {devices/lab_pin.sym} 2320 270 0 1 {name=l139 sig_type=std_logic lab=s}
-N 2280 330 2320 330 {lab=bot4}
-C {devices/lab_pin.sym} 2320 330 0 1 {name=l140 sig_type=std_logic lab=bot4}
-T {group 4: 0.19 fF x 16} 2350 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 450 0 0 {name=CW3 m=1 value=1.5f footprint=1206 device="estimated wire load"}
-N 2280 420 2320 420 {lab=s}
-C {devices/lab_pin.sym} 2320 420 0 1 {name=l141 sig_type=std_logic lab=s}
-N 2280 480 2320 480 {lab=bot3}
-C {devices/lab_pin.sym} 2320 480 0 1 {name=l142 sig_type=std_logic lab=bot3}
-T {group 3: 0.19 fF x 8} 2350 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 600 0 0 {name=CW2 m=1 value=0.8f footprint=1206 device="estimated wire load"}
-N 2280 570 2320 570 {lab=s}
-C {devices/lab_pin.sym} 2320 570 0 1 {name=l143 sig_type=std_logic lab=s}
-N 2280 630 2320 630 {lab=bot2}
-C {devices/lab_pin.sym} 2320 630 0 1 {name=l144 sig_type=std_logic lab=bot2}
-T {group 2: 0.19 fF x 4} 2350 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 750 0 0 {name=CW6 m=1 value=0.4f footprint=1206 device="estimated wire load"}
-N 2280 720 2320 720 {lab=s}
-C {devices/lab_pin.sym} 2320 720 0 1 {name=l145 sig_type=std_logic lab=s}
-N 2280 780 2320 780 {lab=bot1}
-C {devices/lab_pin.sym} 2320 780 0 1 {name=l146 sig_type=std_logic lab=bot1}
-T {group 1: 0.19 fF x 2} 2350 700 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 900 0 0 {name=CW7 m=1 value=0.32f footprint=1206 device="estimated wire load"}
-N 2280 870 2320 870 {lab=s}
-C {devices/lab_pin.sym} 2320 870 0 1 {name=l147 sig_type=std_logic lab=s}
-N 2280 930 2320 930 {lab=bot0}
-C {devices/lab_pin.sym} 2320 930 0 1 {name=l148 sig_type=std_logic lab=bot0}
-T {group 0, one unit alone in its row: 0.19 fF and the row end's 0.13 fF} 2350 850 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1050 0 0 {name=CW8 m=1 value=0.32f footprint=1206 device="estimated wire load"}
-N 2280 1020 2320 1020 {lab=s}
-C {devices/lab_pin.sym} 2320 1020 0 1 {name=l149 sig_type=std_logic lab=s}
-N 2280 1080 2320 1080 {lab=hm}
-C {devices/lab_pin.sym} 2320 1080 0 1 {name=l150 sig_type=std_logic lab=hm}
-T {the half step's first unit, alone in its row} 2350 1000 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1200 0 0 {name=CWF m=1 value=53f footprint=1206 device="estimated wire load"}
-N 2280 1170 2320 1170 {lab=s}
-C {devices/lab_pin.sym} 2320 1170 0 1 {name=l151 sig_type=std_logic lab=s}
-N 2280 1230 2320 1230 {lab=vdd}
-C {devices/lab_pin.sym} 2320 1230 0 1 {name=l152 sig_type=std_logic lab=vdd}
-T {Cfix's rows: 0.19 fF x 280} 2350 1150 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1350 0 0 {name=CW9 m=1 value=8f footprint=1206 device="estimated wire load"}
-N 2280 1320 2320 1320 {lab=bot5}
-C {devices/lab_pin.sym} 2320 1320 0 1 {name=l153 sig_type=std_logic lab=bot5}
-N 2280 1380 2320 1380 {lab=vss}
-C {devices/lab_pin.sym} 2320 1380 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {group 5's plates and met2 bus to substrate: 0.25 fF a unit} 2350 1300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1500 0 0 {name=CW10 m=1 value=4f footprint=1206 device="estimated wire load"}
-N 2280 1470 2320 1470 {lab=bot4}
-C {devices/lab_pin.sym} 2320 1470 0 1 {name=l155 sig_type=std_logic lab=bot4}
-N 2280 1530 2320 1530 {lab=vss}
-C {devices/lab_pin.sym} 2320 1530 0 1 {name=l156 sig_type=std_logic lab=vss}
-T {group 4's plates and bus} 2350 1450 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1650 0 0 {name=CW11 m=1 value=0.25f footprint=1206 device="estimated wire load"}
-N 2280 1620 2320 1620 {lab=hm}
-C {devices/lab_pin.sym} 2320 1620 0 1 {name=l157 sig_type=std_logic lab=hm}
-N 2280 1680 2320 1680 {lab=vss}
-C {devices/lab_pin.sym} 2320 1680 0 1 {name=l158 sig_type=std_logic lab=vss}
-T {middle plate: CH1's met3 bottom plate to substrate (about 1.3 x 1.3 um: 12.4 aF/um2 and 41 aF/um, Magic's sky130 defaults), which the kit's MIM model leaves out} 2350 1600 0 0 0.2 0.2 {}

@@ -501,7 +501,7 @@ N 1780 1680 1820 1680 {lab=vss}
 C {devices/lab_pin.sym} 1820 1680 0 1 {name=l87 sig_type=std_logic lab=vss}
 N 1780 1650 1820 1650 {lab=vss}
 C {devices/lab_pin.sym} 1820 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb). Both inputs low (reset) hold the last decision. Twice the minimum, with set and clr's last inverters: q carries 34 fF of the drawn slice's wiring (extracted), and at the minimum sizes q rose 0.8 ns after set, past the sampling edge} 2220 -220 0 0 0.25 0.25 {}
+T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb). Both inputs low (reset) hold the last decision. Twice the minimum, with set and clr's last inverters: on the slice's first drawing q carried 34 fF of wiring (extracted) and at the minimum sizes rose 0.8 ns after set, past the sampling edge} 2220 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=M15
 L=0.15
 W=3.36
@@ -678,28 +678,3 @@ C {devices/lab_pin.sym} 2340 1080 0 1 {name=l119 sig_type=std_logic lab=vss}
 N 2300 1050 2340 1050 {lab=vss}
 C {devices/lab_pin.sym} 2340 1050 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {NOR q} 2350 1000 0 0 0.2 0.2 {}
-T {estimated wire loads (not devices)} 2740 -220 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2800 0 0 0 {name=CW1 m=1 value=1f footprint=1206 device="estimated wire load"}
-N 2800 -30 2840 -30 {lab=out1}
-C {devices/lab_pin.sym} 2840 -30 0 1 {name=l121 sig_type=std_logic lab=out1}
-N 2800 30 2840 30 {lab=vss}
-C {devices/lab_pin.sym} 2840 30 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {latch-internal route} 2870 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 150 0 0 {name=CW2 m=1 value=1f footprint=1206 device="estimated wire load"}
-N 2800 120 2840 120 {lab=out2}
-C {devices/lab_pin.sym} 2840 120 0 1 {name=l123 sig_type=std_logic lab=out2}
-N 2800 180 2840 180 {lab=vss}
-C {devices/lab_pin.sym} 2840 180 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {latch-internal route} 2870 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 300 0 0 {name=CW3 m=1 value=5f footprint=1206 device="estimated wire load"}
-N 2800 270 2840 270 {lab=q}
-C {devices/lab_pin.sym} 2840 270 0 1 {name=l125 sig_type=std_logic lab=q}
-N 2800 330 2840 330 {lab=vss}
-C {devices/lab_pin.sym} 2840 330 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {q to the logic's input} 2870 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2800 450 0 0 {name=CW4 m=1 value=1f footprint=1206 device="estimated wire load"}
-N 2800 420 2840 420 {lab=qb}
-C {devices/lab_pin.sym} 2840 420 0 1 {name=l127 sig_type=std_logic lab=qb}
-N 2800 480 2840 480 {lab=vss}
-C {devices/lab_pin.sym} 2840 480 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {local only} 2870 400 0 0 0.2 0.2 {}

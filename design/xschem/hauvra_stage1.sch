@@ -298,41 +298,16 @@ C {devices/lab_pin.sym} 2340 180 0 1 {name=l47 sig_type=std_logic lab=vss}
 N 2300 150 2340 150 {lab=vss}
 C {devices/lab_pin.sym} 2340 150 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {the mirror of M7} 2350 100 0 0 0.2 0.2 {}
-T {integration capacitance on d1, d2: 10 units a node set the integration window, and with it the noise and the delay (kit MIM, top plate on d)} 2740 -220 0 0 0.25 0.25 {}
+T {integration capacitance on d1, d2: 5 units and the wiring set the integration window, and with it the noise and the delay (kit MIM, top plate on d)} 2740 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 2800 -30 2840 -30 {lab=d1}
 C {devices/lab_pin.sym} 2840 -30 0 1 {name=l49 sig_type=std_logic lab=d1}
 N 2800 30 2840 30 {lab=vss}
 C {devices/lab_pin.sym} 2840 30 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {5 units on d1} 2870 -50 0 0 0.2 0.2 {}
+T {5 units on d1: with the drawn slice's 16 fF of d wiring (extracted) the node holds what 10 units and a 2 fF estimate held, so the window, noise and delay stay (with 10 units the extracted slice took 1.1 ns from dres to the latch's decision at 5 mV and ss_cold, 0.9 ns with 5)} 2870 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 150 0 0 {name=C2[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 2800 120 2840 120 {lab=d2}
 C {devices/lab_pin.sym} 2840 120 0 1 {name=l51 sig_type=std_logic lab=d2}
 N 2800 180 2840 180 {lab=vss}
 C {devices/lab_pin.sym} 2840 180 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {5 units on d2} 2870 100 0 0 0.2 0.2 {}
-T {estimated wire loads (not devices): straps of s to the DAC array, and of d to the latch} 3260 -220 0 0 0.25 0.25 {}
-C {devices/capa.sym} 3320 0 0 0 {name=CW1 m=1 value=4f footprint=1206 device="estimated wire load"}
-N 3320 -30 3360 -30 {lab=s1}
-C {devices/lab_pin.sym} 3360 -30 0 1 {name=l53 sig_type=std_logic lab=s1}
-N 3320 30 3360 30 {lab=vss}
-C {devices/lab_pin.sym} 3360 30 0 1 {name=l54 sig_type=std_logic lab=vss}
-T {s1 strap, over its own DAC units only (R3)} 3390 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3320 150 0 0 {name=CW2 m=1 value=4f footprint=1206 device="estimated wire load"}
-N 3320 120 3360 120 {lab=s2}
-C {devices/lab_pin.sym} 3360 120 0 1 {name=l55 sig_type=std_logic lab=s2}
-N 3320 180 3360 180 {lab=vss}
-C {devices/lab_pin.sym} 3360 180 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {s2 strap} 3390 100 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3320 300 0 0 {name=CW3 m=1 value=16f footprint=1206 device="estimated wire load"}
-N 3320 270 3360 270 {lab=d1}
-C {devices/lab_pin.sym} 3360 270 0 1 {name=l57 sig_type=std_logic lab=d1}
-N 3320 330 3360 330 {lab=vss}
-C {devices/lab_pin.sym} 3360 330 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {d1 to the latch input (extracted slice: 16.1 fF)} 3390 250 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3320 450 0 0 {name=CW4 m=1 value=16f footprint=1206 device="estimated wire load"}
-N 3320 420 3360 420 {lab=d2}
-C {devices/lab_pin.sym} 3360 420 0 1 {name=l59 sig_type=std_logic lab=d2}
-N 3320 480 3360 480 {lab=vss}
-C {devices/lab_pin.sym} 3360 480 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {d2 to the latch input} 3390 400 0 0 0.2 0.2 {}
