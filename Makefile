@@ -68,7 +68,7 @@ tile:
 CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc
 JOBS      ?= 8
 crossings: netlist cosim
-	signoff sim benches/design.toml step quantizer noise --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	signoff sim benches/design.toml step carry quantizer noise --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -249,9 +249,27 @@ Each design failure met while building the quantizer, with its cause and its fix
   out1/out2 8.4 / 8.7 fF, q/qb 7.5 / 7.7 fF, d1/d2 16.1 fF, shift 19 fF, rst_b 23 fF, dres_b 6.7 fF; 31,600 um2
   against 45,500. Matching sets the drawing: with out1 0.5 fF heavier than out2 (dres_b beside one output only)
   every compare gave q = 1, and 0.75 fF more from cmp into x2 than x1 failed the slice at ss_hot.
-- **State:** in the whole quantizer the redrawn extracted slice reads a normalised step of 1.0003 at tt (Cfix 280
+- **State:** in the whole quantizer the redrawn extracted slice read a normalised step of 1.0003 at tt (Cfix 280
   needs no new setting: the step at tt is 5.00 mV extracted against 5.08 mV on the first drawing), memory 0.0 mV,
-  th(0) -0.45 mV; at ss_cold the step bench still stops, at its eighth decision, on a q that is late for the
-  sampling edge within a fraction of a millivolt of the threshold. The whole-quantizer benches of the sign-off
-  therefore still simulate the schematic slice, and the extracted slice is judged alone in signoff/slice.toml
-  (DRC, LVS, extraction, its row slice_decides at the four corners; signoff/pending, slice_extracted).
+  th(0) -0.45 mV; at ss_cold the step bench still stopped, at its eighth decision, on a q late for the sampling edge
+  within a fraction of a millivolt of the threshold: note 16.
+
+## 16. Close to the threshold the extracted slice decided after the sampling edge at ss_cold
+- **Seen:** the step bench on the extracted slice at ss_cold stopped at its eighth decision, 0.05 mV from th(0):
+  the latch had decided 1 and q was still at 0.13 V when the clock sampled it. One slice probed at 5 mV (two-cycle
+  transients on the extracted netlist): clk fall to rst_b 0.60 ns, shift 1.14, cmp_b 1.73, dres 2.49, the latch
+  differential through vdd/2 at 3.61 (1.12 ns after dres), q at 4.27 ns: 0.73 ns before the sampling edge, at 5 mV.
+- **Cause:** two. The drawn wiring on each d node (16 fF) came on top of its ten MIM units, so d rose more slowly
+  toward the latch's trip. And every latch is late close enough to its threshold: a bisection to 0.1 mV asks
+  decisions within microvolts of it now and then, and the bench refused every decision that had not reached q.
+  The specification times the comparator at 1 mV of overdrive (decision_delay, and timing_slack), not closer.
+- **Fix, circuit:** five MIM units a d node, so that the wiring takes the place of the other five (dres to the latch
+  0.90 ns at 5 mV, from 1.12); the phase generator's rst_b NAND reads the clk pin itself instead of through two
+  inverters, which moves every later phase 0.18 ns earlier (clk fall to dres 2.31 ns; q at 4.09 ns at 2.7 mV of
+  overdrive, from 4.27). The schematics lose their estimated wire loads (the slice is simulated as extracted); the
+  noise bench, which needs the cells apart, adds the extracted wiring on d and s itself.
+- **Fix, bench:** a measured decision that had not reached q by the sampling edge (latch outputs not half the supply
+  apart, or apart with q still on the last cycle's answer, or q pulsed with the answer unchanged) is late. A
+  bisection that meets one decides 1 mV below and 1 mV above it, each after a cycle forced to the other answer as the
+  delay is measured (R7), and ends on the late input if both answer cleanly; otherwise it fails. The start-up search
+  takes a late q as the logic samples it. Each bench prints `unresolved`, the count of late decisions.
