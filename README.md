@@ -100,19 +100,21 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   - cmp_b joins them to the input pair;
   - dres releases the d nodes about 0.6 ns later, so that the input kick of seven pairs settles before
     integration.
-  Its rst_b and shift drivers are sized for the drawn slices' wiring (40 and 70 fF a slice, extracted).
+  Its rst_b NAND reads the clk pin itself, and its rst_b and shift drivers are sized for the drawn slices'
+  wiring (23 and 19 fF a slice, extracted, on top of the gates).
 - **hauvra_stage1:** a pfet_01v8_lvt pair (4/1 um) with its source and n-well on s1, s2 integrates onto its d nodes
   through a transmission gate of lvt devices on its drain side, closed while cmp_b is low. No switch sits in the
   source path and there is no body effect, so the step's gain k is 0.99; with the switch open, the pair's own
-  channel holds its drain at s, so no node floats between cycles. Ten MIM units on each d node set the integration
-  window and the noise. The side with more gate drive, or the higher source, rises first.
+  channel holds its drain at s, so no node floats between cycles. Five MIM units and the drawn wiring (16 fF) on
+  each d node set the integration window and the noise. The side with more gate drive, or the higher source, rises first.
 - **hauvra_latch:** NMOS inputs on d1 and d2 under a cross-coupled pair decide the comparison. Inverters and a NOR SR
   latch hold q through the reset half.
 - **hauvra_dac:** 343 units of 1 x 1 um cap_mim_m3_1 on s: 63 in binary groups and 280 of Cfix. NAND(shift, b[k])
   drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0
   steps s1 down. The step is VDD/360, 5 mV at 1.8 V. A half step, a unit in series with a 1.2 x 1 um unit driven by
   NAND(shift, h) (half a unit with its middle plate, which is set to vdd while rst_b is low), serves the
-  calibration. Its wire loads are those of the drawn array's two-row tile (`make tile`).
+  calibration. The array's two-row tile (`make tile`) gave the wire loads that the schematic carried until the
+  slice was drawn.
 - **The slice's layout:** design/layout/hauvra_slice.tcl draws the slice in Magic (`make layout`) from the cells'
   descriptions: the two DACs as one array of rows of one bottom plate each, s1's DAC and s2's mirrored, each strap
   over its own row, one spine a half, buses in met2 under their own plates, a ring of dummies on three sides; the
@@ -140,10 +142,10 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 |---|---|
 | design/xschem | the five leaf cells as xschem schematics. Each is typed out by schgen.py from its description (CELL.cell), which holds the devices and the reason for each size |
 | design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
-| design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile for the wire loads), render.py (the layout's picture) |
+| design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
-| benches | quantizer (deck with d_cosim), trim, tuning and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
-| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the trim search and the ramp analysis |
+| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
+| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
 | tests | pytest and the logic's Icarus bench; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |

@@ -54,8 +54,8 @@ common mode at the extreme codes, hence more delay and noise there (the two stre
   extraction.
 - **Unit.** Cu is a 1.0 × 1.0 um cap_mim_m3_1: 1.98 / 2.65 / 3.46 fF at cap low / typical / high (R3). Cfix is the
   same unit, so the ratio tracks those corners. What does not track (switch junctions, the pair's capacitance on
-  s, wiring to the substrate) stays small: the drawn array's wiring to the substrate is measured on an extracted
-  two-row tile (section 10) and carried into the schematic's wire loads.
+  s, wiring to the substrate) stays small: the drawn array's wiring to the substrate was measured on an extracted
+  two-row tile (section 10) before the slice was drawn; the sign-off simulates the drawn slice, extracted.
 - **Error at the 12 mV limit (target ≤ 10.5 mV at every corner):**
   - trim quantisation: ±step/2, 2.6 mV at 1.89 V, with the half step of section 7 (R12);
   - gain error at n = ±30 (157 mV at 1.89 V): at most ±1.5 %, 2.4 mV;
@@ -74,9 +74,9 @@ common mode at the extreme codes, hence more delay and noise there (the two stre
 | shift low | + ≥ 150 ps | bottom plates return to vdd, which lifts s back by ΔVs; only the droop is left |
 | rst_b low (precharge) | + ≥ 150 ps more | s1, s2 (and each half step's middle plate) reach vdd within 0.1 mV before clk falls |
 | rst_b high | clk fall | precharge off before any bottom plate moves |
-| shift high | + ≥ 150 ps | the DACs step down; s settles ≥ 0.35 ns before the pair conducts |
-| cmp_b low | + ≈ 0.5 ns | the pair conducts into the grounded d nodes; the input kick of seven pairs settles (R2) |
-| dres low (integration) | + ≥ 0.4 ns | d1, d2 rise and the latch decides: ≤ 3 ns (target ≤ 2) at 1 mV, code ±63, worst corner |
+| shift high | + ≥ 150 ps | the DACs step down; s settles before the pair conducts |
+| cmp_b low | + ≥ 0.3 ns (0.30 at ff_cold, 0.49 at ss_cold, extracted slices) | the pair conducts into the grounded d nodes; the input kick of seven pairs settles (R2) |
+| dres low (integration) | + ≥ 0.4 ns (0.45 at ff_cold, 0.72 at ss_cold) | d1, d2 rise and the latch decides: ≤ 3 ns (target ≤ 2) at 1 mV, code ±63, worst corner |
 | sample | next clk rise | hauvra_cal samples q; new trim bits settle while shift is low |
 
 Decision delay is measured from dres crossing vdd/2 at the slice to the later of q and the latch differential
@@ -100,7 +100,9 @@ Measured from a transient (the quantizer bench), never an operating point; the c
   its integration operating point, referred to the input and integrated over 1/(2·T_int), plus the latch's noise
   over the stage's gain. An estimate, and labelled so (ngspice has no periodic noise analysis).
 - **Delay** (limit 3 ns, target ≤ 2) is worst at the slow corners with code ±63, where the source common mode is
-  about 0.3 V lower.
+  about 0.3 V lower. It is specified at 1 mV of overdrive: closer to the threshold every latch is slower, and a
+  decision that has not reached q by the sampling edge is the circuit's own (the logic samples whatever q holds).
+  A threshold bisection that meets one checks 1 mV either side after the opposite answer and ends there.
 
 ## 7. Calibration (hauvra_cal)
 When rst_n rises, cal goes to 1 and vip, vin are tied to vcm. Seven steps of five decisions and a majority each,
@@ -149,6 +151,8 @@ One Magic Tcl script draws the slice:
 - Rows of one bottom plate each (one group, the half step, or Cfix a row), the rows placed common-centroid; each
   top-plate strap runs along its row over that row's own plate; one spine per half at the rows' ends; bottom-plate
   buses in met2 under their own plates (R13).
-- A two-row tile is extracted first; its capacitance per unit goes into the schematic's wire loads.
+- A two-row tile is extracted first; its capacitance per unit went into the schematic's wire loads until the slice
+  was drawn. The whole-quantizer benches then simulate the slice's C-only extraction, and the drawn cells carry no
+  estimated wire loads.
 - The input pair is a common-centroid quad, the latch mirrored about the slice's axis; s1, s2, d1, d2 are labelled
   in the top cell. Extraction is C-only, once, at nominal.

@@ -126,3 +126,5 @@ When the compare switches close, seven input pairs draw channel charge through t
   trip was about 0.55. The noise estimate was then 1.9 mV at tt, over the 1.5 mV limit.
 - Ten MIM units on each d node (26 fF typical) stretch the window to about 0.3 ns. The estimate is now 0.93 mV at tt
   and at most 0.93 mV at the four corners (noise bench, schematic run of this change).
+- Since the slice was drawn, five units and the drawn wiring on d (16 fF, extracted) hold about what the ten units
+  held; with ten the extracted slice was slow at ss_cold (design notes, 16).

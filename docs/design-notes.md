@@ -273,3 +273,24 @@ Each design failure met while building the quantizer, with its cause and its fix
   bisection that meets one decides 1 mV below and 1 mV above it, each after a cycle forced to the other answer as the
   delay is measured (R7), and ends on the late input if both answer cleanly; otherwise it fails. The start-up search
   takes a late q as the logic samples it. Each bench prints `unresolved`, the count of late decisions.
+
+## 17. The DAC's two largest carries are short, most at ff_cold (noticed, not mended)
+- **Seen:** the carry bench (benches/carry.py, thresholds to 0.1 mV) on the extracted slice, commit c626d7e:
+
+  | corner | norm_step (+ / -) | step 15\|16 (+ / -) mV | step 31\|32 (+ / -) mV |
+  |---|---|---|---|
+  | tt | 1.0078 / 1.0075 | 4.34 / 4.44 | 0.94 / 1.04 |
+  | ss_cold | 1.0082 / 1.0065 | 1.99 / 1.98 | 0.99 / 1.03 |
+  | ss_hot | 1.0496 / 1.0507 | 5.59 / 5.69 | 2.29 / 2.29 |
+  | ff_cold | 0.9319 / 0.9316 | 3.29 / 3.29 | 0.59 / 0.59 |
+
+  The design step is VDD/360 (4.75 to 5.25 mV). Group 5 acts 0.4 to 0.9 of a unit light against groups 0 to 4 at
+  every corner, and group 4 from 0.6 of a unit light (ss_cold) to 0.15 heavy (ss_hot). The schematic with the
+  tile's wire loads read 3.06 and 3.86 mV at tt.
+- **Cause:** not found. It moves with temperature at the same cap corner (ss_cold against ss_hot), so it is not the
+  fixed wiring alone; the large groups' bottom plates settling behind their NAND drivers, or their coupling into s
+  through the drivers, are the candidates.
+- **State:** no row fails on it: tuning_step bounds the largest step (6 mV), which the long 15|16 step at ss_hot
+  approaches (5.69 mV); a short step only makes the trim finer there. It is left for the next round of the DAC.
+  The normalised step itself moved with the drawing: ff_cold reads -7.5 % against tt on the extracted slice, where
+  the schematic read -4.3 % (design notes 13), the fixed wiring on s weighing most at cap low, as R13 foresaw.
