@@ -5,7 +5,7 @@
 #   make sim         the quantizer bench at typical, its figures printed
 #   make unit        the Python and logic unit tests
 #   make test        unit tests, then `signoff run` on every configuration in signoff/
-#   make tile        the DAC array's two-row tile, extracted: the wire loads per unit of the DAC schematic
+#   make tile        the DAC array's two-row tile, extracted: its capacitance per unit and per crossing
 #   make layout      the slice drawn by design/layout/hauvra_slice.tcl in Magic: build/layout/hauvra_slice.gds
 #   make layout-png  its picture, docs/plots/hauvra_slice_layout.png
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
@@ -82,8 +82,9 @@ build/layout/hauvra_slice.gds: design/layout/hauvra_slice.tcl $(wildcard design/
 	@grep '^hauvra_slice:' build/layout/magic.log
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
-# The slice's leaf netlist for LVS: its own SPICE level over the four children's netlists. The estimated wire
-# loads (CW*, ideal capacitors that stand in for wiring on the schematic) are left out: extraction gives the wiring.
+# The slice's leaf netlist for LVS and for the sign-off: its own SPICE level over the four children's netlists. The
+# drawn cells carry no estimated wire loads (extraction gives the wiring); a CW* line, an ideal capacitor standing in
+# for wiring, would be left out here.
 slice-netlist: build/xschem/hauvra_slice.spice
 build/xschem/hauvra_slice.spice: design/spice/hauvra_slice.spice build/xschem/hauvra_stage1.spice \
     build/xschem/hauvra_latch.spice build/xschem/hauvra_dac.spice

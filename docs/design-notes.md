@@ -1,7 +1,8 @@
 # Hauvra: design notes
 
-Each design failure met while building the quantizer, with its cause and its fix. Figures are from the schematic
-(the leaf cells' xschem netlists with estimated wire loads), at tt unless a corner is named.
+Each design failure met while building the quantizer, with its cause and its fix. Figures in notes 1 to 14 are
+from the schematic (the leaf cells' xschem netlists with estimated wire loads), at tt unless a corner is named;
+notes 15 to 18 say where a figure is from the slice as drawn and extracted (C only, Magic, nominal).
 
 ## 1. The SR latch on the latch outputs gave the last answer again
 - **Seen:** on one slice with ideal phases, a +1 mV input gave q = 0 right after a q = 0 decision.
@@ -266,8 +267,14 @@ Each design failure met while building the quantizer, with its cause and its fix
 - **Fix, circuit:** five MIM units a d node, so that the wiring takes the place of the other five (dres to the latch
   0.90 ns at 5 mV, from 1.12); the phase generator's rst_b NAND reads the clk pin itself instead of through two
   inverters, which moves every later phase 0.18 ns earlier (clk fall to dres 2.31 ns; q at 4.09 ns at 2.7 mV of
-  overdrive, from 4.27). The schematics lose their estimated wire loads (the slice is simulated as extracted); the
-  noise bench, which needs the cells apart, adds the extracted wiring on d and s itself.
+  overdrive, from 4.27). The tuning bench then read timing_slack 0.253 ns at ss_cold (row: 0.3), with decision_delay
+  2.14 ns at code +63 (`signoff sim signoff/hauvra.toml tuning --corner ss_cold`, extracted). So the delay taps of
+  shift went from L = 0.35 to 0.25 um and the cmp_b and dres drivers (with their buffers and NAND) doubled: clk
+  fall to dres 2.16 ns at ss_cold and 1.31 ns at ff_cold, where shift to cmp_b is now 0.30 ns and cmp_b to dres
+  0.45 ns (the kick's 0.4 ns kept). The schematics lose their estimated wire loads (the slice is simulated as
+  extracted); the noise bench, which needs the cells apart, adds the extracted wiring on d and s itself. A 6 um
+  two-finger NMOS at cmp_b stopped ngspice at ff_cold (the kit's bin gives a negative mobility at -40 C): one
+  finger.
 - **Fix, bench:** a measured decision that had not reached q by the sampling edge (latch outputs not half the supply
   apart, or apart with q still on the last cycle's answer, or q pulsed with the answer unchanged) is late. A
   bisection that meets one decides 1 mV below and 1 mV above it, each after a cycle forced to the other answer as the
