@@ -301,3 +301,33 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   approaches (5.69 mV); a short step only makes the trim finer there. It is left for the next round of the DAC.
   The normalised step itself moved with the drawing: ff_cold reads -7.5 % against tt on the extracted slice, where
   the schematic read -4.3 % (design notes 13), the fixed wiring on s weighing most at cap low, as R13 foresaw.
+
+## 18. On the drawn slice the first trim codes step 10 to 20 % more than the design step (found, not yet mended)
+- **Seen:** thresholds of comparator 3 in the whole quantizer at ss_cold on the extracted slice, bisected to 0.1 mV
+  (a script on the signoff run folder's netlists, design runs outside the sign-off), per code (th(c) - th(0)) / c
+  against the design step of 4.75 mV:
+
+  | netlist | th(0) mV | c = 1 | c = 4 | c = 8 | c = 16 | c = 32 |
+  |---|---|---|---|---|---|---|
+  | A: extracted slice as drawn | -1.88 | 5.86 | 5.45 | 5.14 | 5.14 | 4.74 |
+  | B: A without any wiring capacitance | -0.03 | 4.91 | 4.90 | 4.93 | 4.85 | 4.82 |
+  | C: A without the couplings among the DAC's own nets | -1.93 | 4.81 | 4.85 | 4.83 | 4.72 | 4.67 |
+  | D: A without the couplings to s1 and s2 | 0.67 | 5.91 | 5.65 | 5.34 | 5.14 | 4.90 |
+  | E: A without the couplings to the half step's middle plate | -1.88 | 5.71 | 5.45 | 5.14 | 5.14 | 4.75 |
+  | F: A without the couplings between bottom plates | -1.93 | 5.06 | 4.95 | 4.88 | 4.73 | 4.67 |
+  | G: the bottom-plate drops 2.4 um apart (0.9 drawn) | -1.88 | 5.61 | 5.25 | 5.14 | 4.83 | 4.72 |
+  | H: G with every NAND device of the DACs three times wider | -1.93 | 4.76 | 4.70 | 4.69 | 4.68 | |
+  | H1: G with the b-gated devices alone three times wider | -1.93 | 4.81 | 4.80 | 4.72 | | |
+  | H2: G with the shift-gated devices alone three times wider | -1.93 | 5.31 | 5.22 | 5.14 | 4.83 | |
+
+- **Cause:** the met3 drops of the bottom plates run side by side over the array's height 0.56 um apart, so
+  neighbouring plates couple 8 to 12 fF (bot4-bot5 11.9 fF, bot0-bot1 8.2 fF, bot0-hb 6.9 fF). When a group's plate
+  falls, its idle neighbours are kicked down and climb back through their NAND's b-gated PMOS, 0.42 um wide in
+  groups 0 to 3; they are still below vdd while the stage integrates, so a small code shifts s by more than its
+  units. The schematic, with its wire loads to ground, cannot show it. It is also the cause of the short carries of
+  note 17.
+- **Fix (tested, not yet taken):** the b-gated devices of each NAND three times wider (H1: linear within 0.1 mV a
+  code). Their gates move only when the trim changes, so the shift line and the supply current do not grow; the
+  drops further apart help a little (G). Not taken in this change: it asks for the driver row redrawn and every
+  bench run again on the new slice, which did not fit before the sign-off run of this change. The sign-off rows
+  threshold_error, gain_error and quantizer_thresholds carry its cost, and the pending list says so.
