@@ -12,13 +12,15 @@ c_off + n_i is bisected and compared with the target (i - 3) * VDD/36.
 The cost of each threshold is cut by what the search already knows (R10), never by coverage:
 - role 3 first, in +-3.2 mV about its target, to 0.2 mV: the half step leaves its residual within +-step/2 (R12),
   and the residual row reads it in steps of 5 mV;
-- then the roles outwards (2, 4, 1, 5, 0, 6), each about the threshold that a straight line on each side of code 0
-  (hauvra/sides.py), fitted to the roles already measured in the run, predicts at its code: in +-3.2 mV for roles 2
-  and 4 (their line still has the design step on the side that has no measured code yet), +-1.6 mV for the rest;
-  to 0.4 mV, a thirtieth of the 12 mV limit; a bracket that misses is widened by the bisection;
-- the thresholds before calibration (nominal codes n_i alone), about the same line at n_i, in +-3.2 mV to 1.6 mV,
-  only in the nominal run of each corner: their row, threshold_error_uncal, is a stretch row without samples, so
-  signoff judges it there and nowhere else (a mismatch sample prints no uncal_error_mv).
+- then the roles outwards (2, 4, 1, 5, 0, 6), each in +-6.4 mV to 0.4 mV (a thirtieth of the 12 mV limit): roles 2
+  and 4 about role 3's threshold moved by the design step a code, the others about the line through the two roles
+  measured just before them on their side. Threshold against code is not straight on the drawn slice (the steps
+  near code 0 are up to 10 % above the design step and the carries at 15|16 and 31|32 short, design notes 17), so
+  the brackets are wide enough that they seldom miss; a bracket that misses is widened by the bisection;
+- the thresholds before calibration (nominal codes n_i alone), about each calibrated one moved back by c_off design
+  steps, in +-6.4 mV to 1.6 mV, only in the nominal run of each corner: their row, threshold_error_uncal, is a
+  stretch row without samples, so signoff judges it there and nowhere else (a mismatch sample prints no
+  uncal_error_mv).
 Prints error_mv (worst calibrated error), uncal_error_mv (worst error at the nominal codes), the trim c_off, each
 threshold, and the search's residual (R12): residual_mv = th(c_off), the calibrated threshold of role 3 minus its
 target 0, and residual_steps = |th(c_off)| / (VDD/360), which the half step of the search holds within 0.5 (plus
@@ -31,7 +33,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hauvra.qbench import COUNT, QuantizerBench, mismatch_sample, target     # noqa: E402
-from hauvra.sides import SideLines                          # noqa: E402
 from hauvra.trimsearch import nominal, saturate             # noqa: E402
 
 UNDER_TEST = 3
@@ -44,25 +45,29 @@ def main():
         others = {i: nominal(i) for i in range(COUNT)}
         c_off = bench.trim_search([UNDER_TEST], others, HELD_INPUT)[UNDER_TEST]
         print(f"c_off = {c_off}")
-        errors, calibrated = [], {}
+        errors, calibrated, codes = [], {}, {}
         step = vdd / 360
-        line = SideLines(step)
         for i in (3, 2, 4, 1, 5, 0, 6):
             goal = target(i, vdd)
-            code, clipped = saturate(c_off + nominal(i))
+            codes[i], clipped = saturate(c_off + nominal(i))
             if clipped:
-                print(f"# role {i}: c_off + n_i = {c_off + nominal(i)} is clipped to {code}")
+                print(f"# role {i}: c_off + n_i = {c_off + nominal(i)} is clipped to {codes[i]}")
             if i == 3:
                 expected, half_width, resolution = goal, 3.2e-3, 0.2e-3
+            elif i in (2, 4):
+                expected, half_width, resolution = calibrated[3] + (codes[i] - codes[3]) * step, 6.4e-3, 0.4e-3
             else:
-                expected, half_width, resolution = line(code), 3.2e-3 if i in (2, 4) else 1.6e-3, 0.4e-3
-            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: code}, expected, half_width, resolution)
-            line.add(code, calibrated[i])
+                near, far = (i + 1, i + 2) if i < 3 else (i - 1, i - 2)
+                spread = codes[near] - codes[far]        # 0 where both are clipped at the full code
+                slope = (calibrated[near] - calibrated[far]) / spread if spread else step
+                expected, half_width, resolution = calibrated[near] + (codes[i] - codes[near]) * slope, 6.4e-3, 0.4e-3
+            calibrated[i] = bench.threshold(UNDER_TEST, others | {UNDER_TEST: codes[i]}, expected, half_width, resolution)
             errors.append(abs(calibrated[i] - goal))
         uncal = []
         for i in range(0 if mismatch_sample() else COUNT):
             goal = target(i, vdd)
-            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, line(nominal(i)), 3.2e-3, 1.6e-3)
+            expected = calibrated[i] - (codes[i] - nominal(i)) * step     # the same slice without its trim
+            th = bench.threshold(UNDER_TEST, others | {UNDER_TEST: nominal(i)}, expected, 6.4e-3, 1.6e-3)
             uncal.append(abs(th - goal))
             print(f"uncal_threshold_{i}_mv = {th * 1e3:.2f}")
         for i in range(COUNT):

@@ -4,10 +4,12 @@ tuning_step, decision_delay, delay_ratio, and the project's gain_error and timin
 
 The circuit is the same as the trim bench's: the whole quantizer, comparator 3 under test, the other six active at
 their nominal codes (R2). Thresholds are found by bisection:
-- at codes 0 and +-63 in +-12.8 mV to 0.1 mV (range_mv: the smaller of th(+63) - th(0) and th(0) - th(-63));
+- at code 0 in +-3.2 mV and at +-63 in +-25.6 mV about the design step (the step spreads by up to 8 % between
+  corners on the extracted slice), to 0.1 mV (range_mv: the smaller of th(+63) - th(0) and th(0) - th(-63));
 - on both sides of every binary carry of both signs (1|2, 3|4, 7|8, 15|16, 31|32) and across -1|0|+1
-  (step_mv: the largest step between adjacent codes), each in +-1.6 mV about the straight line through th(0) and
-  th(+-63) on its side (hauvra/sides.py), to 0.2 mV: a step's error is within 0.2 mV of the 6 mV limit;
+  (step_mv: the largest step between adjacent codes), each about the straight line through th(0) and th(+-63) on
+  its side (hauvra/sides.py), in +-1.6 mV, or +-3.2 mV at 15, 16, 31 and 32, where the carries sit up to 4 mV off
+  the line (design notes 17), to 0.2 mV: a step's error is within 0.2 mV of the 6 mV limit;
 - at c_off and c_off -+ 30 after the start-up search (gain_error_mv, R3: the larger of
   |th(c_off + n_i) - th(c_off) - (i - 3) * VDD/36| for i = 0 and 6), in +-1.6 mV about the line, to 0.2 mV.
 A bracket that misses is widened by the bisection. Each of those decisions is one clock cycle of the running
@@ -52,13 +54,13 @@ def main():
             return th[code]
 
         line = SideLines(step)
-        for code in (0, FULL, -FULL):
-            line.add(code, at(code, line(code), 12.8e-3, 0.1e-3))
+        for code, half_width in ((0, 3.2e-3), (FULL, 25.6e-3), (-FULL, 25.6e-3)):
+            line.add(code, at(code, line(code), half_width, 0.1e-3))
         zero = th[0]
         for sign in (+1, -1):
             for low in (1, *CARRIES):
                 for code in (low, low + 1):
-                    at(sign * code, line(sign * code))
+                    at(sign * code, line(sign * code), 3.2e-3 if code >= 15 else 1.6e-3)
         at(-1, line(-1))
         steps = [abs(th[c + 1] - th[c]) for c in (-1, 0)]
         for sign in (+1, -1):
