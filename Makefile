@@ -64,11 +64,12 @@ tile:
 	done
 
 # Outside CI: the crossings that the specification's ranges allow (slow and cold at 1.89 V, fast and hot at 1.71 V,
-# passives against transistors), each block's shortest bench once. Results, failures too, go to docs/crossings.md.
+# passives against transistors), each block's shortest bench once, nominal (no mismatch samples). Results, failures
+# too, go to docs/crossings.md.
 CROSSINGS := x_ss_cold_hv,x_ff_hot_lv,x_ss_lowrc,x_ff_highrc
 JOBS      ?= 8
 crossings: netlist cosim
-	signoff sim benches/design.toml step carry quantizer noise --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	signoff sim benches/design.toml step carry quantizer noise --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

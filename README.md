@@ -19,56 +19,59 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-Every figure below is from the **schematic** (leaf cells with estimated wire loads; the DAC's loads are those of
-the drawn array's extracted tile), except the slice_decides row, which is from the **extracted layout** of the slice
-alone. The runs that made them, all on 2026-12-25 on 8 cores:
-- **A** — the clean-clone `.ci/run` of commit 3d93589 (empty HOME): the unit tests (108 passed) and the quantizer
-  bench's 7 runs; it was stopped 20 minutes in, inside the trim bench, because the whole run would have ended after
-  this session (see "Run time").
-- **B** — `signoff sim signoff/hauvra.toml tuning qthresh` and `... trim --corner ff_cold` on commit 3d93589's code.
-  The tuning bench stopped at its 20-minute time-out at every corner, after its bisections over the codes and
-  before its delay and memory measures: range and step are computed from the thresholds it had printed. Its
-  time-out is now 60 minutes (the quantizer's 40).
-- **C** — the trim bench at tt, ss_cold and ss_hot from the in-tree `signoff run` of commit e1eece3, whose only
-  difference in the benches is the bisection's first bracket (centred on the expected value, a quarter resolution
-  lower than now).
-- **D** — `signoff run signoff/slice.toml` (SIGNOFF PASS: DRC, LVS, extraction, slice_decides, fault_layout caught).
-- **E** — `signoff sim signoff/hauvra.toml noise` at the four corners on commit e1eece3 (the same circuit).
+Every figure below is from the slice **as drawn and extracted** (design/layout/hauvra_slice.tcl, C only, Magic,
+nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
+"on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
+drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
+- **F** — the in-tree `signoff run signoff/hauvra.toml` of this change (circuits of commit 43157e6; the trim bench's
+  sample runs and the tuning bench at tt with the brackets of commit 42def4a, the other runs with the wider brackets
+  of commit a2e2f11, which move the cost of a threshold, never its resolution). It ran beside `make crossings` and
+  design runs, so its time says nothing of the sign-off's.
+- **D** — `signoff run signoff/slice.toml` of this change: SIGNOFF PASS (DRC, LVS, extraction, slice_decides,
+  fault_layout caught).
+- **X** — `make crossings` (docs/crossings.md).
+- **CI** — the clean-clone `.ci/run` of this change: see "Run time".
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
-samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual). Noise is an estimate from
-.noise.
+samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
 
 | row | figure | limit | worst (where) | tt | from | state |
 |---|---|---|---|---|---|---|
-| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | A | met |
-| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | A | met |
-| supply_current | quantizer.idd_ua | <= 550 uA | 502.7 uA (tt) | 502.7 uA | A | met |
-| threshold_error | trim.error_mv | <= 12 mV | 13.4 mV (ff_cold sample 6) | 4.95 mV (sample) | B, C | pending |
-| search_residual (project) | trim.residual_steps | <= 0.5 step | 0.65 (ss_hot sample 3) | 0.62 (sample 6) | C | pending |
-| tuning_range | tuning.range_mv | >= 250 mV | 298.5 mV (ss_cold) | 312.5 mV | B | met (computed from run B's printed thresholds) |
-| tuning_step | tuning.step_mv | <= 6 mV | 5.14 mV (ff_cold) | 5.06 mV | B | met (the same; ff_cold without its -31\|-32 pair) |
-| decision_delay | tuning.delay_ns | <= 3 ns | not read | not read | B | run B unfinished |
-| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.78 mV (ss_hot) | 0.74 mV | E | met |
-| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.83 | E | met |
-| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 11.9 mV (ff_cold) | 1.7 mV | B | met |
-| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | about 6.8 mV (ff_cold, from the step bench's -4.3 %) | not read | B | pending |
-| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | not read | not read | B | run B unfinished |
-| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.0 mV at code 0 (step bench, every corner) | 0.0 mV | B | run B unfinished at +-63 |
-| slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D, extracted | met |
+| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | F | met |
+| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | F | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 807.9 uA (tt) | 807.9 uA | F | pending: the drawn slice's switched wiring |
+| threshold_error | trim.error_mv | <= 12 mV | 16.3 mV (ff_cold sample 4); ss_cold sample 4 gave no value | 11.9 mV (sample 7) | F | pending |
+| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 10.5 mV (ss_hot) | 8.4 mV | F | reported |
+| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.11 (ff_cold sample 4) | 0.83 (sample 7) | F | pending |
+| tuning_range | tuning.range_mv | >= 250 mV | 296.7 mV (ss_cold) | 314.4 mV | F | met |
+| tuning_step | tuning.step_mv | <= 6 mV | 7.00 mV (tt) | 7.00 mV | F | pending (design notes 18) |
+| decision_delay | tuning.delay_ns | <= 3 ns | 2.18 ns (ss_cold) | 1.40 ns | F | met |
+| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.21 (ss_cold) | 1.14 | F | met |
+| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.73 mV | F | met |
+| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | F | met |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ss_hot) | 7.1 mV | F | met |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 8.01 mV (ss_hot) | 5.00 mV | F | pending (R8) |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.36 ns (ss_cold) | 1.63 ns | F | met |
+| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (tt) | 0.20 mV | F | met |
+| carry_step (project) | carry.carry_step_mv | <= 6 mV | 7.02 mV (ss_hot) | 5.17 mV | F | pending (design notes 17, 18) |
+| slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
 | sndr, model_agreement | model.* | | not built | | | pending |
 | logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
-The step's spread over corners (R8; step bench, schematic, design notes 13): -0.2 % at ss_cold, +3.0 % at ss_hot,
--4.3 % at ff_cold against tt, after three recorded attempts. The whole-quantizer benches simulate the schematic
-slice: the drawn slice, extracted, gives a step of 5.00 mV at tt (normalised 1.0003) in the whole quantizer, but its
-q is late at ss_cold (design notes 15; signoff/pending, slice_extracted).
+What the drawn slice changed (design notes 15 to 18): the normalised step over 30 codes spreads -6.5 % (ff_cold) to
++2.2 % (ss_hot) about tt's 1.033 (carry bench, run F), wider than the schematic's -4.3 % to +3.0 % (R8); the first
+trim codes step up to 20 % more than VDD/360 because idle bottom plates, kicked through their neighbours' drops,
+are still climbing back while the stage integrates (a remedy is tested, not yet drawn); and the wiring switched each
+cycle raises the supply current from the schematic's 502.7 uA to 807.9 uA at tt.
 
-**Run time.** Not measured whole for this change. Run A's quantizer bench took 18 minutes of the 8 cores' time
-(7 runs side by side) and the trim bench's runs about 5.5 minutes each; with the tuning bench (about 30 minutes a
-run on this code) and the circuit fault (the tuning bench again at four corners), the whole run is estimated at 60
-to 70 minutes on 8 cores or more, over the 60 that R10 allows and the 30 it aims at.
+**Run time.** The clean-clone `.ci/run` of this change (empty HOME, 8 cores) is timed whole; its time stands here
+once it has ended. What it costs: about 4,000 clock cycles of the whole quantizer, each 3 to 4 s of one core alone
+and 8 to 10 s with eight runs side by side; the quantizer bench's 7 runs (127 cycles each, with the logic
+co-simulated), the trim bench's 36 runs (about 45 decisions a sample run, 65 a nominal one), the tuning bench's 4
+(about 240 cycles: 190 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4
+(about 60), qthresh's 4 (about 35). signoff starts the rows in the specification's order, so the tuning bench's
+long runs start after the trim bench's and end the run.
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
@@ -150,5 +153,5 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |
 
-Every figure here comes from the schematic, never from an extracted layout: the slice is not drawn yet. The noise
-figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+The slice's figures come from its extracted layout; the phase generator, the mux and the logic are not drawn. The
+noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.

@@ -281,7 +281,7 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   delay is measured (R7), and ends on the late input if both answer cleanly; otherwise it fails. The start-up search
   takes a late q as the logic samples it. Each bench prints `unresolved`, the count of late decisions.
 
-## 17. The DAC's two largest carries are short, most at ff_cold (noticed, not mended)
+## 17. The DAC's carries move with the corner on the drawn slice (noticed, then explained by note 18)
 - **Seen:** the carry bench (benches/carry.py, thresholds to 0.1 mV) on the extracted slice, commit c626d7e:
 
   | corner | norm_step (+ / -) | step 15\|16 (+ / -) mV | step 31\|32 (+ / -) mV |
@@ -294,13 +294,13 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   The design step is VDD/360 (4.75 to 5.25 mV). Group 5 acts 0.4 to 0.9 of a unit light against groups 0 to 4 at
   every corner, and group 4 from 0.6 of a unit light (ss_cold) to 0.15 heavy (ss_hot). The schematic with the
   tile's wire loads read 3.06 and 3.86 mV at tt.
-- **Cause:** not found. It moves with temperature at the same cap corner (ss_cold against ss_hot), so it is not the
-  fixed wiring alone; the large groups' bottom plates settling behind their NAND drivers, or their coupling into s
-  through the drivers, are the candidates.
-- **State:** no row fails on it: tuning_step bounds the largest step (6 mV), which the long 15|16 step at ss_hot
-  approaches (5.69 mV); a short step only makes the trim finer there. It is left for the next round of the DAC.
-  The normalised step itself moved with the drawing: ff_cold reads -7.5 % against tt on the extracted slice, where
-  the schematic read -4.3 % (design notes 13), the fixed wiring on s weighing most at cap low, as R13 foresaw.
+- **Cause:** bottom plates still settling while the stage integrates (note 18).
+- **Then:** the phase generator's faster taps (note 16) gave the plates 0.15 ns less before integration, and the
+  in-tree sign-off run of this change read carry_step 7.02 mV at ss_hot (5.17 at tt, 3.87 at ff_cold, 2.47 at
+  ss_cold) and normalised steps of 1.033 (tt), 1.026 (ss_cold), 1.056 (ss_hot), 0.965 (ff_cold).
+- **State:** carry_step and tuning_step fail (signoff/pending); the cause was found afterwards (note 18).
+  The normalised step itself moved with the drawing: ff_cold read -7.5 % against tt on the extracted slice at
+  commit c626d7e, where the schematic read -4.3 % (design notes 13).
 
 ## 18. On the drawn slice the first trim codes step 10 to 20 % more than the design step (found, not yet mended)
 - **Seen:** thresholds of comparator 3 in the whole quantizer at ss_cold on the extracted slice, bisected to 0.1 mV
