@@ -30,7 +30,7 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **D** — `signoff run signoff/slice.toml` of this change: SIGNOFF PASS (DRC, LVS, extraction, slice_decides,
   fault_layout caught).
 - **X** — `make crossings` (docs/crossings.md).
-- **CI** — the clean-clone `.ci/run` of this change: see "Run time".
+- **CI** — the clean-clone `.ci/run` of commit 69f37f7: see "Run time".
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -65,8 +65,12 @@ trim codes step up to 20 % more than VDD/360 because idle bottom plates, kicked 
 are still climbing back while the stage integrates (a remedy is tested, not yet drawn); and the wiring switched each
 cycle raises the supply current from the schematic's 502.7 uA to 807.9 uA at tt.
 
-**Run time.** The clean-clone `.ci/run` of this change (empty HOME, 8 cores) is timed whole; its time stands here
-once it has ended. What it costs: about 4,000 clock cycles of the whole quantizer, each 3 to 4 s of one core alone
+**Run time.** The clean-clone `.ci/run` of commit 69f37f7 (empty HOME, 8 cores, nothing else running) took
+**73 min** (4378 s): unit tests (123 passed) and builds about 1 min, `signoff run signoff/hauvra.toml` 72 min (its
+spec rows 3936 s, the circuit fault 420 s; SIGNOFF OPEN: everything that failed is pending), `signoff run
+signoff/slice.toml` under a minute (SIGNOFF PASS). That is over the 60 minutes that R10 allows and far over the 30
+it aims at: not met. It repeated run F's figures (threshold_error 16.45 mV at ff_cold sample 4, with all 32 samples
+measured this time). What it costs: about 4,000 clock cycles of the whole quantizer, each 3 to 4 s of one core alone
 and 8 to 10 s with eight runs side by side; the quantizer bench's 7 runs (127 cycles each, with the logic
 co-simulated), the trim bench's 36 runs (about 45 decisions a sample run, 65 a nominal one), the tuning bench's 4
 (about 240 cycles: 190 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4
