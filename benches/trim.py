@@ -15,7 +15,7 @@ The cost of each threshold is cut by what the search already knows (R10), never 
 - then the roles outwards (2, 4, 1, 5, 0, 6), each in +-6.4 mV to 0.4 mV (a thirtieth of the 12 mV limit): roles 2
   and 4 about role 3's threshold moved by the design step a code, the others about the line through the two roles
   measured just before them on their side. Threshold against code is not straight on the drawn slice (the steps
-  near code 0 are up to 10 % above the design step and the carries at 15|16 and 31|32 short, design notes 17), so
+  near code 0 are up to 20 % above the design step and the carries move with the corner, design notes 17, 18), so
   the brackets are wide enough that they seldom miss; a bracket that misses is widened by the bisection;
 - the thresholds before calibration (nominal codes n_i alone), about each calibrated one moved back by c_off design
   steps, in +-6.4 mV to 1.6 mV, only in the nominal run of each corner: their row, threshold_error_uncal, is a

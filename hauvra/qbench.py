@@ -1,10 +1,11 @@
 """The whole quantizer as a decision bench: one ngspice session and one running transient a run (R5, R10).
 
 The deck holds hauvra_quantizer (mux, phase generator and seven slices) over the leaf cells that signoff supplies
-at the corner and sample of the run: the slice extracted from its layout, the phase generator and the mux. Inputs come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps
-edges behind 100 Ohm and runs for the whole run, and every trim bit is a source that the Decider steps to its next
-value during the reset half before the cycle that uses it, while shift is low (architecture, section 4). All seven
-slices decide every cycle on the shared input and phase lines (R2).
+at the corner and sample of the run: the slice extracted from its layout, the phase generator and the mux. Inputs
+come through 1 kOhm from sources at 0.3 V common mode, the clock has 50 ps edges behind 100 Ohm and runs for the
+whole run, and every trim bit is a source that the Decider steps to its next value during the reset half before
+the cycle that uses it, while shift is low (architecture, section 4). All seven slices decide every cycle on the
+shared input and phase lines (R2).
 
 A threshold decision is one clock cycle, after whatever the cycle before decided, as in the quantizer's own use;
 that the stage keeps no memory of that cycle is the tuning bench's row `memory`. The memory measure and the delay
