@@ -19,8 +19,9 @@
 
 *---- Options: output at 0.5 ns steps (interpolated); the solver keeps its own steps (at most 100 ps).
 * bypass skips re-evaluating a device whose terminals did not move (about a third of the time); it moved a
-* bisected threshold by 0.2 mV, which is far inside the ramp's 5.6 mV input step.
-.options method=gear interp bypass=1
+* bisected threshold by 0.2 mV, which is far inside the ramp's 5.6 mV input step. KLU solves the sparse matrix
+* (design notes 19).
+.options method=gear interp bypass=1 klu
 
 *---- Parameters
 .param tcyc=10n lsb={vdd/36} vfs={4.5*lsb}

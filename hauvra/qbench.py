@@ -118,7 +118,9 @@ def stimulus(codes, vd, cal, vdd, halves=None):
 class QuantizerBench:
     """Decisions of the seven comparators of one quantizer, at one corner and mismatch sample."""
 
-    def __init__(self, workdir=None, tcyc=10e-9, tran_step=10e-12, max_step=40e-12, extra_save=(), options="method=gear"):
+    # The solver: gear, and KLU for the sparse matrix (the same thresholds to 0.001 mV as ngspice's own sparse solver on
+    # seven bisections of the extracted quantizer at tt, and about 15 % faster a cycle: design notes 19).
+    def __init__(self, workdir=None, tcyc=10e-9, tran_step=10e-12, max_step=40e-12, extra_save=(), options="method=gear klu"):
         workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
@@ -157,13 +159,17 @@ class QuantizerBench:
             return q
 
         def check(v, answer):
-            """q at v after a cycle forced to the other answer, as the delay is measured (R7); late fails."""
-            first = v - OVERDRIVE if answer else v + OVERDRIVE
-            q = self.decide((codes, codes), (first, v), (0, 0), {i: not answer})[i]
-            if i in self.decider.unresolved:
-                raise DecisionError(f"{self.decider.unresolved[i]}, 1 mV from a late decision's input")
-            return q
+            return self.after_opposite(i, codes, v, answer, "1 mV from a late decision's input")
         return bisection.threshold(decide, expected, half_width, resolution, check=check)
+
+    def after_opposite(self, i, codes, v, answer, context=""):
+        """q of comparator i at input v after a cycle forced to the other answer (as the delay is measured, R7).
+        A decision that had not reached q by the sampling edge fails: both callers are specified at this input."""
+        first = v - OVERDRIVE if answer else v + OVERDRIVE
+        q = self.decide((codes, codes), (first, v), (0, 0), {i: not answer})[i]
+        if i in self.decider.unresolved:
+            raise DecisionError(", ".join(filter(None, (self.decider.unresolved[i], context))))
+        return q
 
     def trim_search(self, comparators, codes, held):
         """The start-up search of architecture section 7 for the given comparators at once, one decision a step,
@@ -184,11 +190,7 @@ class QuantizerBench:
         section 4, R7). Also returns the time from the clk fall to that dres edge. Seconds. Returns None when
         the comparator gave the other answer (the input was inside its memory of the forced cycle)."""
         half = self.vdd / 2
-        first = vd - OVERDRIVE if answer else vd + OVERDRIVE
-        got = self.decide((codes, codes), (first, vd), (0, 0), {i: not answer})[i]
-        if i in self.decider.unresolved:    # the delay is specified at this overdrive: a late decision fails
-            raise DecisionError(self.decider.unresolved[i])
-        if got != answer:
+        if self.after_opposite(i, codes, vd, answer) != answer:
             return None
         edge = "rise" if answer else "fall"
         start = self.decider.window[0]      # the reset half before the measured compare half

@@ -33,7 +33,7 @@ set SG   2.0    ;# centre line to each spine's inner edge: the spines 4 um apart
 set XS   1.5    ;# spine's inner edge to the first unit of a row
 set GAP  1.4    ;# between device outlines: 1.27 um between n-wells, and room for two met1 crossings
 set TP   0.8    ;# channel track pitch: 0.4 um met2 tracks, 0.4 um apart
-set DP   0.9    ;# pitch of the met3 drops at the array's outer ends
+set DP   2.4    ;# pitch of the met3 drops at the array's outer ends: 2.4 um, not 0.9, so that a falling plate kicks its idle neighbours less (design notes 18)
 
 # ---- the leaf cells ---------------------------------------------------------------------------------------
 # Transistors: {name type w l d g s b}, one entry a finger (nf fingers become nf parallel devices of W/nf, which

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {group 5, 32 units} 270 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=M2
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -72,7 +72,7 @@ N 220 120 260 120 {lab=vdd}
 C {devices/lab_pin.sym} 260 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
 N 220 150 260 150 {lab=vdd}
 C {devices/lab_pin.sym} 260 150 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {group 5} 270 100 0 0 0.2 0.2 {}
+T {group 5; b-gated devices 3x the shift-gated: they hold an idle plate at vdd against its neighbours' kicks (design notes 18); their gates move only with the trim, so no dynamic power} 270 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3
 L=0.15
 W=2
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 260 300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {group 5, series pull-down} 270 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 450 0 0 {name=M4
 L=0.15
-W=2
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -116,7 +116,7 @@ N 220 480 260 480 {lab=vss}
 C {devices/lab_pin.sym} 260 480 0 1 {name=l15 sig_type=std_logic lab=vss}
 N 220 450 260 450 {lab=vss}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {group 5, series pull-down} 270 400 0 0 0.2 0.2 {}
+T {group 5, series pull-down, b-gated: 3x (design notes 18)} 270 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M5
 L=0.15
 W=0.6
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 260 600 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {group 4, 16 units} 270 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 750 0 0 {name=M6
 L=0.15
-W=0.6
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ N 220 720 260 720 {lab=vdd}
 C {devices/lab_pin.sym} 260 720 0 1 {name=l23 sig_type=std_logic lab=vdd}
 N 220 750 260 750 {lab=vdd}
 C {devices/lab_pin.sym} 260 750 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {group 4} 270 700 0 0 0.2 0.2 {}
+T {group 4; b-gated 3x (design notes 18)} 270 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M7
 L=0.15
 W=1
@@ -185,7 +185,7 @@ C {devices/lab_pin.sym} 260 900 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {group 4} 270 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1050 0 0 {name=M8
 L=0.15
-W=1
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -204,7 +204,7 @@ N 220 1080 260 1080 {lab=vss}
 C {devices/lab_pin.sym} 260 1080 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 220 1050 260 1050 {lab=vss}
 C {devices/lab_pin.sym} 260 1050 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {group 4} 270 1000 0 0 0.2 0.2 {}
+T {group 4, b-gated 3x} 270 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1200 0 0 {name=M9
 L=0.15
 W=0.42
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 260 1200 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {group 3, 8 units} 270 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1350 0 0 {name=M10
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -248,7 +248,7 @@ N 220 1320 260 1320 {lab=vdd}
 C {devices/lab_pin.sym} 260 1320 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 220 1350 260 1350 {lab=vdd}
 C {devices/lab_pin.sym} 260 1350 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {group 3} 270 1300 0 0 0.2 0.2 {}
+T {group 3; b-gated 3x} 270 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=M11
 L=0.15
 W=0.5
@@ -273,7 +273,7 @@ C {devices/lab_pin.sym} 260 1500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {group 3} 270 1450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1650 0 0 {name=M12
 L=0.15
-W=0.5
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -292,7 +292,7 @@ N 220 1680 260 1680 {lab=vss}
 C {devices/lab_pin.sym} 260 1680 0 1 {name=l47 sig_type=std_logic lab=vss}
 N 220 1650 260 1650 {lab=vss}
 C {devices/lab_pin.sym} 260 1650 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {group 3} 270 1600 0 0 0.2 0.2 {}
+T {group 3, b-gated 3x} 270 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1800 0 0 {name=M13
 L=0.15
 W=0.42
@@ -317,7 +317,7 @@ C {devices/lab_pin.sym} 260 1800 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {groups 2 to 0: minimum NANDs} 270 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1950 0 0 {name=M14
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -336,7 +336,7 @@ N 220 1920 260 1920 {lab=vdd}
 C {devices/lab_pin.sym} 260 1920 0 1 {name=l55 sig_type=std_logic lab=vdd}
 N 220 1950 260 1950 {lab=vdd}
 C {devices/lab_pin.sym} 260 1950 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {group 2, 4 units} 270 1900 0 0 0.2 0.2 {}
+T {group 2, 4 units; b-gated 3x} 270 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2100 0 0 {name=M15
 L=0.15
 W=0.42
@@ -361,7 +361,7 @@ C {devices/lab_pin.sym} 260 2100 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {group 2} 270 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2250 0 0 {name=M16
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -380,7 +380,7 @@ N 220 2280 260 2280 {lab=vss}
 C {devices/lab_pin.sym} 260 2280 0 1 {name=l63 sig_type=std_logic lab=vss}
 N 220 2250 260 2250 {lab=vss}
 C {devices/lab_pin.sym} 260 2250 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {group 2} 270 2200 0 0 0.2 0.2 {}
+T {group 2, b-gated 3x} 270 2200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=M17
 L=0.15
 W=0.42
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 260 2400 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {group 1, 2 units} 270 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2550 0 0 {name=M18
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -424,7 +424,7 @@ N 220 2520 260 2520 {lab=vdd}
 C {devices/lab_pin.sym} 260 2520 0 1 {name=l71 sig_type=std_logic lab=vdd}
 N 220 2550 260 2550 {lab=vdd}
 C {devices/lab_pin.sym} 260 2550 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {group 1} 270 2500 0 0 0.2 0.2 {}
+T {group 1; b-gated 3x} 270 2500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2700 0 0 {name=M19
 L=0.15
 W=0.42
@@ -449,7 +449,7 @@ C {devices/lab_pin.sym} 260 2700 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {group 1} 270 2650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2850 0 0 {name=M20
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -468,7 +468,7 @@ N 220 2880 260 2880 {lab=vss}
 C {devices/lab_pin.sym} 260 2880 0 1 {name=l79 sig_type=std_logic lab=vss}
 N 220 2850 260 2850 {lab=vss}
 C {devices/lab_pin.sym} 260 2850 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {group 1} 270 2800 0 0 0.2 0.2 {}
+T {group 1, b-gated 3x} 270 2800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3000 0 0 {name=M21
 L=0.15
 W=0.42
@@ -493,7 +493,7 @@ C {devices/lab_pin.sym} 260 3000 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {group 0, 1 unit} 270 2950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 3150 0 0 {name=M22
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -512,7 +512,7 @@ N 220 3120 260 3120 {lab=vdd}
 C {devices/lab_pin.sym} 260 3120 0 1 {name=l87 sig_type=std_logic lab=vdd}
 N 220 3150 260 3150 {lab=vdd}
 C {devices/lab_pin.sym} 260 3150 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {group 0} 270 3100 0 0 0.2 0.2 {}
+T {group 0; b-gated 3x} 270 3100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3300 0 0 {name=M23
 L=0.15
 W=0.42
@@ -537,7 +537,7 @@ C {devices/lab_pin.sym} 260 3300 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {group 0} 270 3250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3450 0 0 {name=M24
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -556,7 +556,7 @@ N 220 3480 260 3480 {lab=vss}
 C {devices/lab_pin.sym} 260 3480 0 1 {name=l95 sig_type=std_logic lab=vss}
 N 220 3450 260 3450 {lab=vss}
 C {devices/lab_pin.sym} 260 3450 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {group 0} 270 3400 0 0 0.2 0.2 {}
+T {group 0, b-gated 3x} 270 3400 0 0 0.2 0.2 {}
 T {binary groups: 1.0 x 1.0 um units, the smallest capm allows} 660 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 720 -30 760 -30 {lab=s}

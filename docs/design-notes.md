@@ -302,7 +302,7 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   The normalised step itself moved with the drawing: ff_cold read -7.5 % against tt on the extracted slice at
   commit c626d7e, where the schematic read -4.3 % (design notes 13).
 
-## 18. On the drawn slice the first trim codes step 10 to 20 % more than the design step (found, not yet mended)
+## 18. On the drawn slice the first trim codes step 10 to 20 % more than the design step (mended)
 - **Seen:** thresholds of comparator 3 in the whole quantizer at ss_cold on the extracted slice, bisected to 0.1 mV
   (a script on the signoff run folder's netlists, design runs outside the sign-off), per code (th(c) - th(0)) / c
   against the design step of 4.75 mV:
@@ -326,8 +326,19 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   groups 0 to 3; they are still below vdd while the stage integrates, so a small code shifts s by more than its
   units. The schematic, with its wire loads to ground, cannot show it. It is also the cause of the short carries of
   note 17.
-- **Fix (tested, not yet taken):** the b-gated devices of each NAND three times wider (H1: linear within 0.1 mV a
-  code). Their gates move only when the trim changes, so the shift line and the supply current do not grow; the
-  drops further apart help a little (G). Not taken in this change: it asks for the driver row redrawn and every
-  bench run again on the new slice, which did not fit before the sign-off run of this change. The sign-off rows
-  threshold_error, gain_error and quantizer_thresholds carry its cost, and the pending list says so.
+- **Fix (taken):** the b-gated devices of each NAND three times wider (H1: linear within 0.1 mV a code), and the
+  drops 2.4 um apart (G). Their gates move only when the trim changes, so the shift line and the supply current do
+  not grow. On the slice so drawn and extracted (`signoff sim signoff/hauvra.toml tuning --corner tt`, design run
+  of this change): step_mv 7.00 -> 5.43 mV (the largest step is now 1|2), gain_error 5.00 -> 0.32 mV, range
+  316.3 mV; the carry bench: carry_step 5.17 -> 3.81 mV at tt and 7.02 -> 4.91 mV at ss_hot. The major carries now
+  step short (31|32 3.0 mV at tt): group 5 weighs about 1 % less than groups 0 to 4 and one unit, a difference in
+  the wiring each group carries; a short step passes the rows, which bound the largest step.
+
+## 19. The bench's cost a cycle: KLU
+- **Seen:** the whole sign-off took 73 min on a clean clone (R10 allows 60), almost all of it transient cycles of
+  the whole quantizer (about 4,800), each 3 to 4 s of one core.
+- **Tried:** the same seven bisections (codes 0, +-63, -16, 1 to 0.05 mV, and the memory pair at code 0) on the
+  extracted quantizer at tt with ngspice's own sparse solver and with KLU (`.options klu`), side by side on a loaded
+  machine: the same thresholds to 0.001 mV; 158 s against 182 s.
+- **Taken:** KLU in the decision deck (hauvra/qbench.py) and in the quantizer deck. The noise deck keeps the default
+  solver (KLU breaks `.noise`).
