@@ -257,9 +257,9 @@ foreach k {4 5 3 2 1} {
   set n [dict get $DACCAP C$k]
   lappend below [list [expr {$n / 2}] bot$k s]; lappend above [list [expr {$n - $n / 2}] bot$k s]
 }
-# half step: CH1 on s, CH2 on the middle plate, CH2 as wide as its description says (1.2 um: it makes up for the
+# half step: CH1 on s, CH2 on the middle plate, each as wide as its description says (they make up for the
 # middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given
-lappend above {1 hm s}; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
+lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
 set left $CFIX
 set i 0
 while {$left > 0} {
@@ -590,10 +590,10 @@ for {set side 1} {$side <= 2} {incr side} {
       # dummies fill the row out to position NR + 1 (the ring's outer column), one position apart from the group
       # (capm.2b, 1.2 um between plates): their own plate, the top tied to it by a via3 beyond the last dummy, and
       # the plate to vdd by the high band
-      set ud0 [expr {$U0 + ($n + 1) * $PX}]
+      set ud0 [expr {$U0 + ($n + 1) * $PX + $wu - 1.0}]   ;# a wider unit (the half step's) pushes them out
       set ude [expr {$U0 + ($NR + 1) * $PX + 1.0}]
       hrect $side m3 [expr {$ud0 - 0.14}] [expr {$y - 0.14}] [expr {$ude + 0.64}] [expr {$y + 1.14}]
-      for {set u $ud0} {$u < $ude} {set u [expr {$u + $PX}]} {
+      for {set u $ud0} {$u + 1.0 <= $ude + 1e-6} {set u [expr {$u + $PX}]} {
         hrect $side mimcap $u $y [expr {$u + 1}] [expr {$y + 1}]
         hrect $side mimcc [expr {$u + 0.08}] [expr {$y + 0.08}] [expr {$u + 0.92}] [expr {$y + 0.92}]
       }

@@ -16,9 +16,9 @@ the same unit, so the ratio follows the cap corners
 Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.
 Half step (R12): input h adds about half a unit's step. The start-up search holds it during its magnitude steps,
 on the side opposite to the trim's direction, and releases it at done (rtl/hauvra_cal.sv), so that the search
-ends with |th(c_off)| <= step/2. It is two units in series, the second 17 % larger so that the pair makes half a
-unit despite the middle plate's parasitic (two equal units made 0.46 of a step, design notes 11)
-MIM corners like the groups
+ends with |th(c_off)| <= step/2. It is two units in series, both wider than a unit so that the pair makes half a
+unit despite the middle plate's parasitic (two equal units made 0.46 of a step on the schematic, design notes 11,
+and the drawn middle plate's wiring took it to 0.31, note 21)
 cycle.} -400 -548 0 0 0.3 0.3 {}
 T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -588 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
@@ -705,18 +705,18 @@ C {devices/lab_pin.sym} 1300 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
 N 1260 600 1300 600 {lab=vdd}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {middle plate to vdd while rst_b is low, when s and hb are at vdd too, so no charge is left between the units (R9); minimum: it only restores the middle plate's leakage and its own charge injection, and its junction (about 0.2 fF) is part of Cp. A PMOS to vdd and not an NMOS to vss: with all three plates at vdd the units hold no charge, so Ch needs no bias and the middle plate never goes above vdd} 1310 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CH1 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CH1 model=cap_mim_m3_1 W=2.1 L=1 MF=1 spiceprefix=X}
 N 1240 720 1280 720 {lab=s}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l129 sig_type=std_logic lab=s}
 N 1240 780 1280 780 {lab=hm}
 C {devices/lab_pin.sym} 1280 780 0 1 {name=l130 sig_type=std_logic lab=hm}
-T {first unit: top plate (c0) on s, bottom plate (met3) on the middle node} 1310 700 0 0 0.2 0.2 {}
+T {first unit, 2.1 x 1 um: top plate (c0) on s, bottom plate (met3) on the middle node. The middle plate carries about 28 fF of wiring to the rails and 10 fF to hb on the drawn slice (its reset PMOS sits in the driver row), so a 1 x 1 um unit made 0.31 of a step (design notes 21); 2.1 um makes CH1 (CH2 + Chb) / (CH1 + CH2 + Chb + Cp) = Cu/2} 1310 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 900 0 0 {name=CH2 model=cap_mim_m3_1 W=1.2 L=1 MF=1 spiceprefix=X}
 N 1240 870 1280 870 {lab=hm}
 C {devices/lab_pin.sym} 1280 870 0 1 {name=l131 sig_type=std_logic lab=hm}
 N 1240 930 1280 930 {lab=hb}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l132 sig_type=std_logic lab=hb}
-T {second unit, 1.2 x 1 um: 17 % larger than CH1 by the middle plate's parasitic Cp, so that CH1 CH2 / (CH1 + CH2 + Cp) = Cu/2 (with two equal units it was 0.46 of a step, design notes 11); top plate on the middle node, bottom plate driven (kit notes)} 1310 850 0 0 0.2 0.2 {}
+T {second unit, 1.2 x 1 um: 17 % larger than a unit by the middle plate's parasitic Cp as the schematic saw it (two equal units made 0.46 of a step, design notes 11); CH1's width sets the half step on the drawn slice; top plate on the middle node, bottom plate driven (kit notes)} 1310 850 0 0 0.2 0.2 {}
 T {Cfix: 280 units, so that Ctot = 343 units (about 0.98 pF typical with the straps, 0.74 pF at cap low, 1.25 pF at cap high)} 1700 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CF[279:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 1760 -30 1800 -30 {lab=s}
