@@ -342,3 +342,38 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   machine: the same thresholds to 0.001 mV; 158 s against 182 s.
 - **Taken:** KLU in the decision deck (hauvra/qbench.py) and in the quantizer deck. The noise deck keeps the default
   solver (KLU breaks `.noise`).
+
+## 20. The drawn slice's wiring draws 330 uA of the quantizer's 808 uA (found; the layout's next step)
+- **Seen:** supply_current 807.9 uA at tt on the extracted slice (run F) against the 550 uA limit; the drops 2.4 um
+  apart of note 18 gave 805.6 uA (`signoff sim signoff/hauvra.toml quantizer --corner tt --samples 0`, this
+  change): no help, since the longer routes add capacitance to ground what they take from the neighbours.
+- **Split** (design runs outside the sign-off: the whole quantizer at tt, fixed codes 10 (i - 3), input held at
+  +25 mV, mean over 10 cycles, the extracted netlist with groups of its wiring capacitors removed one after
+  another): 810.3 uA as drawn, 477.6 uA with no wiring capacitance at all, so the wiring costs 332.7 uA:
+  | wiring of | uA | why it is large |
+  |---|---|---|
+  | DAC bottom plates, x nodes | 108 | each plate's met3 drop runs 100 to 115 um down past the stage and latch rows to the 200 um wide driver row, then up to 60 um of met2 in its channel: 36 to 50 fF a plate against 3 fF of plate; an active plate swings 1.8 V and kicks its idle neighbours |
+  | phase lines rst_b, shift, cmp_b, dres | 105 | rst_b reaches the driver row only for the half step's 0.42 um middle-plate PMOS; 62 fF a slice against 42 fF of gates |
+  | latch and SR chain | 53 | the input NMOS outermost and the cross-coupled one at the axis, so n1, n2 cross the half row; set0, clr0 cross rows |
+  | d1, d2 and the pair's drains | 45 | 16 fF of it is integration capacitance by design (note 16) |
+  | the stage's cmp inverter output | 16 | the inverter split across the input quad |
+  | s1, s2 | 6 | they swing 0.2 to 0.3 V |
+- No DC path: between edges the slices draw under 2 uA each.
+- **Next (not drawn here):** the NAND drivers as compact cells in a column beside each array half's outer end, so that
+  no drop crosses the transistor rows; the middle-plate PMOS out of the driver row; one inverter beside each
+  transmission gate; the latch's stacks merged. With the wiring so scaled in the netlist the sum reads about 669 uA,
+  still over 550: the phase generator's drivers, upsized for this wiring (notes 15, 16), come down with it.
+
+## 21. The half step was a third of a step on the drawn slice (mended)
+- **Seen:** search_residual up to 1.08 step (ss_hot sample 3), 0.91 at tt sample 3, on the drawn slice (limit 0.5),
+  against 0.51 on the schematic (note 11). Comparator 3 at tt, its threshold at code 0 bisected to 0.05 mV with the
+  half steps held (design runs on the extracted quantizer, outside the sign-off): hp -1.55 mV, hn +1.60 mV, 0.31
+  and 0.32 of the 5.0 mV step. The middle plate hm carries the wiring down to its reset PMOS in the driver row, so
+  CH1's share of the pair's swing fell from the schematic's half; with the search's decisions (inputs tied by the
+  mux) about 1 mV from the bisection's (inputs through the pass gates), a negative trim then stopped one code short
+  (sample 3: c_off -1 where th(-2) + h >= 0 asks -2).
+- **Fix:** CH1, the unit on s, drawn wider (the second unit and the dummies of its row move out with it): 1.8 um
+  gave 0.45 and 0.46 of a step, 2.1 um gives -2.50 and +2.55 mV, 0.50 and 0.51 (same runs). The layout fault
+  fault_layout (the second unit drawn plain) follows the row's new line.
+- **Still:** the residual's bound is exactly half a step, so the search's own offset against the bisection (the
+  tied inputs' kick, the mux) moves its ends; the sign-off's residual_steps says where they land.
