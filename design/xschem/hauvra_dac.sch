@@ -86,12 +86,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 270 260 270 {lab=bot5}
-C {devices/lab_pin.sym} 260 270 0 1 {name=l9 sig_type=std_logic lab=bot5}
+N 220 270 260 270 {lab=x5}
+C {devices/lab_pin.sym} 260 270 0 1 {name=l9 sig_type=std_logic lab=x5}
 N 180 300 140 300 {lab=shift}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l10 sig_type=std_logic lab=shift}
-N 220 330 260 330 {lab=x5}
-C {devices/lab_pin.sym} 260 330 0 1 {name=l11 sig_type=std_logic lab=x5}
+N 220 330 260 330 {lab=vss}
+C {devices/lab_pin.sym} 260 330 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 220 300 260 300 {lab=vss}
 C {devices/lab_pin.sym} 260 300 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {group 5, series pull-down} 270 250 0 0 0.2 0.2 {}
@@ -108,12 +108,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 420 260 420 {lab=x5}
-C {devices/lab_pin.sym} 260 420 0 1 {name=l13 sig_type=std_logic lab=x5}
+N 220 420 260 420 {lab=bot5}
+C {devices/lab_pin.sym} 260 420 0 1 {name=l13 sig_type=std_logic lab=bot5}
 N 180 450 140 450 {lab=b[5]}
 C {devices/lab_pin.sym} 140 450 0 0 {name=l14 sig_type=std_logic lab=b[5]}
-N 220 480 260 480 {lab=vss}
-C {devices/lab_pin.sym} 260 480 0 1 {name=l15 sig_type=std_logic lab=vss}
+N 220 480 260 480 {lab=x5}
+C {devices/lab_pin.sym} 260 480 0 1 {name=l15 sig_type=std_logic lab=x5}
 N 220 450 260 450 {lab=vss}
 C {devices/lab_pin.sym} 260 450 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {group 5, series pull-down, b-gated: 3x (design notes 18)} 270 400 0 0 0.2 0.2 {}
@@ -174,12 +174,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 870 260 870 {lab=bot4}
-C {devices/lab_pin.sym} 260 870 0 1 {name=l25 sig_type=std_logic lab=bot4}
+N 220 870 260 870 {lab=x4}
+C {devices/lab_pin.sym} 260 870 0 1 {name=l25 sig_type=std_logic lab=x4}
 N 180 900 140 900 {lab=shift}
 C {devices/lab_pin.sym} 140 900 0 0 {name=l26 sig_type=std_logic lab=shift}
-N 220 930 260 930 {lab=x4}
-C {devices/lab_pin.sym} 260 930 0 1 {name=l27 sig_type=std_logic lab=x4}
+N 220 930 260 930 {lab=vss}
+C {devices/lab_pin.sym} 260 930 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 220 900 260 900 {lab=vss}
 C {devices/lab_pin.sym} 260 900 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {group 4} 270 850 0 0 0.2 0.2 {}
@@ -196,12 +196,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 1020 260 1020 {lab=x4}
-C {devices/lab_pin.sym} 260 1020 0 1 {name=l29 sig_type=std_logic lab=x4}
+N 220 1020 260 1020 {lab=bot4}
+C {devices/lab_pin.sym} 260 1020 0 1 {name=l29 sig_type=std_logic lab=bot4}
 N 180 1050 140 1050 {lab=b[4]}
 C {devices/lab_pin.sym} 140 1050 0 0 {name=l30 sig_type=std_logic lab=b[4]}
-N 220 1080 260 1080 {lab=vss}
-C {devices/lab_pin.sym} 260 1080 0 1 {name=l31 sig_type=std_logic lab=vss}
+N 220 1080 260 1080 {lab=x4}
+C {devices/lab_pin.sym} 260 1080 0 1 {name=l31 sig_type=std_logic lab=x4}
 N 220 1050 260 1050 {lab=vss}
 C {devices/lab_pin.sym} 260 1050 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {group 4, b-gated 3x} 270 1000 0 0 0.2 0.2 {}
@@ -262,12 +262,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 1470 260 1470 {lab=bot3}
-C {devices/lab_pin.sym} 260 1470 0 1 {name=l41 sig_type=std_logic lab=bot3}
+N 220 1470 260 1470 {lab=x3}
+C {devices/lab_pin.sym} 260 1470 0 1 {name=l41 sig_type=std_logic lab=x3}
 N 180 1500 140 1500 {lab=shift}
 C {devices/lab_pin.sym} 140 1500 0 0 {name=l42 sig_type=std_logic lab=shift}
-N 220 1530 260 1530 {lab=x3}
-C {devices/lab_pin.sym} 260 1530 0 1 {name=l43 sig_type=std_logic lab=x3}
+N 220 1530 260 1530 {lab=vss}
+C {devices/lab_pin.sym} 260 1530 0 1 {name=l43 sig_type=std_logic lab=vss}
 N 220 1500 260 1500 {lab=vss}
 C {devices/lab_pin.sym} 260 1500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {group 3} 270 1450 0 0 0.2 0.2 {}
@@ -284,12 +284,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 1620 260 1620 {lab=x3}
-C {devices/lab_pin.sym} 260 1620 0 1 {name=l45 sig_type=std_logic lab=x3}
+N 220 1620 260 1620 {lab=bot3}
+C {devices/lab_pin.sym} 260 1620 0 1 {name=l45 sig_type=std_logic lab=bot3}
 N 180 1650 140 1650 {lab=b[3]}
 C {devices/lab_pin.sym} 140 1650 0 0 {name=l46 sig_type=std_logic lab=b[3]}
-N 220 1680 260 1680 {lab=vss}
-C {devices/lab_pin.sym} 260 1680 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 220 1680 260 1680 {lab=x3}
+C {devices/lab_pin.sym} 260 1680 0 1 {name=l47 sig_type=std_logic lab=x3}
 N 220 1650 260 1650 {lab=vss}
 C {devices/lab_pin.sym} 260 1650 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {group 3, b-gated 3x} 270 1600 0 0 0.2 0.2 {}
@@ -350,12 +350,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 2070 260 2070 {lab=bot2}
-C {devices/lab_pin.sym} 260 2070 0 1 {name=l57 sig_type=std_logic lab=bot2}
+N 220 2070 260 2070 {lab=x2}
+C {devices/lab_pin.sym} 260 2070 0 1 {name=l57 sig_type=std_logic lab=x2}
 N 180 2100 140 2100 {lab=shift}
 C {devices/lab_pin.sym} 140 2100 0 0 {name=l58 sig_type=std_logic lab=shift}
-N 220 2130 260 2130 {lab=x2}
-C {devices/lab_pin.sym} 260 2130 0 1 {name=l59 sig_type=std_logic lab=x2}
+N 220 2130 260 2130 {lab=vss}
+C {devices/lab_pin.sym} 260 2130 0 1 {name=l59 sig_type=std_logic lab=vss}
 N 220 2100 260 2100 {lab=vss}
 C {devices/lab_pin.sym} 260 2100 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {group 2} 270 2050 0 0 0.2 0.2 {}
@@ -372,12 +372,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 2220 260 2220 {lab=x2}
-C {devices/lab_pin.sym} 260 2220 0 1 {name=l61 sig_type=std_logic lab=x2}
+N 220 2220 260 2220 {lab=bot2}
+C {devices/lab_pin.sym} 260 2220 0 1 {name=l61 sig_type=std_logic lab=bot2}
 N 180 2250 140 2250 {lab=b[2]}
 C {devices/lab_pin.sym} 140 2250 0 0 {name=l62 sig_type=std_logic lab=b[2]}
-N 220 2280 260 2280 {lab=vss}
-C {devices/lab_pin.sym} 260 2280 0 1 {name=l63 sig_type=std_logic lab=vss}
+N 220 2280 260 2280 {lab=x2}
+C {devices/lab_pin.sym} 260 2280 0 1 {name=l63 sig_type=std_logic lab=x2}
 N 220 2250 260 2250 {lab=vss}
 C {devices/lab_pin.sym} 260 2250 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {group 2, b-gated 3x} 270 2200 0 0 0.2 0.2 {}
@@ -438,12 +438,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 2670 260 2670 {lab=bot1}
-C {devices/lab_pin.sym} 260 2670 0 1 {name=l73 sig_type=std_logic lab=bot1}
+N 220 2670 260 2670 {lab=x1}
+C {devices/lab_pin.sym} 260 2670 0 1 {name=l73 sig_type=std_logic lab=x1}
 N 180 2700 140 2700 {lab=shift}
 C {devices/lab_pin.sym} 140 2700 0 0 {name=l74 sig_type=std_logic lab=shift}
-N 220 2730 260 2730 {lab=x1}
-C {devices/lab_pin.sym} 260 2730 0 1 {name=l75 sig_type=std_logic lab=x1}
+N 220 2730 260 2730 {lab=vss}
+C {devices/lab_pin.sym} 260 2730 0 1 {name=l75 sig_type=std_logic lab=vss}
 N 220 2700 260 2700 {lab=vss}
 C {devices/lab_pin.sym} 260 2700 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {group 1} 270 2650 0 0 0.2 0.2 {}
@@ -460,12 +460,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 2820 260 2820 {lab=x1}
-C {devices/lab_pin.sym} 260 2820 0 1 {name=l77 sig_type=std_logic lab=x1}
+N 220 2820 260 2820 {lab=bot1}
+C {devices/lab_pin.sym} 260 2820 0 1 {name=l77 sig_type=std_logic lab=bot1}
 N 180 2850 140 2850 {lab=b[1]}
 C {devices/lab_pin.sym} 140 2850 0 0 {name=l78 sig_type=std_logic lab=b[1]}
-N 220 2880 260 2880 {lab=vss}
-C {devices/lab_pin.sym} 260 2880 0 1 {name=l79 sig_type=std_logic lab=vss}
+N 220 2880 260 2880 {lab=x1}
+C {devices/lab_pin.sym} 260 2880 0 1 {name=l79 sig_type=std_logic lab=x1}
 N 220 2850 260 2850 {lab=vss}
 C {devices/lab_pin.sym} 260 2850 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {group 1, b-gated 3x} 270 2800 0 0 0.2 0.2 {}
@@ -526,12 +526,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 3270 260 3270 {lab=bot0}
-C {devices/lab_pin.sym} 260 3270 0 1 {name=l89 sig_type=std_logic lab=bot0}
+N 220 3270 260 3270 {lab=x0}
+C {devices/lab_pin.sym} 260 3270 0 1 {name=l89 sig_type=std_logic lab=x0}
 N 180 3300 140 3300 {lab=shift}
 C {devices/lab_pin.sym} 140 3300 0 0 {name=l90 sig_type=std_logic lab=shift}
-N 220 3330 260 3330 {lab=x0}
-C {devices/lab_pin.sym} 260 3330 0 1 {name=l91 sig_type=std_logic lab=x0}
+N 220 3330 260 3330 {lab=vss}
+C {devices/lab_pin.sym} 260 3330 0 1 {name=l91 sig_type=std_logic lab=vss}
 N 220 3300 260 3300 {lab=vss}
 C {devices/lab_pin.sym} 260 3300 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {group 0} 270 3250 0 0 0.2 0.2 {}
@@ -548,12 +548,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 220 3420 260 3420 {lab=x0}
-C {devices/lab_pin.sym} 260 3420 0 1 {name=l93 sig_type=std_logic lab=x0}
+N 220 3420 260 3420 {lab=bot0}
+C {devices/lab_pin.sym} 260 3420 0 1 {name=l93 sig_type=std_logic lab=bot0}
 N 180 3450 140 3450 {lab=b[0]}
 C {devices/lab_pin.sym} 140 3450 0 0 {name=l94 sig_type=std_logic lab=b[0]}
-N 220 3480 260 3480 {lab=vss}
-C {devices/lab_pin.sym} 260 3480 0 1 {name=l95 sig_type=std_logic lab=vss}
+N 220 3480 260 3480 {lab=x0}
+C {devices/lab_pin.sym} 260 3480 0 1 {name=l95 sig_type=std_logic lab=x0}
 N 220 3450 260 3450 {lab=vss}
 C {devices/lab_pin.sym} 260 3450 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {group 0, b-gated 3x} 270 3400 0 0 0.2 0.2 {}
@@ -652,12 +652,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1260 270 1300 270 {lab=hb}
-C {devices/lab_pin.sym} 1300 270 0 1 {name=l117 sig_type=std_logic lab=hb}
+N 1260 270 1300 270 {lab=xh}
+C {devices/lab_pin.sym} 1300 270 0 1 {name=l117 sig_type=std_logic lab=xh}
 N 1220 300 1180 300 {lab=shift}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l118 sig_type=std_logic lab=shift}
-N 1260 330 1300 330 {lab=xh}
-C {devices/lab_pin.sym} 1300 330 0 1 {name=l119 sig_type=std_logic lab=xh}
+N 1260 330 1300 330 {lab=vss}
+C {devices/lab_pin.sym} 1300 330 0 1 {name=l119 sig_type=std_logic lab=vss}
 N 1260 300 1300 300 {lab=vss}
 C {devices/lab_pin.sym} 1300 300 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {NAND(shift, h), series pull-down} 1310 250 0 0 0.2 0.2 {}
@@ -674,12 +674,12 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 1260 420 1300 420 {lab=xh}
-C {devices/lab_pin.sym} 1300 420 0 1 {name=l121 sig_type=std_logic lab=xh}
+N 1260 420 1300 420 {lab=hb}
+C {devices/lab_pin.sym} 1300 420 0 1 {name=l121 sig_type=std_logic lab=hb}
 N 1220 450 1180 450 {lab=h}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l122 sig_type=std_logic lab=h}
-N 1260 480 1300 480 {lab=vss}
-C {devices/lab_pin.sym} 1300 480 0 1 {name=l123 sig_type=std_logic lab=vss}
+N 1260 480 1300 480 {lab=xh}
+C {devices/lab_pin.sym} 1300 480 0 1 {name=l123 sig_type=std_logic lab=xh}
 N 1260 450 1300 450 {lab=vss}
 C {devices/lab_pin.sym} 1300 450 0 1 {name=l124 sig_type=std_logic lab=vss}
 T {NAND(shift, h), series pull-down} 1310 400 0 0 0.2 0.2 {}
