@@ -23,59 +23,60 @@ Every figure below is from the slice **as drawn and extracted** (design/layout/h
 nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
 "on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
 drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
-- **F** — the in-tree `signoff run signoff/hauvra.toml` of this change (circuits of commit 43157e6; the trim bench's
-  sample runs and the tuning bench at tt with the brackets of commit 42def4a, the other runs with the wider brackets
-  of commit a2e2f11, which move the cost of a threshold, never its resolution). It ran beside `make crossings` and
-  design runs, so its time says nothing of the sign-off's.
+- **G** — the in-tree `signoff run signoff/hauvra.toml` of this change (commit 6167ca6's circuits and benches):
+  SIGNOFF OPEN, every failure on the pending list; 47.5 min, with one short design run beside it for part of it.
 - **D** — `signoff run signoff/slice.toml` of this change: SIGNOFF PASS (DRC, LVS, extraction, slice_decides,
   fault_layout caught).
-- **X** — `make crossings` (docs/crossings.md).
-- **CI** — the clean-clone `.ci/run` of commit 69f37f7: see "Run time".
+- **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
+  18, 21 and 22.
+- **CI** — the clean-clone `.ci/run`: see "Run time".
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
 
 | row | figure | limit | worst (where) | tt | from | state |
 |---|---|---|---|---|---|---|
-| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | F | met |
-| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | F | met |
-| supply_current | quantizer.idd_ua | <= 550 uA | 807.9 uA (tt) | 807.9 uA | F | pending: the drawn slice's switched wiring |
-| threshold_error | trim.error_mv | <= 12 mV | 16.3 mV (ff_cold sample 4); ss_cold sample 4 gave no value | 11.9 mV (sample 7) | F | pending |
-| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 10.5 mV (ss_hot) | 8.4 mV | F | reported |
-| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.11 (ff_cold sample 4) | 0.83 (sample 7) | F | pending |
-| tuning_range | tuning.range_mv | >= 250 mV | 296.7 mV (ss_cold) | 314.4 mV | F | met |
-| tuning_step | tuning.step_mv | <= 6 mV | 7.00 mV (tt) | 7.00 mV | F | pending (design notes 18) |
-| decision_delay | tuning.delay_ns | <= 3 ns | 2.18 ns (ss_cold) | 1.40 ns | F | met |
-| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.21 (ss_cold) | 1.14 | F | met |
-| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.73 mV | F | met |
-| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | F | met |
-| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ss_hot) | 7.1 mV | F | met |
-| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 8.01 mV (ss_hot) | 5.00 mV | F | pending (R8) |
-| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.36 ns (ss_cold) | 1.63 ns | F | met |
-| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (tt) | 0.20 mV | F | met |
-| carry_step (project) | carry.carry_step_mv | <= 6 mV | 7.02 mV (ss_hot) | 5.17 mV | F | pending (design notes 17, 18) |
+| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | G | met |
+| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | G | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 815.8 uA (tt) | 815.8 uA | G | pending: the drawn slice's switched wiring (design notes 20) |
+| threshold_error | trim.error_mv | <= 12 mV | 15.95 mV (ff_cold sample 4) | 6.95 mV (sample 7) | G | pending (R8) |
+| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 11.05 mV (ff_cold) | 2.55 mV | G | reported |
+| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.095 (ff_cold sample 4) | 0.89 (sample 7) | G | pending (design notes 21) |
+| tuning_range | tuning.range_mv | >= 250 mV | 296.9 mV (ss_cold) | 316.3 mV | G | met |
+| tuning_step | tuning.step_mv | <= 6 mV | 5.57 mV (ff_cold) | 5.42 mV | G | met |
+| decision_delay | tuning.delay_ns | <= 3 ns | 2.17 ns (ss_cold) | 1.40 ns | G | met |
+| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.19 (ss_cold) | 1.15 | G | met |
+| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.74 mV | G | met |
+| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | G | met |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ff_cold) | 1.7 mV | G | met |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ff_cold) | 0.20 mV | G | pending (R8) |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.37 ns (ss_cold) | 1.62 ns | G | met |
+| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | G | met |
+| carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
 | sndr, model_agreement | model.* | | not built | | | pending |
 | logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
-What the drawn slice changed (design notes 15 to 18): the normalised step over 30 codes spreads -6.5 % (ff_cold) to
-+2.2 % (ss_hot) about tt's 1.033 (carry bench, run F), wider than the schematic's -4.3 % to +3.0 % (R8); the first
-trim codes step up to 20 % more than VDD/360 because idle bottom plates, kicked through their neighbours' drops,
-are still climbing back while the stage integrates (a remedy is tested, not yet drawn); and the wiring switched each
-cycle raises the supply current from the schematic's 502.7 uA to 807.9 uA at tt.
+What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through
+their neighbours' drops, were still climbing back while the stage integrated, so the first codes stepped up to 20 %
+more than VDD/360; the b-gated NAND devices three times wider made threshold against code straight (tuning_step
+7.00 -> 5.42 mV and gain_error 5.00 -> 0.20 mV at tt). The half step's middle plate carries the drawn wiring, which
+made it 0.31 of a step until its first unit was drawn 2.1 um wide. A group turned off by a new code kicked its idle
+plate in the next compare until each series pull-down put its b-gated device at the plate. What is left: the
+normalised step over 30 codes is 0.94 at ff_cold and 1.034 at ss_hot against tt (R8, the stage's k: gain_error and
+threshold_error at ff_cold); the search decides with the inputs tied and sees up to 2.5 mV another threshold than
+the pass gates give (search_residual); the wiring switched each cycle raises the supply current from 477.6 uA
+(no wiring) to 815.8 uA at tt.
 
-**Run time.** The clean-clone `.ci/run` of commit 69f37f7 (empty HOME, 8 cores, nothing else running) took
-**73 min** (4378 s): unit tests (123 passed) and builds about 1 min, `signoff run signoff/hauvra.toml` 72 min (its
-spec rows 3936 s, the circuit fault 420 s; SIGNOFF OPEN: everything that failed is pending), `signoff run
-signoff/slice.toml` under a minute (SIGNOFF PASS). That is over the 60 minutes that R10 allows and far over the 30
-it aims at: not met. It repeated run F's figures (threshold_error 16.45 mV at ff_cold sample 4, with all 32 samples
-measured this time). What it costs: about 4,000 clock cycles of the whole quantizer, each 3 to 4 s of one core alone
-and 8 to 10 s with eight runs side by side; the quantizer bench's 7 runs (127 cycles each, with the logic
-co-simulated), the trim bench's 36 runs (about 45 decisions a sample run, 65 a nominal one), the tuning bench's 4
-(about 240 cycles: 190 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4
-(about 60), qthresh's 4 (about 35). signoff starts the rows in the specification's order, so the tuning bench's
-long runs start after the trim bench's and end the run.
+**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the
+60 minutes that R10 allows and over the 30 it aims at. The last clean-clone `.ci/run` whose time is recorded here is
+that of commit 69f37f7 (73 min, before KLU and the straight DAC). What it costs: about 4,300 clock cycles of the whole
+quantizer, each 3 to 4 s of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic
+co-simulated), the trim bench's 36 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4
+(163 to 187 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60),
+qthresh's 4 (about 35). The DAC made straight (design notes 18) cut the tuning bench's decisions from about 250 to
+170, since its brackets now hold, and KLU cut the cost of a cycle by about 15 % (design notes 19).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
@@ -118,9 +119,11 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   latch hold q through the reset half.
 - **hauvra_dac:** 343 units of 1 x 1 um cap_mim_m3_1 on s: 63 in binary groups and 280 of Cfix. NAND(shift, b[k])
   drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0
-  steps s1 down. The step is VDD/360, 5 mV at 1.8 V. A half step, a unit in series with a 1.2 x 1 um unit driven by
-  NAND(shift, h) (half a unit with its middle plate, which is set to vdd while rst_b is low), serves the
-  calibration. The array's two-row tile (`make tile`) gave the wire loads that the schematic carried until the
+  steps s1 down. The step is VDD/360, 5 mV at 1.8 V. Each NAND's b-gated devices are three times the shift-gated
+  ones, so that an idle plate kicked by its neighbours is back at vdd before the stage integrates, and in its series
+  pull-down the b-gated NMOS sits at the plate, so that a group turned off by a new code is cut from its plate at
+  once. A half step, a 2.1 x 1 um unit in series with a 1.2 x 1 um unit driven by NAND(shift, h) (half a unit with
+  the drawn middle plate's wiring; the plate is set to vdd while rst_b is low), serves the calibration. The array's two-row tile (`make tile`) gave the wire loads that the schematic carried until the
   slice was drawn.
 - **The slice's layout:** design/layout/hauvra_slice.tcl draws the slice in Magic (`make layout`) from the cells'
   descriptions: the two DACs as one array of rows of one bottom plate each, s1's DAC and s2's mirrored, each strap

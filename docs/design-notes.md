@@ -375,5 +375,26 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
 - **Fix:** CH1, the unit on s, drawn wider (the second unit and the dummies of its row move out with it): 1.8 um
   gave 0.45 and 0.46 of a step, 2.1 um gives -2.50 and +2.55 mV, 0.50 and 0.51 (same runs). The layout fault
   fault_layout (the second unit drawn plain) follows the row's new line.
-- **Still:** the residual's bound is exactly half a step, so the search's own offset against the bisection (the
-  tied inputs' kick, the mux) moves its ends; the sign-off's residual_steps says where they land.
+- **Still:** the residual's bound is exactly half a step, so any offset of the search's decisions against the
+  bisection's moves its ends. One is measured (tt sample 7 of the sign-off's trim bench, replayed with its header
+  and extracted netlist): with the half step hp held at code 8 the bisection through the pass gates gives -2.53 mV,
+  so q = 1 at zero input, yet with the inputs tied by the mux (cal = 1) q was 0 in every one of eight decisions,
+  after cycles at codes 16, 8, 4 and 0 and with 0 or -225 mV held on the pins. The comparator sees at least 2.5 mV
+  more threshold with its inputs tied than through the pass gates in that sample, so the search stopped at c_off 7
+  where 8 was due (th(7) = -4.45 mV, 0.89 step). The tie and pass gates are common to the seven comparators; their
+  mismatch, and the kick of seven pairs into two different impedances, are the suspects, not measured apart.
+
+## 22. The first compare after a code change was late at ss_cold (mended)
+- **Seen:** the tuning bench at ss_cold stopped (in-tree run of the half-step change): its first decision at code
+  +30, right after the bisection at -30, at 140.66 mV, 1.8 mV above the threshold that the run before had found at
+  that code (138.86 mV), had not separated the latch by the cycle's end, and the checks 1 mV either side both
+  answered 1: not a threshold.
+- **Cause:** each group's NAND had its shift-gated NMOS at the plate and its b-gated NMOS at vss. While a group is
+  active the series node x sits at vss; when a new code turns the group off (b falls in the reset half), x is left
+  at vss, cut from both ends, and at the next shift rise the shift-gated device joins it to the idle plate: 11 to 13
+  fF of drawn x node against the plate's 40 to 50 fF of wiring and its units kicks the plate down, and s with it,
+  in the first compare at the new code. From -30 to +30 four dp groups turn off at once. The search changes its
+  code every step, so the same kick moves its decisions.
+- **Fix:** the order swapped in every series pull-down (the half step's too): the b-gated NMOS at the plate, the
+  shift-gated one at vss. A group turned off is cut from its plate by its own b device at once; x then only ever
+  meets vss. Same devices, same widths, same placement (the layout reads the nets from the description).
