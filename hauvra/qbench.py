@@ -118,8 +118,9 @@ def stimulus(codes, vd, cal, vdd, halves=None):
 class QuantizerBench:
     """Decisions of the seven comparators of one quantizer, at one corner and mismatch sample."""
 
-    # The solver: gear, and KLU for the sparse matrix (the same thresholds to 0.001 mV as ngspice's own sparse solver on
-    # seven bisections of the extracted quantizer at tt, and about 15 % faster a cycle: design notes 19).
+    # The solver: gear, and KLU for the sparse matrix (the same thresholds to 0.001 mV as ngspice's own sparse solver
+    # on seven bisections of the extracted quantizer at tt, and about 13 % faster a cycle on a loaded machine: design
+    # notes 19).
     def __init__(self, workdir=None, tcyc=10e-9, tran_step=10e-12, max_step=40e-12, extra_save=(), options="method=gear klu"):
         workdir = Path(workdir or os.environ.get("SIGNOFF_DIR", "."))
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")

@@ -76,7 +76,7 @@ quantizer, each 3 to 4 s of one core alone: the quantizer bench's 7 runs (127 cy
 co-simulated), the trim bench's 36 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4
 (163 to 187 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60),
 qthresh's 4 (about 35). The DAC made straight (design notes 18) cut the tuning bench's decisions from about 250 to
-170, since its brackets now hold, and KLU cut the cost of a cycle by about 15 % (design notes 19).
+170, since its brackets now hold, and KLU cut the cost of a cycle by about 13 % (design notes 19).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
