@@ -29,7 +29,7 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
   fault_layout caught).
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
-- **CI** — the clean-clone `.ci/run`: see "Run time".
+- **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -70,9 +70,10 @@ the pass gates give (search_residual); the wiring switched each cycle raises the
 (no wiring) to 815.8 uA at tt.
 
 **Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the
-60 minutes that R10 allows and over the 30 it aims at. The last clean-clone `.ci/run` whose time is recorded here is
-that of commit 69f37f7 (73 min, before KLU and the straight DAC). What it costs: about 4,300 clock cycles of the whole
-quantizer, each 3 to 4 s of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic
+60 minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8
+cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
+signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
+run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic
 co-simulated), the trim bench's 36 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4
 (163 to 187 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60),
 qthresh's 4 (about 35). The DAC made straight (design notes 18) cut the tuning bench's decisions from about 250 to

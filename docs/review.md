@@ -16,7 +16,7 @@ which names the run.
 | R7: the SR latch hides a late or missing decision | a bisection test whose q never toggles must fail; the project's row `timing_slack` at every corner | hauvra/decision.py refuses a missing forced answer, a forced cycle that had not decided, a swapped output and a q pulse in a forced cycle; a measured decision that had not reached q by the sampling edge is listed as late, and hauvra/bisection.py ends on it only after 1 mV below and above decide cleanly after the opposite answer forced, as the delay is specified (design notes, 16); it refuses a q that never toggles; tests/test_decision.py, tests/test_bisection.py and tests/test_ngspice.py cover them. `tuning` prints `timing_slack_ns`; the project's row `timing_slack` | tests run in CI; the row runs at every corner |
 | R8: the trim step's gain k moves with the corner | gain_error_mv at every corner (row gain_error, 4.5 mV); a design note with the project's table of stage variants at the four corners | the stage redesigned (pair's source and n-well on s, lvt transmission-gate switch on the drain side), its mechanisms separated and its variants tabled (design notes, 13); the `step` bench of benches/design.toml prints the normalised step; Cfix set again for k = 0.99 | open: the DAC is now straight (design notes 18), so the spread is the stage's k alone: normalised step over 30 codes 0.94 at ff_cold and 1.034 at ss_hot against tt (carry bench, in-tree run of the series pull-down change); gain_error 9.72 mV at ff_cold (signoff/pending), after three recorded attempts (design notes, 13) |
 | R9: a floating node remembers the last decision | every node driven each cycle; row `memory` (<= 0.5 mV) | the new stage has no floating node (x is pulled to s by the pair's channel); the half step's middle plate is set to vdd in reset; `tuning` prints `memory_mv` at codes 0 and +-63, row `memory` | runs in CI at every corner; the step bench read 0.0 mV at all four corners (design notes, 13) |
-| R10: the sign-off run takes 52 minutes | the whole run timed in the README, <= 30 minutes aimed, never above 60 | one running transient a run with one clock cycle a decision (hauvra/decision.py); brackets from what the run already measured (hauvra/sides.py, the local slope of the roles), wide enough that they seldom miss on the drawn slice; resolutions fitted to each row (0.1 mV for steps and memory, 0.2 mV for the residual and carries, 0.4 mV for the calibrated roles, 1.6 mV for the reported uncalibrated figure, measured only in the nominal runs where its stretch row is judged); the circuit fault aimed at the carry bench (about 60 decisions) instead of the tuning bench | met under 60, not the 30 aimed: the in-tree run of the series pull-down change took 47.5 min on 8 cores (the DAC made straight cut the tuning bench from about 250 decisions to 170; KLU about 13 % a cycle, design notes 19); the clean-clone time stands in the README |
+| R10: the sign-off run takes 52 minutes | the whole run timed in the README, <= 30 minutes aimed, never above 60 | one running transient a run with one clock cycle a decision (hauvra/decision.py); brackets from what the run already measured (hauvra/sides.py, the local slope of the roles), wide enough that they seldom miss on the drawn slice; resolutions fitted to each row (0.1 mV for steps and memory, 0.2 mV for the residual and carries, 0.4 mV for the calibrated roles, 1.6 mV for the reported uncalibrated figure, measured only in the nominal runs where its stretch row is judged); the circuit fault aimed at the carry bench (about 60 decisions) instead of the tuning bench | met under 60, not the 30 aimed: the in-tree run of the series pull-down change took 47.5 min on 8 cores (the DAC made straight cut the tuning bench from about 250 decisions to 170; KLU about 13 % a cycle, design notes 19); the clean-clone `.ci/run` took 41.4 min (README) |
 | R11: the project cites a plan that is not in the project | every citation resolves inside the project | docs/architecture.md, the project's own architecture (blocks, phases, budgets), cited as "architecture, section N"; this table for R1 to R15 | done |
 | R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). With two equal units the half step was 0.46 of a step on transistors (design notes, 11) | open: the half step is half a step on the drawn slice since its first unit is 2.1 um wide (0.50 and 0.51 at tt, design notes 21); residual_steps still reads up to 1.095 (ff_cold sample 4), since the search decides with the inputs tied and sees up to 2.5 mV another threshold than the pass gates give (signoff/pending, search_residual) |
 | R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted first (`make tile`); every whole-quantizer bench simulates the extracted slice; the `carry` bench prints the normalised step over 30 codes and the steps at 15|16 and 31|32 of both signs, the project's row `carry_step` (6 mV) at every corner, and runs again at the crossings (`make crossings`) | runs in CI at every corner: carry_step 4.92 mV worst (ss_hot), the carries short, not long (design notes 17, 18); the crossings ran before the DAC changes of design notes 18, 21 and 22 (docs/crossings.md) |
