@@ -74,10 +74,11 @@ the pass gates give (search_residual); the wiring switched each cycle raises the
 cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
 signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
 run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
-of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4
-(163 to 187 decisions, the memory and delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60),
-qthresh's 4 (about 35). The DAC made straight (design notes 18) cut the tuning bench's decisions from about 250 to
-170, since its brackets now hold, and KLU cut the cost of a cycle by about 13 % (design notes 19).
+of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36
+runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
+delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
+straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
+KLU cut the cost of a cycle by about 13 % (design notes 19).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
