@@ -120,13 +120,13 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 - **hauvra_latch:** NMOS inputs on d1 and d2 under a cross-coupled pair decide the comparison. Inverters and a NOR SR
   latch hold q through the reset half.
 - **hauvra_dac:** 343 units of 1 x 1 um cap_mim_m3_1 on s: 63 in binary groups and 280 of Cfix. NAND(shift, b[k])
-  drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0
-  steps s1 down. The step is VDD/360, 5 mV at 1.8 V. Each NAND's b-gated devices are three times the shift-gated
-  ones, so that an idle plate kicked by its neighbours is back at vdd before the stage integrates, and in its series
-  pull-down the b-gated NMOS sits at the plate, so that a group turned off by a new code is cut from its plate at
-  once. A half step, a 2.1 x 1 um unit in series with a 1.2 x 1 um unit driven by NAND(shift, h) (half a unit with
-  the drawn middle plate's wiring; the plate is set to vdd while rst_b is low), serves the calibration. The array's two-row tile (`make tile`) gave the wire loads that the schematic carried until the
-  slice was drawn.
+  drives each group's bottom plate. The code is one-sided: c > 0 steps s2 down and raises the threshold, c < 0 steps
+  s1 down. The step is VDD/360, 5 mV at 1.8 V. Each NAND's b-gated devices are three times the shift-gated ones, so
+  that an idle plate kicked by its neighbours is back at vdd before the stage integrates, and in its series pull-down
+  the b-gated NMOS sits at the plate, so that a group turned off by a new code is cut from its plate at once. A half
+  step, a 2.1 x 1 um unit in series with a 1.2 x 1 um unit driven by NAND(shift, h) (half a unit with the drawn
+  middle plate's wiring; the plate is set to vdd while rst_b is low), serves the calibration. The array's two-row
+  tile (`make tile`) gave the wire loads that the schematic carried until the slice was drawn.
 - **The slice's layout:** design/layout/hauvra_slice.tcl draws the slice in Magic (`make layout`) from the cells'
   descriptions: the two DACs as one array of rows of one bottom plate each, s1's DAC and s2's mirrored, each strap
   over its own row, one spine a half, buses in met2 under their own plates, a ring of dummies on three sides; the
