@@ -19,7 +19,7 @@ on the side opposite to the trim's direction, and releases it at done (rtl/hauvr
 ends with |th(c_off)| <= step/2. It is two units in series, both wider than a unit so that the pair makes half a
 unit despite the middle plate's parasitic (two equal units made 0.46 of a step on the schematic, design notes 11,
 and the drawn middle plate's wiring took it to 0.31, note 21)
-cycle.} -400 -548 0 0 0.3 0.3 {}
+NAND(shift, h) drives it like a group, and rst_b sets its middle plate to vdd each cycle.} -400 -548 0 0 0.3 0.3 {}
 T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -588 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}
