@@ -35,13 +35,55 @@ class BisectionError(RuntimeError):
 def threshold(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.45, check=None):
     """Threshold in volts. decide: v -> bool. limit: the widest input the circuit may be driven with.
     check: (v, answer) -> q, a decision after a cycle forced to the other answer (default: decide(v))."""
+    low, high = interval(decide, expected, half_width, resolution, limit, check)
+    return (low + high) / 2
+
+
+def interval(decide, expected, half_width=12.8e-3, resolution=0.1e-3, limit=0.45, check=None):
+    """(low, high), no wider than the resolution, with q = 0 seen at low and q = 1 at high: the threshold lies
+    between. An input at which the comparator was late, and which check proved to be the threshold, gives (v, v)."""
     if not 0 < resolution < half_width:
         raise ValueError("the resolution must be positive and below the half width")
     try:
         return _threshold(_checked(decide, check or (lambda v, answer: decide(v))), expected, half_width, resolution,
                           limit)
     except _Found as found:
-        return found.value
+        return found.value, found.value
+
+
+def refine(decide, low, high, resolution, check=None):
+    """A proven interval (low, high) from `interval`, halved on until it is no wider than the resolution. The ends
+    are not decided again: they were seen, so the answer never leaves the interval."""
+    if not low <= high:
+        raise ValueError("the interval's low end is above its high end")
+    if resolution <= 0:
+        raise ValueError("the resolution must be positive")
+    try:
+        low, high, _, _ = _halve(_checked(decide, check or (lambda v, answer: decide(v))), low, high, resolution)
+    except _Found as found:
+        return found.value, found.value
+    return low, high
+
+
+def error_bounds(low, high, goal):
+    """(smallest, largest) |th - goal| for a threshold anywhere in [low, high]."""
+    nearest = 0.0 if low <= goal <= high else min(abs(low - goal), abs(high - goal))
+    return nearest, max(abs(low - goal), abs(high - goal))
+
+
+def worst_first(found, goals, fine):
+    """Which thresholds to narrow so that the largest |th - goal| is known to within fine / 2.
+    found: {key: (low, high)}, each threshold's interval, which the caller narrows to `fine` (refine) between one
+    key and the next; goals: {key: goal}. Yields, in turn, the key whose interval is wider than `fine` and whose
+    error can be the largest; a key is passed over once its largest possible error is below the smallest error that
+    some key is known to have, since it can't hold the worst. Ends when no such key is left."""
+    while True:
+        bounds = {k: error_bounds(*found[k], goals[k]) for k in found}
+        floor = max(lo for lo, _ in bounds.values())
+        open_keys = [k for k in found if found[k][1] - found[k][0] > fine * (1 + 1e-9) and bounds[k][1] > floor]
+        if not open_keys:
+            return
+        yield max(open_keys, key=lambda k: bounds[k][1])
 
 
 def _checked(decide, check):
@@ -58,16 +100,20 @@ def _checked(decide, check):
     return ask
 
 
+def _halve(decide, low, high, resolution, seen_low=True, seen_high=True):
+    """Bisect [low, high] to the resolution; seen_*: whether that end was decided (low: q = 0, high: q = 1)."""
+    while high - low > resolution * (1 + 1e-9):
+        middle = (low + high) / 2
+        if decide(middle):
+            high, seen_high = middle, True
+        else:
+            low, seen_low = middle, True
+    return low, high, seen_low, seen_high
+
+
 def _threshold(decide, expected, half_width, resolution, limit):
     def halve(low, high, seen_low, seen_high):
-        """Bisect [low, high]; seen_*: whether that end was decided (low: q = 0, high: q = 1)."""
-        while high - low > resolution * (1 + 1e-9):
-            middle = (low + high) / 2
-            if decide(middle):
-                high, seen_high = middle, True
-            else:
-                low, seen_low = middle, True
-        return low, high, seen_low, seen_high
+        return _halve(decide, low, high, resolution, seen_low, seen_high)
 
     # The bracket sits a quarter of the resolution above the expected value, so that no decision is asked exactly
     # at a threshold that symmetry puts on the expected value (code 0 of the nominal circuit): there the latch
@@ -75,7 +121,7 @@ def _threshold(decide, expected, half_width, resolution, limit):
     centre = expected + resolution / 4
     low, high, seen_low, seen_high = halve(centre - half_width, centre + half_width, False, False)
     if seen_low and seen_high:
-        return (low + high) / 2
+        return low, high
     # Every answer went one way: the threshold lies outside the bracket, or the output is wrong.
     answer = seen_high
     edge, step = (high, -2 * half_width) if answer else (low, 2 * half_width)   # the last input decided
@@ -84,7 +130,7 @@ def _threshold(decide, expected, half_width, resolution, limit):
         if decide(probe) != answer:
             low, high = (probe, edge) if answer else (edge, probe)    # both ends decided
             low, high, _, _ = halve(low, high, True, True)
-            return (low + high) / 2
+            return low, high
         if probe in (-limit, limit):
             break
         edge, step = probe, 2 * step

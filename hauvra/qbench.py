@@ -148,6 +148,23 @@ class QuantizerBench:
         """Threshold of comparator i at trim codes {comparator: code}, by bisection (inputs through the mux).
         Each decision is one cycle (force=None), or follows a cycle forced to q = force (the memory measure: the
         threshold after a forced 1 minus that after a forced 0)."""
+        low, high = self.interval(i, codes, expected, half_width, resolution, force)
+        return (low + high) / 2
+
+    def interval(self, i, codes, expected, half_width=12.8e-3, resolution=0.1e-3, force=None):
+        """The bisection's last interval (low: q = 0 seen, high: q = 1 seen), for refine to narrow later."""
+        decide, check = self._decisions(i, codes, expected, force)
+        return bisection.interval(decide, expected, half_width, resolution, check=check)
+
+    def refine(self, i, codes, low, high, resolution):
+        """An interval from `interval` at the same codes (force=None), halved on to the resolution."""
+        decide, check = self._decisions(i, codes, (low + high) / 2, None)
+        return bisection.refine(decide, low, high, resolution, check)
+
+    def _decisions(self, i, codes, expected, force):
+        """(decide, check) of comparator i for the bisection: decide(v) -> q of one decision (after a cycle forced
+        to q = force about the expected threshold, if force is not None); check(v, answer) after the opposite
+        answer forced."""
         def decide(v):
             if force is None:
                 q = self.decide((None, codes), (None, v), (None, 0), {i: None})[i]
@@ -161,7 +178,7 @@ class QuantizerBench:
 
         def check(v, answer):
             return self.after_opposite(i, codes, v, answer, "1 mV from a late decision's input")
-        return bisection.threshold(decide, expected, half_width, resolution, check=check)
+        return decide, check
 
     def after_opposite(self, i, codes, v, answer, context=""):
         """q of comparator i at input v after a cycle forced to the other answer (as the delay is measured, R7).

@@ -150,3 +150,52 @@ def test_bench_threshold_with_a_late_band():
     bench = model_bench({3: 1.03e-3}, band=0.3e-3)
     assert abs(bench.threshold(3, {k: 0 for k in range(7)}, 0.0, 3.2e-3) - 1.03e-3) < 0.3e-3
     assert bench.unresolved >= 1
+
+
+@pytest.mark.parametrize("th", [3.713e-3, -41.337e-3])
+def test_interval_then_refine(th):
+    # A coarse interval proves where the threshold lies; refine halves it on without deciding its ends again.
+    from hauvra.bisection import interval, refine
+    decide = comparator(th)
+    low, high = interval(decide, th + 2.07e-3, 6.4e-3, 1.6e-3)
+    assert low < th < high and high - low <= 1.6e-3 * (1 + 1e-9)
+    asked = []
+    low, high = refine(lambda v: asked.append(v) or decide(v), low, high, 0.4e-3)
+    assert low < th < high and high - low <= 0.4e-3 * (1 + 1e-9)
+    assert len(asked) == 2                          # 1.6 mV to 0.4 mV: two halvings
+
+
+def test_refine_refuses_a_reversed_interval():
+    from hauvra.bisection import refine
+    with pytest.raises(ValueError):
+        refine(comparator(0.0), 1e-3, -1e-3, 0.1e-3)
+
+
+def test_worst_first_narrows_only_what_can_be_worst():
+    # Three thresholds with their goals; the true errors are 1, 5 and 2.5 mV. Each is known to 1.6 mV, then only
+    # those that can hold the worst error are narrowed to 0.4 mV; the worst comes out within 0.2 mV, whatever the
+    # keys' order.
+    from hauvra.bisection import interval, refine, worst_first
+    truth = {"a": (51e-3, 50e-3), "b": (-95e-3, -100e-3), "c": (2.5e-3, 0.0)}
+    for keys in (["a", "b", "c"], ["c", "b", "a"]):
+        found = {k: interval(comparator(truth[k][0]), truth[k][1], 6.4e-3, 1.6e-3) for k in keys}
+        goals = {k: truth[k][1] for k in keys}
+        narrowed = []
+        for k in worst_first(found, goals, 0.4e-3):
+            narrowed.append(k)
+            found[k] = refine(comparator(truth[k][0]), *found[k], 0.4e-3)
+        assert narrowed == ["b"]
+        worst = max(abs(sum(found[k]) / 2 - goals[k]) for k in keys)
+        assert abs(worst - 5e-3) <= 0.2e-3 + 1e-12
+
+
+def test_worst_first_takes_each_close_rival():
+    # Two errors 0.3 mV apart can't be told apart at 1.6 mV: both are narrowed.
+    from hauvra.bisection import interval, refine, worst_first
+    truth = {"a": (4.91e-3, 0.0), "b": (-4.63e-3, 0.0)}
+    found = {k: interval(comparator(v), g, 6.4e-3, 1.6e-3) for k, (v, g) in truth.items()}
+    narrowed = []
+    for k in worst_first(found, {k: g for k, (_, g) in truth.items()}, 0.4e-3):
+        narrowed.append(k)
+        found[k] = refine(comparator(truth[k][0]), *found[k], 0.4e-3)
+    assert sorted(narrowed) == ["a", "b"]
