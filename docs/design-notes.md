@@ -398,3 +398,28 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
 - **Fix:** the order swapped in every series pull-down (the half step's too): the b-gated NMOS at the plate, the
   shift-gated one at vss. A group turned off is cut from its plate by its own b device at once; x then only ever
   meets vss. Same devices, same widths, same placement (the layout reads the nets from the description).
+
+## 23. Where a cycle's CPU goes, and what the sign-off's threshold benches spend
+- **Seen:** the clean-clone sign-off of the drawn slice spends about 370 CPU-minutes (design review R26), almost all
+  of it transient cycles of the whole quantizer with seven extracted slices, 4 to 5 s of one core each.
+- **Measured** (design runs outside the sign-off: the decision deck of hauvra/qbench.py at tt with the extracted
+  slice of this commit, 10 clock cycles run straight through, ngspice's `rusage`; each variant changes one thing
+  in a scratch copy of the netlist, never the project's): 41 s of transient for 10 cycles, 9,700 Newton iterations
+  on 2,800 accepted time points (the 40 ps largest step binds almost everywhere), 30 s of it loading the devices;
+  13 s more once a run for subcircuit and parameter expansion and 5 s for parsing.
+  | variant of the same 10 cycles | transient (s) | device load (s) | expansion (s) |
+  |---|---|---|---|
+  | as simulated | 41.1 | 29.9 | 13.3 |
+  | every MIM unit taken out | 29.5 | 21.1 | 9.6 |
+  | the dummy ring's units (402 a slice, both plates on vdd) taken out | 37.6 | 27.3 | 13.1 |
+  | the extracted wiring capacitors taken out | 35.2 | 26.4 | 11.2 |
+  | largest step 80 ps | 33.9 | | |
+  | device bypass on | 46.1 | 33.1 | |
+  So the 756 MOSFETs of the seven slices and the phase generator take about half of a cycle, the 7,714 MIM units a
+  fifth (a third of those the dummy ring, which does nothing electrically), the extracted wiring an eighth. A longer
+  step saves 18 % but moves near-threshold decisions (note 14); bypass saves nothing here. Side by side with three
+  other runs a cycle costs about the same as alone (4 runs at once: 29 to 40 s for the 10 cycles).
+- **Taken here:** fewer cycles a threshold where the row's limit allows it: the trim bench bisects the outer roles
+  to 1.6 mV and halves on only those that can hold the worst error, to 0.8 mV (benches/trim.py).
+- **Left:** the dummy ring and the layout's wiring come with the slice drawn again by hand (R20); merging the
+  parallel units would need an extraction that keeps each unit's own mismatch, which the sign-off's does not offer.
