@@ -41,7 +41,7 @@ build/cosim/hauvra_cal.vvp: $(RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ -s hauvra_cal_cosim $(RTL)
 
-sim: netlist cosim
+sim: netlist cosim layout
 	signoff sim signoff/hauvra.toml quantizer --corner tt
 
 unit: cosim
