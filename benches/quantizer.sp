@@ -25,7 +25,9 @@
 
 *---- Parameters
 .param tcyc=10n lsb={vdd/36} vfs={4.5*lsb}
-.param tramp0={46*tcyc} tramp1={126*tcyc} tstop={127*tcyc}
+* reset is released at 22 ns, so the logic's first edge out of it (E0 of rtl/hauvra_cal.sv) is at 30 ns and done
+* rises 45 cycles later, at 480 ns (cycle 48); the ramp starts five cycles after done, at cycle 53
+.param tramp0={53*tcyc} tramp1={133*tcyc} tstop={134*tcyc}
 
 *---- Force
 vdd vdd 0 {vdd}
@@ -33,7 +35,7 @@ vss vss 0 0
 * clock: high (reset half) first; rises at every multiple of tcyc, where the logic samples q
 vclk clk0 0 pulse({vdd} 0 {tcyc/2} 50p 50p {tcyc/2-50p} {tcyc})
 rclk clk0 clk 100
-* logic reset for two cycles, then calibration (about 40 cycles)
+* logic reset for two cycles, then calibration (45 cycles from the first clk rise after the release)
 vrst rst_n 0 pwl(0 0 {2*tcyc+2n} 0 {2*tcyc+2.05n} {vdd})
 * differential input at 0.3 V common mode through 1 kOhm: -4.5 LSB held, then the ramp to +4.5 LSB
 vp p0 0 pwl(0 {0.3-vfs/2} {tramp0} {0.3-vfs/2} {tramp1} {0.3+vfs/2} {tstop} {0.3+vfs/2})
@@ -81,9 +83,9 @@ xcal clk rst_n q0 q1 q2 q3 q4 q5 q6 vdd vss cal done sat0 sat1 sat2 sat3 sat4 sa
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1.27u 0 100p
-meas tran q_ramp0 find v(qdd) at=0.46u
-meas tran q_ramp1 find v(qdd) at=1.26u
+tran 0.5n 1.34u 0 100p
+meas tran q_ramp0 find v(qdd) at=0.53u
+meas tran q_ramp1 find v(qdd) at=1.33u
 let idd = (q_ramp0 - q_ramp1) * 1n / 0.8u * 1e6
 echo "idd_ua = $&idd"
 wrdata ramp.txt v(clk) v(done) v(p0) v(n0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)

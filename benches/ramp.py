@@ -4,7 +4,8 @@
 ramp_errors (missing codes + bubble samples + 1 if calibration did not finish), missing_codes, bubbles, the
 seven final trims, half_held (half-step bits still set at the end: 0 expected, R12) and each comparator's
 transition on the ramp against its target (i - 3) * VDD/36 (R1).
-The ramp's timing is the deck's (benches/quantizer.sp): 10 ns cycles, the ramp from cycle 46 to cycle 126.
+The ramp's timing is the deck's (benches/quantizer.sp): 10 ns cycles, done at cycle 48, the ramp from cycle 53 to
+cycle 133.
 """
 
 import math
@@ -17,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from hauvra import ramp    # noqa: E402
 
 TCYC = 10e-9
-RAMP_START, RAMP_END = 46 * TCYC, 126 * TCYC
+RAMP_START, RAMP_END = 53 * TCYC, 133 * TCYC
 
 
 def main():

@@ -5,21 +5,28 @@
 // Each comparator gets a sign-and-magnitude search over seven steps of five decisions, and keeps the majority
 // of the five so that one noisy decision cannot flip a bit. All seven search at once.
 //
+// q captured first (R15). A decision near the threshold reaches q late in the compare half, close to the
+// sampling edge. Each q[i] therefore goes into one plain flip-flop (q_r) at the clock's rise, and the votes, the
+// majority and the one-sided coding work from q_r a cycle later: the only path from q is q -> q_r, and no logic
+// sits between a late q and the trim registers.
+//
 // Cycle accounting. Cycle m starts at a rising clk edge; the comparator resets while clk is high and decides
-// while it is low. The q of cycle m is sampled at the edge that starts cycle m+1, and a trim loaded at that
-// same edge is used by the decision of cycle m+1. A step loaded at edge E therefore owns the q's sampled at
-// E+1 .. E+5; the q sampled at E was decided with the previous trim and is never counted (the one cycle of
-// latency). The fifth vote is taken straight from q at the edge that loads the next trim, so the steps follow
-// each other without a dead cycle. With E0 the first rising edge after rst_n rises:
+// while it is low. The q of cycle m is captured in q_r at the edge that starts cycle m+1 and counted at the
+// edge after (m+2). A trim loaded at edge E is used by the decisions of cycles E .. E+4, which are counted at
+// E+2 .. E+6; at E+1, q_r holds the decision of cycle E-1, made with the trim before, and is dropped. The next
+// trim is loaded at E+6 with the fifth vote, so a step takes six cycles: the decision of cycle E+5 (a sixth at
+// the same trim) is never counted. With E0 the first rising edge after rst_n rises:
 //   E0, E1    reset synchroniser; cycles 0 and 1 give vip and vin time to settle on vcm (trim 0)
-//   E2        search starts; the q of cycle 1 (settling) is dropped
-//   E3..E7    step 1: sign at c = 0 (decisions of cycles 2..6)
-//   E7        step 2 trial (bit 5) loaded with the half step; votes at E8..E12; ... step 7 (bit 0) loaded
-//             at E32, votes E33..E37
-//   E37       c_off loaded (the search result, still with cal = 1 and the half step)
-//   E38       c_off + n_i saturated, half step released; cal = 0, done = 1; trims held until reset
-// done thus rises 38 cycles after E0. Trims change only right after a rising edge, while the comparator is
-// in reset; the DAC inputs then settle during the reset half.
+//   E2        search starts; q_r holds its reset value, not counted
+//   E3        q_r holds the q of cycle 1 (settling): dropped
+//   E4..E8    step 1: sign at c = 0 (decisions of cycles 2..6)
+//   E8        step 2 trial (bit 5) loaded with the half step; E9 drops, votes E10..E14; step k (2..7) loaded at
+//             E(8 + 6(k-2)): bit 0 at E38, votes E40..E44 (decisions of cycles 38..42)
+//   E44       c_off loaded (the search result, still with cal = 1 and the half step)
+//   E45       c_off + n_i saturated, half step released; cal = 0, done = 1; trims held until reset
+// done thus rises 45 cycles after E0 (0.45 us at 100 MHz): seven steps of six cycles, the two settling
+// cycles and one to apply the nominal codes. Trims change only right after a rising edge, while the comparator
+// is in reset; the DAC inputs then settle during the reset half.
 //
 // Trim code c in [-63, 63] is one-sided (architecture, section 2): c > 0 drives dn = c, c < 0 drives
 // dp = |c|, c = 0 drives neither. Trial codes during the search follow the same rule.
@@ -35,12 +42,12 @@
 //     search ends on the most negative c with th(c) >= -step/2, and th(c_off) lies in [-step/2, +step/2) too.
 // The other way round (hn for a positive trim) would keep a bit only while th(c) < -step/2 and leave th(c_off)
 // in [-3 step/2, -step/2): worse than no half step. Step 1 (the sign at c = 0) runs with no half step. The half
-// step is loaded with the bit-5 trial (E7), held through the load of c_off (E37), and released at E38 together
+// step is loaded with the bit-5 trial (E8), held through the load of c_off (E44), and released at E45 together
 // with the final code and done. hauvra/trimsearch.py follows the same rule.
 //
-// Every flip-flop is reset asynchronously, so all outputs are known as soon as rst_n is low. dp, dn, hp, hn,
-// sat, cal and done come straight from flip-flops: they drive the DAC gates of the slices, where a glitch would
-// move a bottom plate.
+// Every flip-flop, q_r included, is reset asynchronously, so all outputs are known as soon as rst_n is low.
+// dp, dn, hp, hn, sat, cal and done come straight from flip-flops: they drive the DAC gates of the slices, where
+// a glitch would move a bottom plate.
 
 module hauvra_cal (
   input  logic            clk,
@@ -56,7 +63,7 @@ module hauvra_cal (
 );
 
   typedef enum logic [2:0] {
-    SETTLE = 3'd0,   // reset, and the edge that drops the last settling decision
+    SETTLE = 3'd0,   // reset, and the first edge out of it (q_r not yet holding a decision)
     SIGN   = 3'd1,   // step 1
     BITS   = 3'd2,   // steps 2..7
     APPLY  = 3'd3,   // add the nominal codes
@@ -72,12 +79,19 @@ module hauvra_cal (
     else        rsync <= {rsync[0], 1'b1};
   wire rst_sync_n = rsync[1];
 
+  // The decisions, captured at the clock's rise with nothing in front of the flip-flops (R15).
+  logic [6:0] q_r;
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) q_r <= 7'd0;
+    else             q_r <= q;
+
   phase_t     phase;
-  logic [2:0] vote;    // index of the vote sampled at this edge, 0..4
+  logic [2:0] vote;    // slot of q_r at this edge: 0 the decision made with the trim before (dropped), 1..5 votes
   logic [5:0] probe;   // magnitude bit under trial; 0 after the last bit
 
   wire searching  = (phase == SIGN) || (phase == BITS);
-  wire window_end = searching && (vote == 3'd4);
+  wire counting   = searching && (vote != 3'd0);
+  wire window_end = searching && (vote == 3'd5);
   // Bit tried in the next step: bit 5 after the sign, then one lower each step, none after bit 0.
   wire [5:0] probe_next = (phase == SIGN) ? 6'b100000 : (probe >> 1);
 
@@ -90,7 +104,7 @@ module hauvra_cal (
       done  <= 1'b0;
     end else begin
       case (phase)
-        SETTLE: begin   // first edge out of reset: drop the q of the last settling cycle
+        SETTLE: begin   // first edge out of reset; the next drops the q_r of the last settling cycle
           phase <= SIGN;
           vote  <= 3'd0;
         end
@@ -128,7 +142,7 @@ module hauvra_cal (
     logic       hp_q, hn_q;
     logic       sat_q;
 
-    wire [2:0] votes    = ones + {2'b00, q[i]};
+    wire [2:0] votes    = ones + {2'b00, q_r[i]};
     wire       majority = (votes >= 3'd3);
     // A trial bit stays while q keeps the step-1 answer: the threshold has not yet crossed zero.
     wire       first_d  = (phase == SIGN) ? majority : first;
@@ -162,7 +176,7 @@ module hauvra_cal (
           // Half step against the trim's direction, from the bit-5 trial on (held through c_off's load).
           hp_q <= first_d;
           hn_q <= !first_d;
-        end else begin
+        end else if (counting) begin
           ones <= votes;
         end
       end else if (phase == APPLY) begin

@@ -1,8 +1,8 @@
 """hauvra.ramp: figures of a synthetic ramp record, and refusal of a missing or garbled waveform file.
 
 The record is what an ideal quantizer would give: clk rises every TCYC, each comparator's q holds from one rise to
-the next the decision on the input 3 ns before that rise, and the input ramps over +-4.5 LSB from cycle 46 to
-cycle 126 (the quantizer bench's timing).
+the next the decision on the input 3 ns before that rise, and the input ramps over +-4.5 LSB from cycle 53 to
+cycle 133 (the quantizer bench's timing; done at cycle 48).
 """
 
 import math
@@ -15,7 +15,7 @@ from hauvra.trimsearch import bits
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD, TCYC, DT = 1.8, 10e-9, 0.5e-9
-START, END, STOP = 46 * TCYC, 126 * TCYC, 140 * TCYC
+START, END, STOP = 53 * TCYC, 133 * TCYC, 147 * TCYC
 SPAN = 4.5 * VDD / 36
 PER_SAMPLE = 2 * SPAN * TCYC / (END - START)        # input step from one decision to the next
 
@@ -28,7 +28,7 @@ def vdiff(t):
     return -SPAN + 2 * SPAN * min(1.0, max(0.0, (t - START) / (END - START)))
 
 
-def record(done_at=40 * TCYC, flips=(), follow=None):
+def record(done_at=48 * TCYC, flips=(), follow=None):
     """Columns of a record. flips: (comparator, rise) pairs whose decision is inverted (a bubble).
     follow: (i, j) makes comparator i copy comparator j (a code that never appears)."""
     times = [k * DT for k in range(round(STOP / DT) + 1)]
@@ -57,7 +57,7 @@ def test_clean_ramp():
 
 
 def test_one_bubble():
-    got = analyse(record(flips={(3, 69)}))          # q3 = 1 above q2 = 0, at an input near -0.1 V (code 2)
+    got = analyse(record(flips={(3, 76)}))          # q3 = 1 above q2 = 0, at an input near -0.1 V (code 2)
     assert (got["ramp_errors"], got["bubbles"], got["missing_codes"]) == (1, 1, 0)
 
 
@@ -72,16 +72,16 @@ def test_calibration_not_done():
 
 
 def test_calibration_done_after_ramp_start():
-    assert analyse(record(done_at=50 * TCYC))["ramp_errors"] == 1
+    assert analyse(record(done_at=57 * TCYC))["ramp_errors"] == 1
 
 
 def test_errors_add_up():
-    got = analyse(record(done_at=math.inf, flips={(3, 69)}, follow=(4, 3)))
+    got = analyse(record(done_at=math.inf, flips={(3, 76)}, follow=(4, 3)))
     assert got["ramp_errors"] == 3
 
 
 def test_only_decisions_inside_the_ramp_count():
-    got = analyse(record(), end=125.6 * TCYC)      # the rise at cycle 126 ends after the ramp's end
+    got = analyse(record(), end=132.6 * TCYC)      # the rise at cycle 133 ends after the ramp's end
     assert got["samples"] == 79
 
 
