@@ -74,7 +74,7 @@ the pass gates give (search_residual); the wiring switched each cycle raises the
 cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
 signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
 run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
-of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36
+of one core alone: the quantizer bench's 7 runs (127 cycles each in run G, 134 since the logic's q flip-flop, with the logic co-simulated), the trim bench's 36
 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
 delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
 straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
@@ -135,7 +135,9 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   step. While it searches the six magnitude bits it holds a half step against the trim's direction (hp for a
   positive trim, hn for a negative one), so that the offset left once the half step is released at done lies
   within half a step, not a whole one. It then adds the nominal codes 10·(i-3), saturating and flagging any sum
-  beyond +-63. Calibration ends 38 clock cycles after reset is released.
+  beyond +-63. Each q is captured in one flip-flop at the clock's rise and counted from it a cycle later (R15), so a
+  step takes six cycles and calibration ends 45 clock cycles after the first clock rise that follows the release of
+  reset.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -156,9 +158,9 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
 | design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
-| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
+| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone), cal_rtl (the logic's self-checking bench and reset test in Icarus, cal_rtl_tb.sv, run by cal_rtl.py); design.toml with the step bench and the crossing corners, for design runs outside CI |
 | hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
-| tests | pytest and the logic's Icarus bench; tests/cases holds their inputs, tests/faults the planted faults |
+| tests | pytest; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |
 

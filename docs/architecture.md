@@ -114,7 +114,16 @@ for all seven comparators at once:
   last code whose threshold lies below +step/2 (above -step/2), so |th(c_off)| ≤ step/2 once the half step is
   released.
 - Then c_i = c_off_i + n_i, saturated to [-63, 63], sat_i flags a clip, the half steps are released, cal = 0 and
-  done = 1, 38 cycles after reset is released.
+  done = 1, 45 cycles after the first clock rise that follows the release of reset (0.45 us at 100 MS/s).
+
+q captured first (R15). The q of cycle m is captured in one plain flip-flop at the clock rise that starts cycle
+m+1, and the votes are counted from that flip-flop a cycle later, so that no logic sits between a late q and the
+trim registers. A trial loaded at one edge is decided in the five cycles that start there, and the next trial is
+loaded with the fifth vote, six edges later: a step takes six cycles (the decision of its sixth cycle, at the same
+trial, is not counted). Two reset-synchroniser cycles, in which vip and vin settle on vcm, seven steps of six
+cycles and one to add the nominal codes make the 45 (the cycle accounting is in rtl/hauvra_cal.sv's header). A
+new trim reaches the DACs while clk is still high (1 ns after the rise in the co-simulation), before shift rises
+in the compare half that decides it.
 
 The Python trim search (the `trim` bench) follows the same algorithm step for step, one transistor decision a step,
 since devices are silent in transient and five votes would be identical (R5); the RTL and its bench keep all five.
@@ -134,6 +143,7 @@ on (R14). Not built yet (signoff/pending).
 | qthresh | command (Python) | the whole quantizer with its calibrated trims | error_mv |
 | noise | deck | stage + latch at the integration point | noise_mv, noise_ratio |
 | step | command (Python), design runs only | as trim | norm_step_p, norm_step_m, memory_mv |
+| cal_rtl | command (Python around Icarus), no corners | hauvra_cal in RTL around a behavioural comparator model: offsets, a step a side, the half step, seeded noise (two of each five decisions flipped), q at once or by the decision-delay law; and a reset test on a second instance | failures, reset_unknowns; worst_residual_uv, late_q |
 
 The project's own rows in signoff/hauvra.toml: `quantizer_thresholds` (≤ 12 mV, R2), `gain_error` (≤ 4.5 mV, R3),
 `timing_slack` (≥ 0.3 ns, R7), `memory` (≤ 0.5 mV, R9, R12), `search_residual` (≤ 0.5 step, R12). The drawn slice has

@@ -124,8 +124,9 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   With h = step/2 both are [-step/2, step/2). The other way round (hn for a positive trim) the search would end
   in [-3 step/2, -step/2), worse than no half step. tests/test_trimsearch.py sweeps offsets over -63.5..63.5 steps
   in 1/40 of a step on an ideal comparator: within +-0.5 step with the half step, up to a whole step without it
-  (the search as it was) and 1.5 steps with it the wrong way round. The logic's bench (tests/hauvra_cal_tb.sv)
-  checks the side in every cycle, the release at done, and the residual of the logic's result.
+  (the search as it was) and 1.5 steps with it the wrong way round. The logic's bench (then tests/hauvra_cal_tb.sv,
+  now benches/cal_rtl_tb.sv) checks the side in every cycle, the release at done, and the residual of the logic's
+  result.
 - **Size on transistors** (a scratch design run outside the project's benches, tt, comparator 3 in the whole
   quantizer, thresholds bisected to 0.05 mV): the half step is 2.28 mV on s1 and 2.33 mV on s2 against 4.99 and
   5.03 mV for one code, 0.457 and 0.463 of a step. Two units in series give Cu^2 / (2 Cu + Cp), and the middle

@@ -1,7 +1,7 @@
 # Hauvra: the project's review table
 
-The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R13 of the
-later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
+The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R13 and R15 of
+the later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
 under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
 which names the run.
 
@@ -18,5 +18,5 @@ which names the run.
 | R9: a floating node remembers the last decision | every node driven each cycle; row `memory` (<= 0.5 mV) | the new stage has no floating node (x is pulled to s by the pair's channel); the half step's middle plate is set to vdd in reset; `tuning` prints `memory_mv` at codes 0 and +-63, row `memory` | runs in CI at every corner; the step bench read 0.0 mV at all four corners (design notes, 13) |
 | R10: the sign-off run takes 52 minutes | the whole run timed in the README, <= 30 minutes aimed, never above 60 | one running transient a run with one clock cycle a decision (hauvra/decision.py); brackets from what the run already measured (hauvra/sides.py, the local slope of the roles), wide enough that they seldom miss on the drawn slice; resolutions fitted to each row (0.1 mV for steps and memory, 0.2 mV for the residual and carries, 0.4 mV for the calibrated roles, 1.6 mV for the reported uncalibrated figure, measured only in the nominal runs where its stretch row is judged); the circuit fault aimed at the carry bench (about 60 decisions) instead of the tuning bench | met under 60, not the 30 aimed: the in-tree run of the series pull-down change took 47.5 min on 8 cores (the DAC made straight cut the tuning bench from about 250 decisions to 170; KLU about 13 % a cycle, design notes 19); the clean-clone `.ci/run` took 41.4 min (README) |
 | R11: the project cites a plan that is not in the project | every citation resolves inside the project | docs/architecture.md, the project's own architecture (blocks, phases, budgets), cited as "architecture, section N"; this table for R1 to R15 | done |
-| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; tests/hauvra_cal_tb.sv checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). With two equal units the half step was 0.46 of a step on transistors (design notes, 11) | open: the half step is half a step on the drawn slice since its first unit is 2.1 um wide (0.50 and 0.51 at tt, design notes 21); residual_steps still reads up to 1.095 (ff_cold sample 4), since the search decides with the inputs tied and sees up to 2.5 mV another threshold than the pass gates give (signoff/pending, search_residual) |
+| R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; the cal_rtl bench (benches/cal_rtl_tb.sv, row logic_bench) checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). With two equal units the half step was 0.46 of a step on transistors (design notes, 11) | open: the half step is half a step on the drawn slice since its first unit is 2.1 um wide (0.50 and 0.51 at tt, design notes 21); residual_steps still reads up to 1.095 (ff_cold sample 4), since the search decides with the inputs tied and sees up to 2.5 mV another threshold than the pass gates give (signoff/pending, search_residual) |
 | R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted first (`make tile`); every whole-quantizer bench simulates the extracted slice; the `carry` bench prints the normalised step over 30 codes and the steps at 15|16 and 31|32 of both signs, the project's row `carry_step` (6 mV) at every corner, and runs again at the crossings (`make crossings`) | runs in CI at every corner: carry_step 4.92 mV worst (ss_hot), the carries short, not long (design notes 17, 18); the crossings ran before the DAC changes of design notes 18, 21 and 22 (docs/crossings.md) |
