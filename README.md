@@ -19,8 +19,8 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-Every figure below is from the slice **as drawn and extracted** (design/layout/hauvra_slice.tcl, C only, Magic,
-nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
+Every figure below but the logic's (RTL in Icarus) is from the slice **as drawn and extracted**
+(design/layout/hauvra_slice.tcl, C only, Magic, nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
 "on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
 drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **G** — the in-tree `signoff run signoff/hauvra.toml` of this change (commit 6167ca6's circuits and benches):
@@ -30,6 +30,11 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
+- **L** — on 2026-12-26, after the logic's q flip-flop (R15, design notes 23), one run at a time on one core of a
+  shared machine: `signoff sim signoff/hauvra.toml cal_rtl` (RTL in Icarus, 3 s) and `signoff sim
+  signoff/hauvra.toml quantizer --corner tt --samples 0` (the extracted slice, the logic co-simulated, no mismatch;
+  20.4 min): ramp_errors 0, idd_ua 815.79, done at 481.5 ns, the trims equal to the nominal codes. fault_logic was
+  run by hand on a patched copy (`patch -p1`, then the bench's command): cal_rtl.failures 12710.
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -55,7 +60,8 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
 | sndr, model_agreement | model.* | | not built | | | pending |
-| logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
+| logic_bench | cal_rtl.failures | 0 | 0 (RTL, no corners) | 0 | L | met; fault_logic caught (12710) |
+| logic_reset | cal_rtl.reset_unknowns | 0 | 0 (RTL, no corners) | 0 | L | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
 What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through

@@ -399,3 +399,27 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
 - **Fix:** the order swapped in every series pull-down (the half step's too): the b-gated NMOS at the plate, the
   shift-gated one at vss. A group turned off is cut from its plate by its own b device at once; x then only ever
   meets vss. Same devices, same widths, same placement (the layout reads the nets from the description).
+
+## 23. q captured first in the logic (R15)
+- **Seen (design review R15, by hand):** hauvra_cal took q straight through the vote count, the majority, the
+  comparison with the sign and the one-sided coding into dp and dn, about four cell levels between a late q and
+  the trim flip-flops; the co-simulation's logic has no delay, so no run could see the cost.
+- **Change:** each q[i] goes into one plain flip-flop (q_r, asynchronous reset like every other) at the clock's
+  rise, and the votes are counted from q_r a cycle later. The fifth vote of a step is then read one edge after the
+  one that captured it, and the next trial waits for it: a step takes six cycles, the decision of its sixth cycle
+  (at the same trial) is not counted, and done rises 45 cycles after the first clock rise that follows the release
+  of reset (was 38): two settling cycles, seven steps of six, one to add the nominal codes (architecture, section
+  7). No fewer cycles are possible with five votes a step and no logic before the flip-flop, since each trial
+  depends on the majority of the step before.
+- **What follows:** the quantizer bench's ramp starts five cycles after done as before, now at cycle 53 (done at
+  cycle 48 of the run), and the run is 134 cycles long (was 127). The Python trim search (hauvra/trimsearch.py,
+  hauvra/qbench.py) takes one transistor decision a step, each in the next clock cycle of the running quantizer;
+  it models the comparator's decisions and not the logic's latency, so nothing in it follows the count.
+- **Runs (README run L):** `signoff sim signoff/hauvra.toml cal_rtl` (RTL in Icarus): failures 0, reset_unknowns 0,
+  worst_residual_uv 2500 in the centred runs (5 mV steps), late_q 297 (decisions that landed within 0.5 ns of
+  their sampling edge in the delayed runs, each of which gave the instant run's c_off). `signoff sim
+  signoff/hauvra.toml quantizer --corner tt --samples 0`, the extracted slice with the logic co-simulated:
+  ramp_errors 0, idd_ua 815.79 (run G: 815.8), done at 481.5 ns. The planted fault fault_logic (the majority over
+  four votes, tests/faults/majority_of_four.patch) on a patched copy: cal_rtl.failures 12710.
+- **Still owed (R15):** the setup slack at q_r, with q's input delay, from the logic's flow (cal_flow, not built);
+  the tuning bench's timing_slack counts a flat 0.3 ns for the logic's setup until then.
