@@ -19,8 +19,8 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-Every figure below is from the slice **as drawn and extracted** (design/layout/hauvra_slice.tcl, C only, Magic,
-nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
+Every figure below but the logic's (RTL in Icarus) is from the slice **as drawn and extracted**
+(design/layout/hauvra_slice.tcl, C only, Magic, nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
 "on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
 drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **G** — the in-tree `signoff run signoff/hauvra.toml` of this change (commit 6167ca6's circuits and benches):
@@ -30,6 +30,11 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
+- **L** — on 2026-12-26, after the logic's q flip-flop (R15, design notes 24), one run at a time on one core of a
+  shared machine: `signoff sim signoff/hauvra.toml cal_rtl` (RTL in Icarus, 3 s) and `signoff sim
+  signoff/hauvra.toml quantizer --corner tt --samples 0` (the extracted slice, the logic co-simulated, no mismatch;
+  20.4 min): ramp_errors 0, idd_ua 815.79, done at 481.5 ns, the trims equal to the nominal codes. fault_logic was
+  run by hand on a patched copy (`patch -p1`, then the bench's command): cal_rtl.failures 12710.
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -55,7 +60,8 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
 | sndr, model_agreement | model.* | | not built | | | pending |
-| logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
+| logic_bench | cal_rtl.failures | 0 | 0 (RTL, no corners) | 0 | L | met; fault_logic caught (12710) |
+| logic_reset | cal_rtl.reset_unknowns | 0 | 0 (RTL, no corners) | 0 | L | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
 What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through
@@ -74,7 +80,7 @@ the pass gates give (search_residual); the wiring switched each cycle raises the
 cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
 signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
 run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
-of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36
+of one core alone: the quantizer bench's 7 runs (127 cycles each in run G, 134 since the logic's q flip-flop, with the logic co-simulated), the trim bench's 36
 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
 delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
 straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
@@ -135,7 +141,9 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   step. While it searches the six magnitude bits it holds a half step against the trim's direction (hp for a
   positive trim, hn for a negative one), so that the offset left once the half step is released at done lies
   within half a step, not a whole one. It then adds the nominal codes 10·(i-3), saturating and flagging any sum
-  beyond +-63. Calibration ends 38 clock cycles after reset is released.
+  beyond +-63. Each q is captured in one flip-flop at the clock's rise and counted from it a cycle later (R15), so a
+  step takes six cycles and calibration ends 45 clock cycles after the first clock rise that follows the release of
+  reset.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -156,9 +164,9 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
 | design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
-| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
+| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone), cal_rtl (the logic's self-checking bench and reset test in Icarus, cal_rtl_tb.sv, run by cal_rtl.py); design.toml with the step bench and the crossing corners, for design runs outside CI |
 | hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
-| tests | pytest and the logic's Icarus bench; tests/cases holds their inputs, tests/faults the planted faults |
+| tests | pytest; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |
 
