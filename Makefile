@@ -9,6 +9,7 @@
 #   make layout      the slice drawn by design/layout/hauvra_slice.tcl in Magic: build/layout/hauvra_slice.gds
 #   make layout-png  its picture, docs/plots/hauvra_slice_layout.png
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
+#   make flow        the calibration logic through the kit's stock OpenROAD flow (flow/run.sh): build/flow
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -18,7 +19,7 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png flow
 all: netlist cosim layout
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
@@ -40,6 +41,11 @@ cosim: build/cosim/hauvra_cal.vvp
 build/cosim/hauvra_cal.vvp: $(RTL)
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ -s hauvra_cal_cosim $(RTL)
+
+# The calibration logic through ORFS (sky130hd, slow and fast corners): its figures, as the cal_flow bench prints
+# them. Two cores; the work in build/flow.
+flow:
+	bash flow/run.sh
 
 sim: netlist cosim
 	signoff sim signoff/hauvra.toml quantizer --corner tt

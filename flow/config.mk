@@ -1,0 +1,37 @@
+# hauvra_cal through the kit's stock OpenROAD flow (ORFS, sky130hd): the configuration that flow/run.sh hands to
+# $FLOW_HOME/Makefile. The block is small (about 200 flip-flops), so the die is sized from the cells at 40 %
+# utilisation. The flow repairs timing at the slow and the fast corner at once (CORNERS), and its repair after the
+# clock tree is our own (POST_CTS_TCL), so that the SDC is read again once the tree exists and the port budgets
+# count from the registers' mean clock arrival.
+export DESIGN_NAME     = hauvra_cal
+export DESIGN_NICKNAME = hauvra_cal
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES      = $(HAUVRA_ROOT)/rtl/hauvra_cal.sv
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(HAUVRA_ROOT)/flow/hauvra_cal.sdc
+# ORFS unsets SDC_FILE after synthesis; the repair after the tree reads the SDC under this name.
+export HAUVRA_SDC         = $(SDC_FILE)
+
+# The slow and fast ends of the kit's Liberty, the same two that a sky130hd block is timed at without corners of its
+# own; both lie beyond the quantizer's 1.71 to 1.89 V and -40 to 85 C.
+SKY130HD_LIB    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+export CORE_UTILIZATION  = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 4
+export PLACE_DENSITY     = 0.5
+
+# Hold is repaired with 50 ps to spare; setup at the q inputs is what the rows judge, so no setup margin is added.
+export HOLD_SLACK_MARGIN      = 0.05
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(HAUVRA_ROOT)/flow/post_cts.tcl
+# The q inputs' paths may not be repairable with today's RTL; past the worst path, repair only the worst 5 % of the
+# failing endpoints, as ORFS suggests for run time.
+export TNS_END_PERCENT        = 5
+# The repair after the tree (flow/post_cts.tcl) is the one repair of setup and hold; the second, after global
+# routing, costs a third of the flow's time.
+export SKIP_INCREMENTAL_REPAIR = 1
