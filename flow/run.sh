@@ -24,7 +24,7 @@ rm -rf "$work"/{logs,objects,reports,results} "$work"/{flow.log,flow.time,sta.lo
 orfs=(make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" HAUVRA_ROOT="$root" PDK_ROOT="${PDK_ROOT:-/opt/pdk}" NUM_CORES=2 OR_SEED=1
       OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys")
-export TMPDIR=/tmp
+export TMPDIR=/tmp PYTHONDONTWRITEBYTECODE=1
 
 if ! /usr/bin/time -v -o "$work/flow.time" "${orfs[@]}" >"$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2

@@ -22,7 +22,7 @@ mode, driven through 1 kOhm.
 Every figure below is from the slice **as drawn and extracted** (design/layout/hauvra_slice.tcl, C only, Magic,
 nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
 "on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
-drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
+drawn slice's wiring on d and s added. The runs, on 2026-12-25 on 8 cores except F:
 - **G** — the in-tree `signoff run signoff/hauvra.toml` of this change (commit 6167ca6's circuits and benches):
   SIGNOFF OPEN, every failure on the pending list; 47.5 min, with one short design run beside it for part of it.
 - **D** — `signoff run signoff/slice.toml` of this change: SIGNOFF PASS (DRC, LVS, extraction, slice_decides,
@@ -30,6 +30,9 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
+- **F** — `signoff sim signoff/hauvra.toml cal_flow` of this change: the calibration logic (RTL) through the kit's stock
+  OpenROAD flow, sky130hd, timed at its own slow and fast Liberty (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate on
+  the routed block; on 2026-12-26, 7.4 CPU-minutes and 4.7 min on 2 cores.
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -56,7 +59,9 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
 | sndr, model_agreement | model.* | | not built | | | pending |
 | logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
-| flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
+| flow_violations | cal_flow.violations | 0 | 0 (routing DRC, antenna, slew, capacitance) | runs once | F | met |
+| flow_setup_slack | cal_flow.setup_slack_ns | >= 0 ns | -2.948 ns (slow; -0.590 fast), at a q input | runs once | F | pending: the votes still sit between q and the trim flip-flops (R15) |
+| flow_hold_slack | cal_flow.hold_slack_ns | >= 0 ns | 0.156 ns (fast; 0.362 slow) | runs once | F | met |
 
 What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through
 their neighbours' drops, were still climbing back while the stage integrated, so the first codes stepped up to 20 %
@@ -96,6 +101,7 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 - `signoff`, the machine's sign-off command. It runs the benches at every corner and holds each figure to the
   specification.
 - ngspice 45 with d_cosim (ivlng), xschem, Icarus Verilog 13, Magic, Netgen, KLayout, and Python 3 with pytest.
+- OpenROAD-flow-scripts under `FLOW_HOME`, with OpenROAD and Yosys (its read_slang) on the path, for the logic's flow.
 - The SKY130 kit under `PDK_ROOT` (default /opt/pdk).
 
 ## How it works
@@ -156,6 +162,7 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
 | design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
+| flow | the logic's ORFS configuration (config.mk), its SDC, the repair after the clock tree, the timing session on the routed block (sta.tcl) and the one run script (run.sh, `make flow`) |
 | benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
 | hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
 | tests | pytest and the logic's Icarus bench; tests/cases holds their inputs, tests/faults the planted faults |

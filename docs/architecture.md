@@ -133,6 +133,7 @@ on (R14). Not built yet (signoff/pending).
 | tuning | command (Python) | the same | range_mv, step_mv, delay_ns, delay_ratio, gain_error_mv, timing_slack_ns, memory_mv |
 | qthresh | command (Python) | the whole quantizer with its calibrated trims | error_mv |
 | noise | deck | stage + latch at the integration point | noise_mv, noise_ratio |
+| cal_flow | command, no corners | hauvra_cal through the kit's stock OpenROAD flow (sky130hd), timed at the slow and fast Liberty with a 5 % derate; q's input delay is half a period + clk fall to dres + the decision delay at ±63, 1 mV, at ss_cold (R15) | violations, setup_slack_ns, hold_slack_ns |
 | step | command (Python), design runs only | as trim | norm_step_p, norm_step_m, memory_mv |
 
 The project's own rows in signoff/hauvra.toml: `quantizer_thresholds` (≤ 12 mV, R2), `gain_error` (≤ 4.5 mV, R3),
