@@ -1,8 +1,8 @@
 # hauvra_cal through the kit's stock OpenROAD flow (ORFS, sky130hd): the configuration that flow/run.sh hands to
-# $FLOW_HOME/Makefile. The block is small (about 200 flip-flops), so the die is sized from the cells at 40 %
-# utilisation. The flow repairs timing at the slow and the fast corner at once (CORNERS), and its repair after the
-# clock tree is our own (POST_CTS_TCL), so that the SDC is read again once the tree exists and the port budgets
-# count from the registers' mean clock arrival.
+# $FLOW_HOME/Makefile. The block is small (191 flip-flops and 1,215 cells out of synthesis), so the die is sized
+# from the cells, at 35 % utilisation and a placement density of 0.5 (184 um square). The flow repairs timing at
+# the slow and the fast corner at once (CORNERS), and its repair after the clock tree is our own (POST_CTS_TCL), so
+# that the SDC is read again once the tree exists and the port budgets count from the registers' mean clock arrival.
 export DESIGN_NAME     = hauvra_cal
 export DESIGN_NICKNAME = hauvra_cal
 export PLATFORM        = sky130hd
@@ -33,5 +33,6 @@ export POST_CTS_TCL           = $(HAUVRA_ROOT)/flow/post_cts.tcl
 # failing endpoints, as ORFS suggests for run time.
 export TNS_END_PERCENT        = 5
 # The repair after the tree (flow/post_cts.tcl) is the one repair of setup and hold; the second, after global
-# routing, costs a third of the flow's time.
+# routing, took about 30 s of a 4.5 min run by hand; with it, setup and hold read -2.879 and 0.155 ns at today's
+# RTL, without it -2.948 and 0.156.
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -5,8 +5,8 @@
 # count from the registers' mean clock arrival (signoff's sdc.tcl): before the tree that is the clock itself; once
 # it is built (flow/post_cts.tcl, and the timing report) the tree's latency earns the q inputs no credit.
 
-create_clock -name clk -period 10.0 [get_ports clk]
 set period 10.0
+create_clock -name clk -period $period [get_ports clk]
 
 # The specification's 5 % derate, early and late, on cells and nets.
 set_timing_derate -early -cell_delay 0.95
@@ -18,8 +18,8 @@ set_input_transition 0.10 [get_ports {clk rst_n}]
 # q: the latch's NOR SR output; the kit's nor2_2 rises in 0.26 ns into 12 fF at ss_100C_1v60 (its Liberty), taken
 # for the latch's edge.
 set_input_transition 0.25 [get_ports {q[*]}]
-# The trim bits' load: the largest NAND gate they drive in a DAC (bit 5: 3 um PMOS and 6 um NMOS, about 15 fF)
-# and the wire into the slice, rounded up to 50 fF.
+# The trim bits' load: the largest NAND gate they drive in a DAC (bit 5: 3 um PMOS and 6 um NMOS at L = 0.15 um,
+# about 15 fF estimated from the gate area and overlap) and the wire into the slice, rounded up to 50 fF.
 set_load 0.05 [all_outputs]
 
 source /opt/signoff/sdc.tcl
@@ -46,7 +46,8 @@ set_false_path -hold -from [get_ports rst_n]
 
 # Outputs: dp, dn, hp, hn drive the DAC's NAND gates and cal the mux. The trims change right after a rising edge and
 # must be settled while shift is low, before the clock falls half a period later (architecture, section 4). The
-# budget is 3 ns after the rise, which leaves 2 ns for the wire across the slices and the gates before the fall.
+# budget is 3 ns after the rise, which leaves 2 ns for the wire across the slices and the gates before the fall. It
+# counts from the registers' clock, which the tree delays from the clk pin (by about 0.8 ns at the slow corner).
 # Any change after the rise is allowed (the comparator is in reset from the rise), so the early bound is 0.
 set_output_delay {*}$at_clk -max [expr {$period - 3.0}] [all_outputs]
 set_output_delay {*}$at_clk -min 0.0 [all_outputs]
