@@ -22,14 +22,19 @@ Delay is measured at 1 mV overdrive on both sides of th(+63) and th(-63) (delay_
 the latch differential crossing vdd/2, with the opposite decision forced in the cycle before (R7). Where a
 memory of that forced cycle keeps the other answer at 1 mV, the input steps on by 1 mV until it answers;
 delay_*_memory_mv prints how far it went (0 with no memory).
-timing_slack_ns = half the period - (clk fall to dres at the slice) - delay_ns - SETUP_NS (architecture section 4).
+timing_slack_ns = half the period - (clk fall to dres at the slice) - delay_ns - the setup of the flip-flop that
+captures q (architecture section 4, R15): the kit's sky130_fd_sc_hd__dfrtp_1, the cell that the logic's flow gives
+that flip-flop, from the slow Liberty at which the flow times it (flow/config.mk), at the slews of the flow's SDC
+(clock 0.10 ns, q 0.25 ns; flow/hauvra_cal.sdc), the larger of q rising and q falling (hauvra/liberty.py).
 """
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from hauvra.liberty import setup_ns                         # noqa: E402
 from hauvra.qbench import COUNT, QuantizerBench, target     # noqa: E402
 from hauvra.sides import SideLines                          # noqa: E402
 from hauvra.trimsearch import FULL, nominal, saturate       # noqa: E402
@@ -37,7 +42,9 @@ from hauvra.trimsearch import FULL, nominal, saturate       # noqa: E402
 UNDER_TEST = 3
 HELD_INPUT = -0.225
 CARRIES = (1, 3, 7, 15, 31)   # each with the code above it
-SETUP_NS = 0.3                # the logic's setup: a budget until the logic is timed by its own flow (cal_flow)
+LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib"
+CAPTURE = ("sky130_fd_sc_hd__dfrtp_1", "D")     # q's flip-flop (rtl/hauvra_cal.sv, q_r) as the flow builds it
+CLOCK_SLEW_NS, Q_SLEW_NS = 0.10, 0.25           # as flow/hauvra_cal.sdc sets them
 MEMORY_STEPS = 12             # 1 mV steps past the threshold, for the delay at the slow corners (design notes, 7)
 
 
@@ -104,7 +111,8 @@ def main():
                 print(f"delay_{name}_ns = {delay * 1e9:.4f}")
                 print(f"delay_{name}_memory_mv = {extra}")
         delay_ns, mid_ns = max(delays) * 1e9, max(mid) * 1e9
-        slack = bench.timing.tcyc / 2 * 1e9 - max(dres) * 1e9 - delay_ns - SETUP_NS
+        setup = setup_ns(LIBERTY, *CAPTURE, CLOCK_SLEW_NS, Q_SLEW_NS)
+        slack = bench.timing.tcyc / 2 * 1e9 - max(dres) * 1e9 - delay_ns - setup
 
         print(f"range_mv = {range_mv:.2f}")
         print(f"step_mv = {max(steps) * 1e3:.3f}")
@@ -114,6 +122,7 @@ def main():
         print(f"gain_error_mv = {max(gains) * 1e3:.3f}")
         print(f"memory_mv = {max(abs(m) for m in memory) * 1e3:.2f}")
         print(f"clk_to_dres_ns = {max(dres) * 1e9:.4f}")
+        print(f"setup_ns = {setup:.4f}")
         print(f"timing_slack_ns = {slack:.4f}")
         print(f"decisions = {bench.decisions}")
         print(f"unresolved = {bench.unresolved}")
