@@ -20,6 +20,10 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
+# Only the outputs get port buffers: q's buffer would sit between the pin and its capture flip-flop, where q already
+# arrives 9.33 ns after the rise (flow/hauvra_cal.sdc); the latch's SR output drives the flip-flop's D pin itself.
+export BUFFER_PORTS_ARGS = -outputs
+
 export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
