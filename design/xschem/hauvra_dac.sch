@@ -10,17 +10,18 @@ plates (c0) on s. While shift is low every bottom plate sits at vdd
 group k to vss, and s steps down by dVs = VDD * Csel / Ctot: never above vdd, step-down only.
 Ctot / Cu = 360 k, k the input-referred shift per volt of source shift, so that one code is VDD/360 at tt
 (architecture, section 3). The first stage with its pair's source and n-well on s has k = 0.99 (step bench, tt,
-design notes 13), so Ctot is 343 units: 63 binary + Cfix 280, with the array's straps (the two-row tile, extracted: 0.19 fF a
-unit to its own plate, 0.074 fF a unit and 3 fF of spine to substrate
-the same unit, so the ratio follows the cap corners
+design notes 13), so Ctot is 343 units: 63 binary + Cfix 280, with the array's straps (the two-row tile,
+extracted by `make tile`: 0.19 fF a unit to its own plate, 0.074 fF a unit and 3 fF of spine to substrate
+drawn slice's extraction holds them). Cfix is the same unit, so the ratio follows the cap corners
+plates sit at vdd, with the idle groups.
 Each unit is its own instance (instance arrays), never m=, so that each draws its own mismatch.
 Half step (R12): input h adds about half a unit's step. The start-up search holds it during its magnitude steps,
 on the side opposite to the trim's direction, and releases it at done (rtl/hauvra_cal.sv), so that the search
 ends with |th(c_off)| <= step/2. It is two units in series, both wider than a unit so that the pair makes half a
 unit despite the middle plate's parasitic (two equal units made 0.46 of a step on the schematic, design notes 11,
 and the drawn middle plate's wiring took it to 0.31, note 21)
-NAND(shift, h) drives it like a group, and rst_b sets its middle plate to vdd each cycle.} -400 -548 0 0 0.3 0.3 {}
-T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -588 0 0 0.3 0.3 {}
+NAND(shift, h) drives it like a group, and rst_b sets its middle plate to vdd each cycle.} -400 -566 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_dac.cell: edit that description, not this sheet.} -400 -606 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -200 0 0 {name=p1 lab=s}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=b[5:0]}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=h}
@@ -28,7 +29,7 @@ C {devices/ipin.sym} -400 -80 0 0 {name=p4 lab=shift}
 C {devices/ipin.sym} -400 -40 0 0 {name=p5 lab=rst_b}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=vss}
-T {drivers: NAND(shift, b[k])} 140 -220 0 0 0.25 0.25 {}
+T {drivers: NAND(shift, b[k]), widths scaled with the group: every bottom plate settles within about 0.2 ns of shift} 140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M1
 L=0.15
 W=1
@@ -72,7 +73,7 @@ N 220 120 260 120 {lab=vdd}
 C {devices/lab_pin.sym} 260 120 0 1 {name=l7 sig_type=std_logic lab=vdd}
 N 220 150 260 150 {lab=vdd}
 C {devices/lab_pin.sym} 260 150 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {group 5; b-gated devices 3x the shift-gated: they hold an idle plate at vdd against its neighbours' kicks (design notes 18); their gates move only with the trim, so no dynamic power} 270 100 0 0 0.2 0.2 {}
+T {group 5, b-gated 3x: idle plate held at vdd (design notes 18)} 270 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3
 L=0.15
 W=2
@@ -557,7 +558,7 @@ C {devices/lab_pin.sym} 260 3480 0 1 {name=l95 sig_type=std_logic lab=x0}
 N 220 3450 260 3450 {lab=vss}
 C {devices/lab_pin.sym} 260 3450 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {group 0, b-gated 3x} 270 3400 0 0 0.2 0.2 {}
-T {binary groups: 1.0 x 1.0 um units, the smallest capm allows} 660 -220 0 0 0.25 0.25 {}
+T {binary groups: 1 x 1 um units, the smallest capm allows} 660 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 720 -30 760 -30 {lab=s}
 C {devices/lab_pin.sym} 760 -30 0 1 {name=l97 sig_type=std_logic lab=s}
@@ -594,7 +595,7 @@ C {devices/lab_pin.sym} 760 720 0 1 {name=l107 sig_type=std_logic lab=s}
 N 720 780 760 780 {lab=bot0}
 C {devices/lab_pin.sym} 760 780 0 1 {name=l108 sig_type=std_logic lab=bot0}
 T {1 unit} 790 700 0 0 0.2 0.2 {}
-T {half step (R12): two units in series on s. While rst_b is low (precharge, shift low) s, the middle plate hm and the bottom plate hb all sit at vdd, so both units start every cycle empty and the half step holds no memory of the last one (R9)} 1180 -220 0 0 0.25 0.25 {}
+T {half step (R12): two units in series on s, both empty at the start of every cycle (R9)} 1180 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M25
 L=0.15
 W=0.42
@@ -616,7 +617,7 @@ N 1260 -30 1300 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l111 sig_type=std_logic lab=vdd}
 N 1260 0 1300 0 {lab=vdd}
 C {devices/lab_pin.sym} 1300 0 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {NAND(shift, h), minimum: two units in series (about 1.3 fF) settle in a few ps} 1310 -50 0 0 0.2 0.2 {}
+T {NAND(shift, h), minimum: two units in series, about 1.3 fF} 1310 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 150 0 0 {name=M26
 L=0.15
 W=0.42
@@ -704,20 +705,20 @@ N 1260 570 1300 570 {lab=vdd}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l127 sig_type=std_logic lab=vdd}
 N 1260 600 1300 600 {lab=vdd}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l128 sig_type=std_logic lab=vdd}
-T {middle plate to vdd while rst_b is low, when s and hb are at vdd too, so no charge is left between the units (R9); minimum: it only restores the middle plate's leakage and its own charge injection, and its junction (about 0.2 fF) is part of Cp. A PMOS to vdd and not an NMOS to vss: with all three plates at vdd the units hold no charge, so Ch needs no bias and the middle plate never goes above vdd} 1310 550 0 0 0.2 0.2 {}
+T {middle plate to vdd in reset; minimum (see below)} 1310 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 750 0 0 {name=CH1 model=cap_mim_m3_1 W=2.1 L=1 MF=1 spiceprefix=X}
 N 1240 720 1280 720 {lab=s}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l129 sig_type=std_logic lab=s}
 N 1240 780 1280 780 {lab=hm}
 C {devices/lab_pin.sym} 1280 780 0 1 {name=l130 sig_type=std_logic lab=hm}
-T {first unit, 2.1 x 1 um: top plate (c0) on s, bottom plate (met3) on the middle node. The middle plate carries about 28 fF of wiring to the rails and 10 fF to hb on the drawn slice (its reset PMOS sits in the driver row), so a 1 x 1 um unit made 0.31 of a step (design notes 21); 2.1 um makes CH1 (CH2 + Chb) / (CH1 + CH2 + Chb + Cp) = Cu/2} 1310 700 0 0 0.2 0.2 {}
+T {first unit, 2.1 x 1 um: makes Ch = Cu/2 with the drawn wiring (design notes 21)} 1310 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 900 0 0 {name=CH2 model=cap_mim_m3_1 W=1.2 L=1 MF=1 spiceprefix=X}
 N 1240 870 1280 870 {lab=hm}
 C {devices/lab_pin.sym} 1280 870 0 1 {name=l131 sig_type=std_logic lab=hm}
 N 1240 930 1280 930 {lab=hb}
 C {devices/lab_pin.sym} 1280 930 0 1 {name=l132 sig_type=std_logic lab=hb}
-T {second unit, 1.2 x 1 um: 17 % larger than a unit by the middle plate's parasitic Cp as the schematic saw it (two equal units made 0.46 of a step, design notes 11); CH1's width sets the half step on the drawn slice; top plate on the middle node, bottom plate driven (kit notes)} 1310 850 0 0 0.2 0.2 {}
-T {Cfix: 280 units, so that Ctot = 343 units (about 0.98 pF typical with the straps, 0.74 pF at cap low, 1.25 pF at cap high)} 1700 -220 0 0 0.25 0.25 {}
+T {second unit, 1.2 x 1 um: 17 % over a unit for Cp (design notes 11)} 1310 850 0 0 0.2 0.2 {}
+T {Cfix: 280 units, Ctot = 343 (with the straps about 0.98 pF typical, 0.74 pF at cap low, 1.25 pF at cap high)} 1700 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CF[279:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 1760 -30 1800 -30 {lab=s}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l133 sig_type=std_logic lab=s}

@@ -8,8 +8,9 @@ T {hauvra_latch: NMOS-input regenerative latch and SR output latch (architecture
 While dres_b is low (reset) out1, out2 and the stack nodes n1, n2 are precharged to vdd and the inputs d1, d2 sit
 at vss. At integration d1 and d2 rise
 and the cross-coupled pair completes the decision. out2 low is q = 1 (v(vip) - v(vin) above the threshold).
-Three inverters a side and a NOR SR latch hold q through the reset half, so the logic samples it at the next clock rise.} -400 -350 0 0 0.3 0.3 {}
-T {Typed out by design/xschem/schgen.py from hauvra_latch.cell: edit that description, not this sheet.} -400 -390 0 0 0.3 0.3 {}
+Three inverters a side and a NOR SR latch hold q through the reset half, so the logic samples it at the next
+clock rise.} -400 -368 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_latch.cell: edit that description, not this sheet.} -400 -408 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=d1}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=d2}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=dres_b}
@@ -17,7 +18,7 @@ C {devices/opin.sym} -400 -80 0 0 {name=p4 lab=q}
 C {devices/opin.sym} -400 -40 0 0 {name=p5 lab=qb}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p7 lab=vss}
-T {inputs: W L = 1.5 um2 a device gives sigma = 1.41 * 3.36 mV um / 1.22 um = 3.9 mV (kit mismatch), the 4 mV of the threshold budget (R3)} 140 -220 0 0 0.25 0.25 {}
+T {inputs: W L = 1.5 um2 a device, sigma = 1.41 * 3.36 mV um / 1.22 um = 3.9 mV (kit mismatch), within 4 mV (R3)} 140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1
 L=0.5
 W=3
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 780 420 0 1 {name=l23 sig_type=std_logic lab=vdd}
 N 740 450 780 450 {lab=vdd}
 C {devices/lab_pin.sym} 780 450 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {the mirror of M5} 790 400 0 0 0.2 0.2 {}
-T {precharge during reset: outputs and stack nodes to vdd, so that no charge is kept from the last decision (memory under 0.5 mV)} 1180 -220 0 0 0.25 0.25 {}
+T {precharge during reset: outputs and stack nodes to vdd, so no charge is kept from the last decision (R9)} 1180 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M7
 L=0.15
 W=1
@@ -240,7 +241,7 @@ C {devices/lab_pin.sym} 1300 420 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 1260 450 1300 450 {lab=vdd}
 C {devices/lab_pin.sym} 1300 450 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {the mirror of M9} 1310 400 0 0 0.2 0.2 {}
-T {output buffers, three inverters a side: out1 and out2 see the same static load whatever q holds. With the SR latch on the outputs directly, or behind one inverter, the side that set the last decision was loaded more through the gates' Miller capacitance: memory of 1 to 5 mV, most at ss_cold} 1700 -220 0 0 0.25 0.25 {}
+T {output buffers, three inverters a side: out1 and out2 see the same static load whatever q holds} 1700 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=M11
 L=0.15
 W=0.84
@@ -328,6 +329,7 @@ N 1780 480 1820 480 {lab=vss}
 C {devices/lab_pin.sym} 1820 480 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 1780 450 1820 450 {lab=vss}
 C {devices/lab_pin.sym} 1820 450 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {minimum inverter} 1830 400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 600 0 0 {name=M25
 L=0.15
 W=1.68
@@ -371,6 +373,7 @@ N 1780 780 1820 780 {lab=vss}
 C {devices/lab_pin.sym} 1820 780 0 1 {name=l63 sig_type=std_logic lab=vss}
 N 1780 750 1820 750 {lab=vss}
 C {devices/lab_pin.sym} 1820 750 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {twice the minimum, with its PMOS} 1830 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 900 0 0 {name=M13
 L=0.15
 W=0.84
@@ -458,6 +461,7 @@ N 1780 1380 1820 1380 {lab=vss}
 C {devices/lab_pin.sym} 1820 1380 0 1 {name=l79 sig_type=std_logic lab=vss}
 N 1780 1350 1820 1350 {lab=vss}
 C {devices/lab_pin.sym} 1820 1350 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {the mirror of M24} 1830 1300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1500 0 0 {name=M29
 L=0.15
 W=1.68
@@ -501,7 +505,8 @@ N 1780 1680 1820 1680 {lab=vss}
 C {devices/lab_pin.sym} 1820 1680 0 1 {name=l87 sig_type=std_logic lab=vss}
 N 1780 1650 1820 1650 {lab=vss}
 C {devices/lab_pin.sym} 1820 1650 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb). Both inputs low (reset) hold the last decision. Twice the minimum, with set and clr's last inverters: on the slice's first drawing q carried 34 fF of wiring (extracted) and at the minimum sizes rose 0.8 ns after set, past the sampling edge} 2220 -220 0 0 0.25 0.25 {}
+T {the mirror of M26} 1830 1600 0 0 0.2 0.2 {}
+T {SR latch, NOR: qb = NOR(set, q), q = NOR(clr, qb)} 2220 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=M15
 L=0.15
 W=3.36

@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 780 1680 0 1 {name=l55 sig_type=std_logic lab=vss}
 N 740 1650 780 1650 {lab=vss}
 C {devices/lab_pin.sym} 780 1650 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {complement of tie} 790 1600 0 0 0.2 0.2 {}
-T {pass gates: NMOS 4/0.15 is about 150 ohm at 0.3 V, against the 1 kOhm source} 1180 -220 0 0 0.25 0.25 {}
+T {pass gates: NMOS 4/0.15, about 150 ohm at 0.3 V against the 1 kOhm source} 1180 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=M15
 L=0.15
 W=4

@@ -13,11 +13,12 @@ pulled up to s by the device's own channel (gate at 0.3 V, source near vdd), so 
 (R9) and no current flows in the reset half. d1, d2 are held at vss while dres is high, so the pair conducts into
 grounded drains while the input kick of the seven slices settles (R2), and integration starts when dres falls.
 The side with the lower gate (or the higher source) charges its d node first.
-Threshold: th = k * (v(s1) - v(s2)). k = 1 + gds/gm of the input device, averaged over the integration: 1.017 at
-d = 0 at every corner, rising as d nears the latch's trip (0.9 V) and the device nears triode, most at the hot and
-typical corners (vdsat 0.76 to 0.81 V) and least at ss_cold (0.55 V). The step bench read k = 0.99 at tt
-(norm_step 0.715 over +-30 codes)} -400 -494 0 0 0.3 0.3 {}
-T {Typed out by design/xschem/schgen.py from hauvra_stage1.cell: edit that description, not this sheet.} -400 -534 0 0 0.3 0.3 {}
+Threshold: th = k * (v(s1) - v(s2)). k = 1 + gds/gm of the input device, averaged over the integration: 1.015 to
+1.018 at d = 0 at every corner, rising as d nears the latch's trip (0.9 V) and the device nears triode, most at
+the hot and typical corners (vdsat 0.76 to 0.83 V) and least at ss_cold (0.55 V). The step bench read k = 0.99 at
+tt (norm_step 0.713 over +-30 codes with the Cfix of then)
+R8 (design notes 13).} -400 -512 0 0 0.3 0.3 {}
+T {Typed out by design/xschem/schgen.py from hauvra_stage1.cell: edit that description, not this sheet.} -400 -552 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=vip}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=vin}
 C {devices/iopin.sym} -400 -120 0 0 {name=p3 lab=s1}
@@ -29,7 +30,7 @@ C {devices/ipin.sym} -400 80 0 0 {name=p8 lab=cmp_b}
 C {devices/ipin.sym} -400 120 0 0 {name=p9 lab=dres}
 C {devices/iopin.sym} -400 160 0 0 {name=p10 lab=vdd}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vss}
-T {input pair, pfet_01v8_lvt (R4), source and n-well on s: W L = 4 um2 a device gives sigma(offset) = 1.41 * 10.9 mV um / 2 um = 7.7 mV (kit mismatch), under the 15 mV of the offset budget. Its gate capacitance sits on s during the shift and does not follow the MIM corners: the stage adds 3.2 % of Ctot at tt, 2.4 % at cap high and 4.3 % at cap low (R3, R8).} 140 -220 0 0 0.25 0.25 {}
+T {input pair, pfet_01v8_lvt (R4), source and n-well on s: sigma(offset) 7.7 mV, under the 15 mV budget} 140 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M1
 L=1
 W=4
@@ -51,7 +52,7 @@ N 220 -30 260 -30 {lab=s1}
 C {devices/lab_pin.sym} 260 -30 0 1 {name=l3 sig_type=std_logic lab=s1}
 N 220 0 260 0 {lab=s1}
 C {devices/lab_pin.sym} 260 0 0 1 {name=l4 sig_type=std_logic lab=s1}
-T {W/L 4/1: about 0.13 mA a side at tt with d low; 2/1 gave erratic decisions near the threshold at tt, 2/2 no decision at ss_cold; L = 1 um: gds/gm 1.7 % with d low (5.9 % at L = 0.5 um)} 270 -50 0 0 0.2 0.2 {}
+T {4/1: the variant chosen in design notes 13 (see below)} 270 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 150 0 0 {name=M2
 L=1
 W=4
@@ -74,7 +75,7 @@ C {devices/lab_pin.sym} 260 120 0 1 {name=l7 sig_type=std_logic lab=s2}
 N 220 150 260 150 {lab=s2}
 C {devices/lab_pin.sym} 260 150 0 1 {name=l8 sig_type=std_logic lab=s2}
 T {the mirror of M1} 270 100 0 0 0.2 0.2 {}
-T {compare switches on the drain side, transmission gates (NMOS on cmp, PMOS on cmp_b), both lvt: an nfet_01v8 switch cut off at ss_cold once d passed about 0.7 V (x - d = 0.85 V), and a TG of standard devices left a dead band there (x - d = 0.57 V at d = 0.7 V). With lvt, x - d is 0.1 to 0.2 V up to d = 0.9 V at every corner.} 660 -220 0 0 0.25 0.25 {}
+T {compare switches on the drain side: transmission gates of lvt devices (NMOS on cmp, PMOS on cmp_b)} 660 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=M3
 L=0.15
 W=2
@@ -96,7 +97,7 @@ N 740 30 780 30 {lab=d1}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l11 sig_type=std_logic lab=d1}
 N 740 0 780 0 {lab=vss}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {2/0.15: passes d while it is low; its small junction on x loads s during the shift through the pair's channel} 790 -50 0 0 0.2 0.2 {}
+T {2/0.15: passes d while low; small junction on x (s sees it)} 790 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 150 0 0 {name=M4
 L=0.15
 W=2
@@ -140,7 +141,7 @@ N 740 270 780 270 {lab=d1}
 C {devices/lab_pin.sym} 780 270 0 1 {name=l19 sig_type=std_logic lab=d1}
 N 740 300 780 300 {lab=vdd}
 C {devices/lab_pin.sym} 780 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {4/0.35 (lvt minimum L): passes as d rises toward the trip; n-well at vdd} 790 250 0 0 0.2 0.2 {}
+T {4/0.35 (lvt minimum L): passes as d rises toward the trip} 790 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 450 0 0 {name=M10
 L=0.35
 W=4
@@ -208,7 +209,7 @@ C {devices/lab_pin.sym} 1300 180 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 1260 150 1300 150 {lab=vss}
 C {devices/lab_pin.sym} 1300 150 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {0.42/0.15: minimum width} 1310 100 0 0 0.2 0.2 {}
-T {precharge of s to vdd while rst_b is low: only the droop of one compare (under 50 mV) is left to restore, since the DAC's return to vdd lifts s back by its shift (R3).} 1700 -220 0 0 0.25 0.25 {}
+T {precharge of s to vdd while rst_b is low: only the droop of one compare is left to restore} 1700 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 0 0 0 {name=M5
 L=0.15
 W=16
@@ -230,7 +231,7 @@ N 1780 -30 1820 -30 {lab=vdd}
 C {devices/lab_pin.sym} 1820 -30 0 1 {name=l35 sig_type=std_logic lab=vdd}
 N 1780 0 1820 0 {lab=vdd}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {16/0.15: about 150 ohm; 2.14 pF at cap high settles 100 mV to 0.1 mV (6.9 tau) in 2.2 ns; about 6 fF of junction on s1} 1830 -50 0 0 0.2 0.2 {}
+T {16/0.15, about 150 ohm: s back within 0.1 mV (see below)} 1830 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 150 0 0 {name=M6
 L=0.15
 W=16
@@ -253,7 +254,7 @@ C {devices/lab_pin.sym} 1820 120 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 1780 150 1820 150 {lab=vdd}
 C {devices/lab_pin.sym} 1820 150 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {the mirror of M5} 1830 100 0 0 0.2 0.2 {}
-T {d-node reset: holds d1, d2 at vss while the pair already conducts during the kick, and releases them to start integration.} 2220 -220 0 0 0.25 0.25 {}
+T {d-node reset: d1, d2 held at vss while the pair conducts during the kick, released to start integration} 2220 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 0 0 0 {name=M7
 L=0.15
 W=1
@@ -275,7 +276,7 @@ N 2300 30 2340 30 {lab=vss}
 C {devices/lab_pin.sym} 2340 30 0 1 {name=l43 sig_type=std_logic lab=vss}
 N 2300 0 2340 0 {lab=vss}
 C {devices/lab_pin.sym} 2340 0 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {1/0.15: holds d under 0.1 V with the pair's current flowing; small junction on d} 2350 -50 0 0 0.2 0.2 {}
+T {1/0.15: d under 0.1 V with the pair's current; small junction on d} 2350 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 150 0 0 {name=M8
 L=0.15
 W=1
@@ -298,13 +299,13 @@ C {devices/lab_pin.sym} 2340 180 0 1 {name=l47 sig_type=std_logic lab=vss}
 N 2300 150 2340 150 {lab=vss}
 C {devices/lab_pin.sym} 2340 150 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {the mirror of M7} 2350 100 0 0 0.2 0.2 {}
-T {integration capacitance on d1, d2: 5 units and the wiring set the integration window, and with it the noise and the delay (kit MIM, top plate on d)} 2740 -220 0 0 0.25 0.25 {}
+T {integration capacitance on d1, d2: 5 units and the wiring set the window, the noise and the delay} 2740 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=C1[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 2800 -30 2840 -30 {lab=d1}
 C {devices/lab_pin.sym} 2840 -30 0 1 {name=l49 sig_type=std_logic lab=d1}
 N 2800 30 2840 30 {lab=vss}
 C {devices/lab_pin.sym} 2840 30 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {5 units on d1: with the drawn slice's 16 fF of d wiring (extracted) the node holds what 10 units and a 2 fF estimate held, so the window, noise and delay stay (with 10 units the extracted slice took 1.1 ns from dres to the latch's decision at 5 mV and ss_cold, 0.9 ns with 5)} 2870 -50 0 0 0.2 0.2 {}
+T {5 units on d1: with the drawn 16 fF of wiring, what 10 units held (see below)} 2870 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 150 0 0 {name=C2[4:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 2800 120 2840 120 {lab=d2}
 C {devices/lab_pin.sym} 2840 120 0 1 {name=l51 sig_type=std_logic lab=d2}
