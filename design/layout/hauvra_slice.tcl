@@ -14,8 +14,8 @@
 #     each, each with its own guard ring), each symmetric about the axis, each with its own two met2 channels:
 #     A above (sources, drains, bulk ties; A1 also the array's drops), B below (gates). Nets with a gate and a
 #     drain cross their row in met1 in the gaps; nets on several rows go between them in met3 lines.
-#     One long row (380 um) gave the latch's outputs 25 fF, q 34 fF and shift 70 fF; four rows keep each
-#     circuit's nets inside its own short row.
+#     One long row (380 um) gave the latch's outputs 25 fF, q 34 fF and shift 70 fF (design notes 15); four rows
+#     keep each circuit's nets inside its own short row.
 # Devices and unit counts are read from the leaf cells (design/xschem/*.cell), so a new Cfix needs no edit here.
 # Routing is li/m1/m2, with m3 lines between the rows below the array; m3/m4 above belong to the array.
 
@@ -33,7 +33,9 @@ set SG   2.0    ;# centre line to each spine's inner edge: the spines 4 um apart
 set XS   1.5    ;# spine's inner edge to the first unit of a row
 set GAP  1.4    ;# between device outlines: 1.27 um between n-wells, and room for two met1 crossings
 set TP   0.8    ;# channel track pitch: 0.4 um met2 tracks, 0.4 um apart
-set DP   2.4    ;# pitch of the met3 drops at the array's outer ends: 2.4 um, not 0.9, so that a falling plate kicks its idle neighbours less (design notes 18)
+# DP: the met3 drops at the array's outer ends 2.4 um apart, not 0.9, so that a falling plate kicks its idle
+# neighbours less (design notes 18)
+set DP   2.4    ;# pitch of the met3 drops at the array's outer ends
 
 # ---- the leaf cells ---------------------------------------------------------------------------------------
 # Transistors: {name type w l d g s b}, one entry a finger (nf fingers become nf parallel devices of W/nf, which
@@ -47,7 +49,8 @@ proc readcell {name} {
     if {[regexp {^(M\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+W=(\S+)\s+L=(\S+)\s+nf=(\d+)} $line \
            -> n d g s b t w l nf]} {
       for {set k 0} {$k < $nf} {incr k} { lappend mos [list $n:$k $t [expr {double($w) / $nf}] $l $d $g $s $b] }
-    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1\s+W=(\S+)\s+L=1\s} $line -> n hi top bot w]} {
+    } elseif {[regexp {^(C[^\[\s]+)(?:\[(\d+):0\])?\s+(\S+)\s+(\S+)\s+cap_mim_m3_1\s+W=(\S+)\s+L=1\s} $line \
+               -> n hi top bot w]} {
       dict set caps $n [expr {$hi eq "" ? 1 : $hi + 1}]
       dict set CAPW $name.$n $w
     }
@@ -181,7 +184,7 @@ proc pick {list names} {
 # Row 2: out1 is drained by M5 M3 M7 on the left, next to the axis, and read by M4 M6 and its buffer M13 M14 on
 # the right: its gate loads all on one side, so that out1 and out2 overlap only where they cross (channel A2; with
 # the buffer beside the drains they overlapped in channel B2 too, next to dres_b, 0.5 fF apart, and every compare
-# went to q = 1). The stack node's M9 and M1 outermost, M1 where d1 comes down.
+# went to q = 1; design notes 15). The stack node's M9 and M1 outermost, M1 where d1 comes down.
 # Row 3: NOR qb (M18 M16 M15 M17) next to the axis, so qb reaches NOR q's gates (M22 M20) over four devices.
 set SIDES(1) {{st M5} {st M7} {st M9} {st M3} {st M11}}
 set SIDES(2) {{la M1} {la M9} {la M12} {la M11} {la M7} {la M3} {la M5}}
@@ -218,7 +221,10 @@ for {set r 1} {$r <= $NTROW} {incr r} {
   if {$r == 1} {
     # the quad, centred on the axis
     set recs {}; set tot [expr {-$GAP}]; set i 0
-    foreach d $QUAD { set rec [gen $d $STMAP [expr {[incr i] > 2}] 1]; lappend recs $rec; set tot [expr {$tot + [lindex $rec 1] + $GAP}] }
+    foreach d $QUAD {
+      set rec [gen $d $STMAP [expr {[incr i] > 2}] 1]; lappend recs $rec
+      set tot [expr {$tot + [lindex $rec 1] + $GAP}]
+    }
     set x [expr {-$tot / 2.0}]
     foreach rec $recs { set x [expr {[put $rec $x] + $GAP}] }
     set xr $x
@@ -259,7 +265,8 @@ foreach k {4 5 3 2 1} {
 }
 # half step: CH1 on s, CH2 on the middle plate, each as wide as its description says (they make up for the
 # middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given
-lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
+lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]
+lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
 set left $CFIX
 set i 0
 while {$left > 0} {
@@ -349,7 +356,7 @@ foreach net [lsort -unique $ALLNETS] {
     foreach side {1 2} { if {$net ni {vdd vss} && [dict exists $DROPX $side:$net]} { set dk $side:$net } }
     if {$dk ne "" && $r1 == 1} {
       # a net that comes down from the array continues its drop's met3 line (hm's crossing 1.6 um from d1's, near
-      # the mean, gave d1 1.6 fF of hm)
+      # the mean, coupled hm into d1 on an earlier drawing)
       set x [dict get $DROPX $dk]
     } else {
       for {set k 0} {1} {incr k} {
@@ -375,8 +382,8 @@ for {set r 1} {$r <= $NTROW} {incr r} {
   foreach dv [lsort -real -index 0 $ROWDEV($r)] { lappend GAPS [list [lindex $dv 1] {}] }
   set GAPS [lrange $GAPS 0 end-1]
   set NG [llength $GAPS]
-  # no crossing between the quad's fingers or beside it: cmp's crossings ran beside x2's drains only (0.6 fF more
-  # on x2), or beside s1's outer sources only
+  # no crossing between the quad's fingers or beside it: cmp's crossings ran beside x2's drains only (more cmp on
+  # x2 than x1, the imbalance that design notes 15 found to fail the slice), or beside s1's outer sources only
   if {$r == 1} { for {set i [expr {$NG / 2 - 2}]} {$i <= $NG / 2 + 2} {incr i} { lset GAPS $i 1 {0.45 0.95} } }
   set done {}
   foreach net [lsort [dict keys $TERM(B$r)]] {
@@ -401,7 +408,7 @@ for {set r 1} {$r <= $NTROW} {incr r} {
     lset GAPS $i 1 [concat [lindex $GAPS $i 1] $off]
     term A$r $net $x jump 0 $r; dict lappend TERM(B$r) $net $x
     # a net that is its own mirror crosses twice, at the mirror images (one crossing by the quad's inner
-    # fingers loaded x2 with cmp 0.5 fF more than x1)
+    # fingers loaded x2 with more cmp than x1)
     if {1} {
       set mi [expr {$NG - 1 - $i}]; set moff [expr {$off == 0.45 ? 0.95 : 0.45}]
       lset GAPS $mi 1 [concat [lindex $GAPS $mi 1] $moff]
@@ -412,8 +419,9 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 }
 
 # ---- channels: left-edge track assignment -----------------------------------------------------------------
-# Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are apart (the track then symmetric), else the two on
-# adjacent tracks; self-mirrored nets alone. Left-edge order, first free track.
+# Track indices (drawn once the rows are stacked). Items: a net with its mirror on one track when their spans are
+# apart (the track then symmetric), else the two on adjacent tracks; self-mirrored nets alone. Left-edge order,
+# first free track.
 set SPLIT [dict create]
 proc channel {ch} {
   global TERM TP PRIO
@@ -425,7 +433,9 @@ proc channel {ch} {
     if {$net in $done} continue
     set pn [mir $net]; lappend done $net $pn
     lassign [dict get $span $net] lo hi
-    if {$pn eq $net || ![dict exists $span $pn]} { lappend items [list $lo [list [list [list $net $lo $hi]]]]; continue }
+    if {$pn eq $net || ![dict exists $span $pn]} {
+      lappend items [list $lo [list [list [list $net $lo $hi]]]]; continue
+    }
     lassign [dict get $span $pn] plo phi
     if {$hi + 1.0 < $plo || $phi + 1.0 < $lo} {
       lappend items [list [expr {min($lo, $plo)}] [list [list [list $net $lo $hi] [list $pn $plo $phi]]]]
@@ -443,7 +453,8 @@ proc channel {ch} {
   # A pair whose two nets each keep to one side but for a crossing (the latch's out1 and out2: drains on one side,
   # the crossing to the other side's gates) is split: each net's own part, from its outer end to its innermost
   # terminal xt on its own side, shares track k with its mirror; only the crossing parts, from xt on, take tracks
-  # k+1 and k+2, then an empty track. The stub at xt reaches both tracks. Other pairs take two whole tracks and an empty one.
+  # k+1 and k+2, then an empty track. The stub at xt reaches both tracks. Other pairs take two whole tracks and an
+  # empty one.
   set k 0
   foreach it $cross {
     lassign [lindex $it 1 0 0] net lo hi
@@ -466,7 +477,7 @@ proc channel {ch} {
         lappend segs [list $n $o1 $o2 $k] [list $n $c1 $c2 $kc]
         dict set SPLIT $ch $n [list $kc $x [expr {$own * ($n eq $net ? 1 : -1)}]]
       }
-      # and an empty track after them: a net next to only one crossing part gave out2 0.5 fF more than out1
+      # and an empty track after them: a net next to only one crossing part loaded out2 more than out1
       lappend tracks {{-1e9 1e9}}
       incr k 4
     } else {
@@ -478,7 +489,7 @@ proc channel {ch} {
   # two free tracks after the last pair: the net beyond (cmp over x1 and x2) is then as far from both
   if {[llength $cross]} { lappend tracks {{-1e9 1e9}} }
   # The timing-critical nets (PRIO) pack first, nearest the row, and keep the track after them free over their
-  # span: dres_b next to out1 and out2 in channel B2 added 1.2 fF to each.
+  # span: dres_b next to out1 and out2 in channel B2 loaded both.
   set r1 {}; set r2 {}
   foreach it $rest { if {[lindex $it 1 0 0 0] in $PRIO} { lappend r1 $it } else { lappend r2 $it } }
   set rest [concat $r1 $r2]
@@ -524,7 +535,11 @@ for {set r 1} {$r <= $NTROW} {incr r} {
   foreach s $STUBS {
     lassign $s ch net x kind y0 row
     if {$row != $r || $kind ne "m1"} continue
-    if {$ch eq "A$r"} { set TOP($r) [expr {max($TOP($r), $y0 + 0.3)}] } else { set BOT($r) [expr {min($BOT($r), $y0 - 0.3)}] }
+    if {$ch eq "A$r"} {
+      set TOP($r) [expr {max($TOP($r), $y0 + 0.3)}]
+    } else {
+      set BOT($r) [expr {min($BOT($r), $y0 - 0.3)}]
+    }
   }
 }
 set ROWY(1) 0.0
@@ -551,11 +566,12 @@ for {set r 1} {$r <= $NTROW} {incr r} {
       rect m2 [expr {$lo - 0.2}] [expr {$y - 0.2}] [expr {$hi + 0.2}] [expr {$y + 0.2}]
     }
   }
-  puts "hauvra_slice: row $r, [llength $ROWINST($r)] devices at y = [g $ROWY($r)], channels A $NT(A$r) and B $NT(B$r) tracks"
+  puts "hauvra_slice: row $r, [llength $ROWINST($r)] devices at y = [g $ROWY($r)],\
+    channels A $NT(A$r) and B $NT(B$r) tracks"
 }
 puts "hauvra_slice: array $NROWS rows a half"
 
-# Drop order at each outer end, innermost first.
+# (the drop order of the array's plan above, set again)
 set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
 set YD [expr {$TOP(1) + 0.6 + $NT(A1) * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A1
 set YA [expr {$YD + $PY}]                          ;# the array's bottom row
