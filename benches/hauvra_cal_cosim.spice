@@ -42,7 +42,8 @@ acal [clk_d rst_n_d q0_d q1_d q2_d q3_d q4_d q5_d q6_d]
 + dp3_5_d dp3_4_d dp3_3_d dp3_2_d dp3_1_d dp3_0_d dn3_5_d dn3_4_d dn3_3_d dn3_2_d dn3_1_d dn3_0_d hp3_d hn3_d
 + dp4_5_d dp4_4_d dp4_3_d dp4_2_d dp4_1_d dp4_0_d dn4_5_d dn4_4_d dn4_3_d dn4_2_d dn4_1_d dn4_0_d hp4_d hn4_d
 + dp5_5_d dp5_4_d dp5_3_d dp5_2_d dp5_1_d dp5_0_d dn5_5_d dn5_4_d dn5_3_d dn5_2_d dn5_1_d dn5_0_d hp5_d hn5_d
-+ dp6_5_d dp6_4_d dp6_3_d dp6_2_d dp6_1_d dp6_0_d dn6_5_d dn6_4_d dn6_3_d dn6_2_d dn6_1_d dn6_0_d hp6_d hn6_d] hauvra_cal_logic
++ dp6_5_d dp6_4_d dp6_3_d dp6_2_d dp6_1_d dp6_0_d dn6_5_d dn6_4_d dn6_3_d dn6_2_d dn6_1_d dn6_0_d hp6_d hn6_d]
++ hauvra_cal_logic
 
 * Outputs.
 aflags [cal_d done_d sat0_d sat1_d sat2_d sat3_d sat4_d sat5_d sat6_d]
@@ -50,25 +51,32 @@ aflags [cal_d done_d sat0_d sat1_d sat2_d sat3_d sat4_d sat5_d sat6_d]
 + %vd(sat3 vss) %vd(sat4 vss) %vd(sat5 vss) %vd(sat6 vss)] hauvra_cal_out
 atrim0 [dp0_5_d dp0_4_d dp0_3_d dp0_2_d dp0_1_d dp0_0_d dn0_5_d dn0_4_d dn0_3_d dn0_2_d dn0_1_d dn0_0_d hp0_d hn0_d]
 + [%vd(dp0_5 vss) %vd(dp0_4 vss) %vd(dp0_3 vss) %vd(dp0_2 vss) %vd(dp0_1 vss) %vd(dp0_0 vss)
-+ %vd(dn0_5 vss) %vd(dn0_4 vss) %vd(dn0_3 vss) %vd(dn0_2 vss) %vd(dn0_1 vss) %vd(dn0_0 vss) %vd(hp0 vss) %vd(hn0 vss)] hauvra_cal_out
++ %vd(dn0_5 vss) %vd(dn0_4 vss) %vd(dn0_3 vss) %vd(dn0_2 vss) %vd(dn0_1 vss) %vd(dn0_0 vss) %vd(hp0 vss) %vd(hn0 vss)]
++ hauvra_cal_out
 atrim1 [dp1_5_d dp1_4_d dp1_3_d dp1_2_d dp1_1_d dp1_0_d dn1_5_d dn1_4_d dn1_3_d dn1_2_d dn1_1_d dn1_0_d hp1_d hn1_d]
 + [%vd(dp1_5 vss) %vd(dp1_4 vss) %vd(dp1_3 vss) %vd(dp1_2 vss) %vd(dp1_1 vss) %vd(dp1_0 vss)
-+ %vd(dn1_5 vss) %vd(dn1_4 vss) %vd(dn1_3 vss) %vd(dn1_2 vss) %vd(dn1_1 vss) %vd(dn1_0 vss) %vd(hp1 vss) %vd(hn1 vss)] hauvra_cal_out
++ %vd(dn1_5 vss) %vd(dn1_4 vss) %vd(dn1_3 vss) %vd(dn1_2 vss) %vd(dn1_1 vss) %vd(dn1_0 vss) %vd(hp1 vss) %vd(hn1 vss)]
++ hauvra_cal_out
 atrim2 [dp2_5_d dp2_4_d dp2_3_d dp2_2_d dp2_1_d dp2_0_d dn2_5_d dn2_4_d dn2_3_d dn2_2_d dn2_1_d dn2_0_d hp2_d hn2_d]
 + [%vd(dp2_5 vss) %vd(dp2_4 vss) %vd(dp2_3 vss) %vd(dp2_2 vss) %vd(dp2_1 vss) %vd(dp2_0 vss)
-+ %vd(dn2_5 vss) %vd(dn2_4 vss) %vd(dn2_3 vss) %vd(dn2_2 vss) %vd(dn2_1 vss) %vd(dn2_0 vss) %vd(hp2 vss) %vd(hn2 vss)] hauvra_cal_out
++ %vd(dn2_5 vss) %vd(dn2_4 vss) %vd(dn2_3 vss) %vd(dn2_2 vss) %vd(dn2_1 vss) %vd(dn2_0 vss) %vd(hp2 vss) %vd(hn2 vss)]
++ hauvra_cal_out
 atrim3 [dp3_5_d dp3_4_d dp3_3_d dp3_2_d dp3_1_d dp3_0_d dn3_5_d dn3_4_d dn3_3_d dn3_2_d dn3_1_d dn3_0_d hp3_d hn3_d]
 + [%vd(dp3_5 vss) %vd(dp3_4 vss) %vd(dp3_3 vss) %vd(dp3_2 vss) %vd(dp3_1 vss) %vd(dp3_0 vss)
-+ %vd(dn3_5 vss) %vd(dn3_4 vss) %vd(dn3_3 vss) %vd(dn3_2 vss) %vd(dn3_1 vss) %vd(dn3_0 vss) %vd(hp3 vss) %vd(hn3 vss)] hauvra_cal_out
++ %vd(dn3_5 vss) %vd(dn3_4 vss) %vd(dn3_3 vss) %vd(dn3_2 vss) %vd(dn3_1 vss) %vd(dn3_0 vss) %vd(hp3 vss) %vd(hn3 vss)]
++ hauvra_cal_out
 atrim4 [dp4_5_d dp4_4_d dp4_3_d dp4_2_d dp4_1_d dp4_0_d dn4_5_d dn4_4_d dn4_3_d dn4_2_d dn4_1_d dn4_0_d hp4_d hn4_d]
 + [%vd(dp4_5 vss) %vd(dp4_4 vss) %vd(dp4_3 vss) %vd(dp4_2 vss) %vd(dp4_1 vss) %vd(dp4_0 vss)
-+ %vd(dn4_5 vss) %vd(dn4_4 vss) %vd(dn4_3 vss) %vd(dn4_2 vss) %vd(dn4_1 vss) %vd(dn4_0 vss) %vd(hp4 vss) %vd(hn4 vss)] hauvra_cal_out
++ %vd(dn4_5 vss) %vd(dn4_4 vss) %vd(dn4_3 vss) %vd(dn4_2 vss) %vd(dn4_1 vss) %vd(dn4_0 vss) %vd(hp4 vss) %vd(hn4 vss)]
++ hauvra_cal_out
 atrim5 [dp5_5_d dp5_4_d dp5_3_d dp5_2_d dp5_1_d dp5_0_d dn5_5_d dn5_4_d dn5_3_d dn5_2_d dn5_1_d dn5_0_d hp5_d hn5_d]
 + [%vd(dp5_5 vss) %vd(dp5_4 vss) %vd(dp5_3 vss) %vd(dp5_2 vss) %vd(dp5_1 vss) %vd(dp5_0 vss)
-+ %vd(dn5_5 vss) %vd(dn5_4 vss) %vd(dn5_3 vss) %vd(dn5_2 vss) %vd(dn5_1 vss) %vd(dn5_0 vss) %vd(hp5 vss) %vd(hn5 vss)] hauvra_cal_out
++ %vd(dn5_5 vss) %vd(dn5_4 vss) %vd(dn5_3 vss) %vd(dn5_2 vss) %vd(dn5_1 vss) %vd(dn5_0 vss) %vd(hp5 vss) %vd(hn5 vss)]
++ hauvra_cal_out
 atrim6 [dp6_5_d dp6_4_d dp6_3_d dp6_2_d dp6_1_d dp6_0_d dn6_5_d dn6_4_d dn6_3_d dn6_2_d dn6_1_d dn6_0_d hp6_d hn6_d]
 + [%vd(dp6_5 vss) %vd(dp6_4 vss) %vd(dp6_3 vss) %vd(dp6_2 vss) %vd(dp6_1 vss) %vd(dp6_0 vss)
-+ %vd(dn6_5 vss) %vd(dn6_4 vss) %vd(dn6_3 vss) %vd(dn6_2 vss) %vd(dn6_1 vss) %vd(dn6_0 vss) %vd(hp6 vss) %vd(hn6 vss)] hauvra_cal_out
++ %vd(dn6_5 vss) %vd(dn6_4 vss) %vd(dn6_3 vss) %vd(dn6_2 vss) %vd(dn6_1 vss) %vd(dn6_0 vss) %vd(hp6 vss) %vd(hn6 vss)]
++ hauvra_cal_out
 
 .model hauvra_cal_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 .model hauvra_cal_logic d_cosim simulation="ivlng" delay=1n sim_args=["$ROOT/build/cosim/hauvra_cal.vvp"]

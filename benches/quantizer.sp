@@ -18,9 +18,9 @@
 .include $ROOT/benches/hauvra_cal_cosim.spice
 
 *---- Options: output at 0.5 ns steps (interpolated); the solver keeps its own steps (at most 100 ps).
-* bypass skips re-evaluating a device whose terminals did not move (about a third of the time); it moved a
-* bisected threshold by 0.2 mV, which is far inside the ramp's 5.6 mV input step. KLU solves the sparse matrix
-* (design notes 19).
+* bypass skips re-evaluating a device whose terminals did not move; the ramp steps its input by 5.6 mV a cycle.
+* The decision benches run without it, since it moves decisions near a threshold (design notes 14). KLU solves the
+* sparse matrix (design notes 19).
 .options method=gear interp bypass=1 klu
 
 *---- Parameters
@@ -70,13 +70,20 @@ xcal clk rst_n q0 q1 q2 q3 q4 q5 q6 vdd vss cal done sat0 sat1 sat2 sat3 sat4 sa
 
 *---- Probe
 .save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(done) v(cal) v(p0) v(n0) v(qdd)
-.save v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(hp0) v(hn0)
-.save v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0) v(hp1) v(hn1)
-.save v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0) v(hp2) v(hn2)
-.save v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0) v(hp3) v(hn3)
-.save v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0) v(hp4) v(hn4)
-.save v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(hp5) v(hn5)
-.save v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0) v(hp6) v(hn6)
+.save v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0)
++ v(hp0) v(hn0)
+.save v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0)
++ v(hp1) v(hn1)
+.save v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0)
++ v(hp2) v(hn2)
+.save v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0)
++ v(hp3) v(hn3)
+.save v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0)
++ v(hp4) v(hn4)
+.save v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0)
++ v(hp5) v(hn5)
+.save v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0)
++ v(hp6) v(hn6)
 
 *---- Control
 .control
@@ -89,6 +96,13 @@ meas tran q_ramp1 find v(qdd) at=1.33u
 let idd = (q_ramp0 - q_ramp1) * 1n / 0.8u * 1e6
 echo "idd_ua = $&idd"
 wrdata ramp.txt v(clk) v(done) v(p0) v(n0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
-+ v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(hp0) v(hn0) v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0) v(hp1) v(hn1) v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1) v(dn2_0) v(hp2) v(hn2) v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2) v(dn3_1) v(dn3_0) v(hp3) v(hn3) v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3) v(dn4_2) v(dn4_1) v(dn4_0) v(hp4) v(hn4) v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4) v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(hp5) v(hn5) v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5) v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0) v(hp6) v(hn6)
++ v(dp0_5) v(dp0_4) v(dp0_3) v(dp0_2) v(dp0_1) v(dp0_0) v(dn0_5) v(dn0_4) v(dn0_3) v(dn0_2) v(dn0_1) v(dn0_0) v(hp0)
++ v(hn0) v(dp1_5) v(dp1_4) v(dp1_3) v(dp1_2) v(dp1_1) v(dp1_0) v(dn1_5) v(dn1_4) v(dn1_3) v(dn1_2) v(dn1_1) v(dn1_0)
++ v(hp1) v(hn1) v(dp2_5) v(dp2_4) v(dp2_3) v(dp2_2) v(dp2_1) v(dp2_0) v(dn2_5) v(dn2_4) v(dn2_3) v(dn2_2) v(dn2_1)
++ v(dn2_0) v(hp2) v(hn2) v(dp3_5) v(dp3_4) v(dp3_3) v(dp3_2) v(dp3_1) v(dp3_0) v(dn3_5) v(dn3_4) v(dn3_3) v(dn3_2)
++ v(dn3_1) v(dn3_0) v(hp3) v(hn3) v(dp4_5) v(dp4_4) v(dp4_3) v(dp4_2) v(dp4_1) v(dp4_0) v(dn4_5) v(dn4_4) v(dn4_3)
++ v(dn4_2) v(dn4_1) v(dn4_0) v(hp4) v(hn4) v(dp5_5) v(dp5_4) v(dp5_3) v(dp5_2) v(dp5_1) v(dp5_0) v(dn5_5) v(dn5_4)
++ v(dn5_3) v(dn5_2) v(dn5_1) v(dn5_0) v(hp5) v(hn5) v(dp6_5) v(dp6_4) v(dp6_3) v(dp6_2) v(dp6_1) v(dp6_0) v(dn6_5)
++ v(dn6_4) v(dn6_3) v(dn6_2) v(dn6_1) v(dn6_0) v(hp6) v(hn6)
 .endc
 .end
