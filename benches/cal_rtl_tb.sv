@@ -1,4 +1,3 @@
-`timescale 1ns/1ps
 // cal_rtl bench: hauvra_cal in Icarus around a behavioural model of the seven comparators (rows logic_bench and
 // logic_reset; architecture, section 7). Run by benches/cal_rtl.py. Prints "failures = N" from the
 // self-checking calibrations and "reset_unknowns = N" from a separate reset test.
@@ -20,10 +19,10 @@
 // When q arrives (R15). In an "instant" run q moves 1 ps after the clock's fall. In a "delayed" run it follows
 // the decision-delay law of architecture section 8,
 //   t_q = t_dres + t0 + tau * ln(V1 / |vod|),   V1 = 1 V, vod = -th (the inputs are tied),
-// from the clock's fall. Each comparator lies between the README's typical and ss_cold figures: delay at 1 mV
-// 1.40 to 2.17 ns and clock fall to dres 1.68 to 2.16 ns (5 ns - timing_slack - delay - the 0.3 ns setup of that
-// row), so that q at 1 mV lands 0.67 to 1.92 ns before the sampling edge. tau, 0.10 to 0.15 ns, is assumed (no
-// run of the project gives it yet). A smaller overdrive lands later, and an overdrive so small that q would
+// from the clock's fall. Each comparator lies between the typical and ss_cold figures of the README's run G: delay
+// at 1 mV 1.40 to 2.17 ns and clock fall to dres 1.68 to 2.16 ns (5 ns - timing_slack - delay - the flat 0.3 ns
+// setup that run G's timing_slack counted), so that q at 1 mV lands 0.67 to 1.92 ns before the sampling edge. tau,
+// 0.10 to 0.15 ns, is assumed (no run of the project gives it yet). A smaller overdrive lands later, and an overdrive so small that q would
 // land after the edge is cut at 10 ps before it: a decision the latch has not finished by the edge is the
 // circuit's own (architecture, section 6), not the logic's. Each delayed run repeats an instant run with the
 // same comparators and the same noise, and must give the same c_off.
@@ -46,6 +45,7 @@
 // q is x whenever rst_n is low (the comparators' outputs are unknown at power-up), through reset cut short in a
 // search, a calibration to done, reset after done, and a reset pulse of 1 ns across a rising edge.
 
+`timescale 1ns/1ps
 module cal_rtl_tb;
 
   localparam int  DONE_CYCLE = 45;
@@ -266,8 +266,9 @@ module cal_rtl_tb;
     if (checking) done_cycle = cycle;
 
   // ---- Scenarios ---------------------------------------------------------------------------------------
-  // The half step is two units in series: about 0.48 of a step, from its own side's DAC (random_steps), or
-  // exactly half of the 5 mV step. Timing between the typical and ss_cold figures (header).
+  // The half step is two units in series: 0.48 of a step of its own side's DAC (random_steps; a model value
+  // between design notes 11's 0.46 and design notes 21's 0.50), or exactly half of the 5 mV step. Timing between
+  // the typical and ss_cold figures (header).
   task automatic set_comparators(input integer spread_uv, input bit random_steps);
     real share;
     for (int i = 0; i < 7; i++) begin

@@ -1,4 +1,3 @@
-`timescale 1ps/1ps
 // hauvra_cal for ngspice's d_cosim with Icarus (simulation="ivlng"); benches/hauvra_cal_cosim.spice
 // instantiates it.
 //
@@ -14,6 +13,8 @@
 //
 // No delay here: d_cosim schedules each output change at the Icarus event time plus its own `delay`
 // parameter, which the subcircuit sets, so a #delay here would add to that one.
+
+`timescale 1ps/1ps
 
 module hauvra_cal_cosim (
   input  wire [8:0]  din,

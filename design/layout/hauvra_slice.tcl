@@ -265,8 +265,7 @@ foreach k {4 5 3 2 1} {
 }
 # half step: CH1 on s, CH2 on the middle plate, each as wide as its description says (they make up for the
 # middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given
-lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]
-lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
+lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
 set left $CFIX
 set i 0
 while {$left > 0} {

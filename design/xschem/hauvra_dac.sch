@@ -558,7 +558,7 @@ C {devices/lab_pin.sym} 260 3480 0 1 {name=l95 sig_type=std_logic lab=x0}
 N 220 3450 260 3450 {lab=vss}
 C {devices/lab_pin.sym} 260 3450 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {group 0, b-gated 3x} 270 3400 0 0 0.2 0.2 {}
-T {binary groups: 1 x 1 um units, the smallest capm allows} 660 -220 0 0 0.25 0.25 {}
+T {binary groups: 1.0 x 1.0 um units, the smallest capm allows} 660 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 0 0 0 {name=C5[31:0] model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 N 720 -30 760 -30 {lab=s}
 C {devices/lab_pin.sym} 760 -30 0 1 {name=l97 sig_type=std_logic lab=s}
