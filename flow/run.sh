@@ -20,7 +20,8 @@ yosys=$(command -v yosys) || fail "yosys is not installed"
 [ -x /usr/bin/time ] || fail "/usr/bin/time is not installed"
 [ -f /opt/signoff/sdc.tcl ] || fail "the SDC sources /opt/signoff/sdc.tcl, which is missing"
 
-rm -rf "$work"/{logs,objects,reports,results} "$work"/{flow.log,flow.time,sta.log,sta.txt,check_setup.txt,paths_setup.txt,paths_hold.txt}
+rm -rf "$work"/{logs,objects,reports,results} \
+  "$work"/{flow.log,flow.time,sta.log,sta.txt,check_setup.txt,paths_setup.txt,paths_hold.txt}
 orfs=(make --no-print-directory -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" HAUVRA_ROOT="$root" PDK_ROOT="${PDK_ROOT:-/opt/pdk}" NUM_CORES=2 OR_SEED=1
       OPENROAD_EXE="$openroad" YOSYS_EXE="$yosys")

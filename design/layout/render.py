@@ -12,7 +12,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.load_layout(gds, True)
 view.max_hier()
-# Colours for the layers that tell the story: diffusion, poly, li, met1-4, capm.
+# Colours for the layers that tell the story: diffusion, poly, li, met1 to met4, capm and the n-well.
 colours = {(65, 20): 0x2ca02c, (66, 20): 0xd62728, (67, 20): 0x9467bd, (68, 20): 0x1f77b4, (69, 20): 0xff7f0e,
            (70, 20): 0x8c564b, (71, 20): 0x17becf, (89, 44): 0xe377c2, (64, 20): 0xbcbd22}
 it = view.begin_layers()
