@@ -6,8 +6,9 @@ The wiring on s is extracted once, at nominal, while the MIM units move with the
 so a carry is where a step that is right at tt can open or close at a cap corner. Comparator 3 of the whole
 quantizer, the six others at their nominal codes on the shared input and phase lines (R2), inputs through 1 kOhm.
 Its thresholds are bisected, each decision one clock cycle:
-- th(0) in +-3.2 mV to 0.1 mV; th(+-30) in +-12.8 mV about the design step to 0.2 mV (the step spreads by up to
-  8 % between corners on the extracted slice, 12 mV at 30 codes);
+- th(0) in +-3.2 mV to 0.1 mV; th(+-30) in +-12.8 mV about the design step to 0.2 mV (the normalised step spreads
+  by up to 8 % between corners on the extracted slice, 12 mV at 30 codes: design notes 17, and R8 in the review
+  table);
 - on both sides of the 15|16 and 31|32 carries of both signs, in +-3.2 mV about the straight line through th(0)
   and th(+-30) on that side (hauvra/sides.py), to 0.2 mV (the carries sit up to 4 mV off that line, design notes
   17; a step's error is then within 0.2 mV of the 6 mV limit); a bracket that misses is widened by the bisection.

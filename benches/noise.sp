@@ -25,11 +25,11 @@
 *   adds no noise, and the input-referred density does not depend on it.
 * - Latch noise: the latch's input devices (xm1, xm2) with their gates at V_trip; only their contributions count.
 *   The latch is held in precharge so that its operating point is defined, with the precharge gates driven 1 V
-*   below ground (a bench bias): its stack nodes then sit at 0.4-0.7 V and the input devices are saturated, as at
-*   the trip (0.56-0.74 V there at the mid code). With the gates at 0 V the stack nodes would sit at 0.2-0.3 V,
-*   in triode, and read this term 15-35% high. The term is referred to the comparator's input through the stage's gain
-*   A = d(v(d1) - v(d2))/d(vdiff) at the trip instant, from the two compares 5 mV apart.
-* - Both input-referred densities are integrated from 1 kHz (flicker below 10 MHz adds about 1% to the total) to
+*   below ground (a bench bias): its stack nodes then sit high enough for the input devices to be saturated, as at
+*   the trip (each code's line prints the stack node's level). With the gates at 0 V the stack nodes would sit
+*   lower, in triode, and read this term high. The term is referred to the comparator's input through the stage's
+*   gain A = d(v(d1) - v(d2))/d(vdiff) at the trip instant, from the two compares 5 mV apart.
+* - Both input-referred densities are integrated from 1 kHz (so flicker noise is counted) to
 *   1/(2 T_int), and added in power: noise = sqrt(stage^2 + (latch/A)^2). The source's 1 kOhm is noiseless: its
 *   noise is the driver's, not the comparator's.
 * Prints noise_mv (worse of mid and ext), noise_mid_mv, noise_ext_mv, noise_ratio (ext over mid), in mV rms, and a
@@ -54,8 +54,8 @@
 .param tr=50p           $ phase edges
 .param t_rst=0.1n       $ precharge of s ends (rst_b rises)
 .param t_sh=0.3n        $ the DACs step (shift rises)
-.param t_cmp=0.8n       $ compare switches close, 0.5 ns after the step (as the phase generator)
-.param t_rel=1.3n       $ d-node reset released, 0.5 ns after the compare switches: integration starts
+.param t_cmp=0.8n       $ compare switches close, 0.5 ns after the step (0.30 to 0.49 ns, architecture section 4)
+.param t_rel=1.3n       $ d-node reset released, 0.5 ns after the compare switches (0.45 to 0.72 ns there)
 
 *---- Force
 vdd vdd 0 {vdd}
@@ -119,7 +119,8 @@ xdp s1 dp5 dp4 dp3 dp2 dp1 dp0 0 shift rst_b vdd 0 hauvra_dac
 xdn s2 dn5 dn4 dn3 dn2 dn1 dn0 0 shift rst_b vdd 0 hauvra_dac
 * the drawn slice's wiring, typed from its extraction (design notes 15) and the DAC tile's (design notes 13):
 * d to the latch 16 fF; each s 28.5 fF to substrate, 12 fF of straps over its own plates (lumped to ground here,
-* about 7 % less shift at code 63 than the array gives) and 53 fF over Cfix's rows to vdd
+* so a little less shift at code 63 than the array gives) and 53 fF over Cfix's rows to vdd; the s figures are the
+* tile's per-unit figures (hauvra_dac's note) times the units, not the drawn slice's extraction
 cwd1 d1 0 16f
 cwd2 d2 0 16f
 cws1 s1 0 40.5f

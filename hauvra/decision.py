@@ -184,7 +184,8 @@ class Decider:
         latch = o2 < o1
         if latch != q:
             if previous is not None and (previous > half) == q:
-                return q, f"q={int(q)} still held the last cycle's answer while the latch had decided {int(latch)} (late)"
+                return q, (f"q={int(q)} still held the last cycle's answer while the latch had decided {int(latch)} "
+                           "(late)")
             raise DecisionError(f"{where}: q={int(q)} but the latch decided {int(latch)} (swapped output)")
         if (not after_late and previous is not None and (previous > half) == q
                 and got[f"qmax{tag}_{key}"] - got[f"qmin{tag}_{key}"] > half):

@@ -91,7 +91,8 @@ class Session:
                 break
             lines.append(line)
         else:
-            raise SimulationError("ngspice ended before answering (crash or time-out): " + "".join(lines[-5:]).strip()[:300])
+            raise SimulationError("ngspice ended before answering (crash or time-out): "
+                                  + "".join(lines[-5:]).strip()[:300])
         return lines
 
     def values(self, commands, names):
