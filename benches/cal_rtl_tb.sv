@@ -24,8 +24,8 @@
 // setup that run G's timing_slack counted), so that q at 1 mV lands 0.67 to 1.92 ns before the sampling edge. tau,
 // 0.10 to 0.15 ns, is assumed (no run of the project gives it yet). A smaller overdrive lands later, and an
 // overdrive so small that q would land after the edge is cut at 10 ps before it: a decision the latch has not
-// finished by the edge is the circuit's own (architecture, section 6), not the logic's. Each delayed run repeats an instant run with the
-// same comparators and the same noise, and must give the same c_off.
+// finished by the edge is the circuit's own (architecture, section 6), not the logic's. Each delayed run repeats
+// an instant run with the same comparators and the same noise, and must give the same c_off.
 //
 // Checks (failures), for every comparator and run: c_off (the trims at the edge that loads it) and the final
 // dp/dn/sat against the same search run on the noiseless model, so that the nominal codes 10*(i-3) are added
