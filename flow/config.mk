@@ -1,9 +1,9 @@
 # hauvra_cal through the kit's stock OpenROAD flow (ORFS, sky130hd): the configuration that flow/run.sh hands to
-# $FLOW_HOME/Makefile. The block is small (191 flip-flops and 1,215 cells out of synthesis in the README's run F,
-# on the logic before its q flip-flop, which adds seven), so the die is sized from the cells, at 35 % utilisation
-# and a placement density of 0.5 (184 um square in run F). The flow repairs timing at
-# the slow and the fast corner at once (CORNERS), and its repair after the clock tree is our own (POST_CTS_TCL), so
-# that the SDC is read again once the tree exists and the port budgets count from the registers' mean clock arrival.
+# $FLOW_HOME/Makefile. The block is small (1,159 cells out of synthesis, 10,900 um2, in the cal_flow run of the q
+# flip-flop's commit), so the die is sized from the cells, at 35 % utilisation and a placement density of 0.5. The
+# flow repairs timing at the slow and the fast corner at once (CORNERS), and its repair after the clock tree is our
+# own (POST_CTS_TCL), so that the SDC is read again once the tree exists and the port budgets count from the
+# registers' mean clock arrival.
 export DESIGN_NAME     = hauvra_cal
 export DESIGN_NICKNAME = hauvra_cal
 export PLATFORM        = sky130hd
@@ -34,10 +34,8 @@ export PLACE_DENSITY     = 0.5
 export HOLD_SLACK_MARGIN      = 0.05
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(HAUVRA_ROOT)/flow/post_cts.tcl
-# The q inputs' paths were not repairable on run F's RTL (the votes then sat between q and the trim flip-flops);
-# past the worst path, repair only the worst 5 % of the failing endpoints, as ORFS suggests for run time.
+# Past the worst path, repair only the worst 5 % of the failing endpoints, as ORFS suggests for run time.
 export TNS_END_PERCENT        = 5
 # The repair after the tree (flow/post_cts.tcl) is the one repair of setup and hold; the second, after global
-# routing, took about 30 s of a 4.5 min run by hand; with it, setup and hold read -2.879 and 0.155 ns on run F's
-# RTL (before the q flip-flop), without it -2.948 and 0.156 (run F).
+# routing, took about 30 s of a 4.5 min run and moved the slack by under 0.1 ns on the logic before its q flip-flop.
 export SKIP_INCREMENTAL_REPAIR = 1
