@@ -81,7 +81,9 @@ common mode at the extreme codes, hence more delay and noise there (the two stre
 
 Decision delay is measured from dres crossing vdd/2 at the slice to the later of q and the latch differential
 crossing vdd/2, with the opposite decision forced in the cycle before (R7). The slack at the whole quantizer,
-`timing_slack_ns` = 5 ns - t(clk fall → dres at a slice) - delay - the logic's setup, must be ≥ 0.3 ns.
+`timing_slack_ns` = 5 ns - t(clk fall → dres at a slice) - delay - the setup of the flip-flop that captures q
+(sky130_fd_sc_hd__dfrtp_1 from the slow Liberty at which the logic's flow times it, at the flow's slews: 0.344 ns;
+R15), must be ≥ 0.3 ns.
 
 ## 5. Power budget at typical, 100 MS/s (limit 550 uA, target ≤ 450 uA)
 | part | uA | basis |
