@@ -100,11 +100,14 @@ def deck(header, netlist, timing, extra_save=(), options=""):
 
 def stimulus(codes, vd, cal, vdd, halves=None):
     """{PWL source: volts} for trim codes {comparator: code}, a differential input vd and the cal level.
+    A code may also be a pair (dp, dn) of magnitudes that set both DACs at once (the model bench's source readings).
     halves: {comparator: (hp, hn)}, the half steps held (R12); a comparator not in it has none."""
     out = {"vp": VCM + vd / 2, "vn": VCM - vd / 2, "vcal": vdd * int(cal)}
     halves = halves or {}
     for i, code in codes.items():
-        dp, dn = bits(code)
+        dp, dn = code if isinstance(code, tuple) else bits(code)
+        if not all(isinstance(m, int) and 0 <= m <= 63 for m in (dp, dn)):
+            raise ValueError(f"comparator {i}: DAC magnitudes {dp}, {dn} are not in [0, 63]")
         for b in range(6):
             out[f"vdp{i}_{b}"] = vdd * ((dp >> b) & 1)
             out[f"vdn{i}_{b}"] = vdd * ((dn >> b) & 1)
@@ -204,6 +207,17 @@ class QuantizerBench:
         e = self.session.values([f"let vlatch = v(xq.xs{i}.{OUT1}) - v(xq.xs{i}.{OUT2})", *timing.values()],
                                 list(timing))
         return max(e["t_q"], e["t_latch"]) - e["t_dres"], e["t_dres"] - e["t_clk"]
+
+    def levels(self, nodes, line, lead):
+        """v(node) of each saved node, `lead` seconds before the saved phase line `line` falls through vdd/2 in the
+        compare half just decided (for example the source levels that the compare edge meets)."""
+        start = self.decider.window[0]      # the reset half before the compare half
+        edge = self.session.values([f"meas tran t_edge when v({line})={self.vdd / 2:g} fall=1 from={start:.9g}"],
+                                   ["t_edge"])["t_edge"]
+        names = [f"level{n}" for n in range(len(nodes))]
+        got = self.session.values([f"meas tran {name} find v({node}) at={edge - lead:.9g}"
+                                   for name, node in zip(names, nodes)], names)
+        return [got[name] for name in names]
 
     @property
     def decisions(self):
