@@ -18,8 +18,10 @@ parameter comes from this run at this corner, never from the codes that the mode
   is held at +200 mV, at least 120 mV above every threshold that those cycles set, so that each decides cleanly;
   it is the same in the cycle with no bit, so it leaves the differences alone.
 - th0, k+-, k2+-: thresholds bisected at codes 0, +-32, +-63 (0.2 mV resolution). th(0) in +-3.2 mV about 0;
-  th(+32) in +-12.8 mV about th0 + 32 design steps VDD/360 (the step spreads by up to 8 % between corners); th(-32)
-  and th(+-63) in +-3.2 mV about th0 + k dVs, k from th(+32). Two codes a side fix k and k2 of that side exactly;
+  th(+32) in +-12.8 mV about th0 + 32 design steps VDD/360 (the step spreads by up to 8 % between corners);
+  th(+63) in +-6.4 mV about th0 + k dVs(63), k from th(+32) (the readings' curvature put it 0.7 to 4.4 mV off in the
+  first runs); th(-32) and th(-63) in +-3.2 mV about the mirror of the side measured (0.1 to 0.6 mV off in those
+  runs: the slice is drawn mirrored about its axis). Two codes a side fix k and k2 of that side exactly;
   k from the schematic's design (0.99, design notes 13) is printed beside them (it relates the threshold to the
   settled shift, these k to the reading above, so they differ by the pair's share).
 - t_ap, t0, tau: decision delays with the opposite answer forced before (QuantizerBench.delay, R7) at 1, 10 and
@@ -57,7 +59,6 @@ UNDER_TEST = 3
 SOURCES = (f"xq.xs{UNDER_TEST}.s1", f"xq.xs{UNDER_TEST}.s2")
 INTEGRATE = "xq.dres"   # the sources are read where dres falls through vdd/2: integration starts
 READ_INPUT = 0.2        # input held in the reading cycles, above every threshold they set (at most +80 mV)
-FIT_CODES = (32, -32, 63, -63)
 AGREEMENT_CODES = (-48, -16, 16, 48)
 OVERDRIVES = (1e-3, 10e-3, 50e-3)
 EXTREME = FULL
@@ -142,9 +143,9 @@ def main():
         th0 = th(0, 0.0, 3.2e-3)
         measured = {32: th(32, th0 + 32 * vdd / 360, 12.8e-3)}
         k = (measured[32] - th0) / dac2.shift(32)
-        for code in FIT_CODES[1:]:
-            dv = dac2.shift(code) if code > 0 else -dac1.shift(-code)
-            measured[code] = th(code, th0 + k * dv, 3.2e-3)
+        measured[63] = th(63, th0 + k * dac2.shift(63), 6.4e-3)
+        for code in (-32, -63):                         # the slice is drawn mirrored: about the other side's shift
+            measured[code] = th(code, 2 * th0 - measured[-code], 3.2e-3)
         plus, minus = fit(th0, dac1, dac2, measured)
 
         zero = delays(bench, others, 0, th0, OVERDRIVES)

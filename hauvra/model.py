@@ -4,7 +4,7 @@ Per comparator at one corner, with dVs1, dVs2 the source shifts that the DACs le
     th(c) = th0 + g+(dVs2) - g-(dVs1),   g±(dv) = k± dv + k2± dv^2
 which for a one-sided code (only one DAC shifts) is th0 + sgn(c) (k± dVs(|c|) + k2± dVs(|c|)^2), a k and a k2 a
 side (R6); the half step held during the search adds its own shift to its DAC's. A DAC's shift is the sum of the
-shifts of its set bits, each read on the slice alone (single-bit reset-and-shift transients).
+shifts of its set bits, each read on the slice (single-bit reset-and-shift cycles, where integration starts).
     q = [vdiff(t_s + t_ap(c)) + n > th(c)],   n ~ N(0, sigma_n(c))
     delay(c, vod) = t0(c) + tau ln(V1 / |vod|),   vod = vdiff + n - th(c)
 t_s is the clock's fall (the compare half starts) and t_ap the time from it to the start of integration. A

@@ -30,6 +30,9 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
+- **M** — `signoff sim signoff/hauvra.toml model --corner C`, one run a corner on one core each, on the model bench's
+  first version (its later brackets move its cost, not its figures beyond the 0.2 mV resolution). These figures are
+  the **model's**, with its parameters from the extracted slice in the whole quantizer (architecture, section 8).
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -54,7 +57,8 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | G | met |
 | carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
-| sndr, model_agreement | model.* | | not built | | | pending |
+| sndr | model.sndr_db | >= 17.5 dB | 18.93 dB (ff_cold) | 19.52 dB | M | met (ideal 3-bit on this sine: 19.52 dB) |
+| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.36 mV | M | met; 0.76, 0.11 and 1.64 mV at ff_cold, ss_cold, ss_hot (not judged there); fault_circuit_model caught at tt (8.94 mV) |
 | logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
@@ -69,16 +73,17 @@ threshold_error at ff_cold); the search decides with the inputs tied and sees up
 the pass gates give (search_residual); the wiring switched each cycle raises the supply current from 477.6 uA
 (no wiring) to 815.8 uA at tt.
 
-**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the
-60 minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8
-cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
+**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the 60
+minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8 cores,
+nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
 signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
-run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
-of one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36
-runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
-delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
-straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
-KLU cut the cost of a cycle by about 13 % (design notes 19).
+run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s of
+one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36 runs
+(42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and delay
+ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The model bench adds 4
+runs of 63 to 75 cycles (7.6 to 8.4 CPU-minutes each in runs M, one core each beside one other run) and its fault one
+run of 111 cycles at tt (12 CPU-minutes). The DAC made straight (design notes 18) cut the tuning bench's decisions
+from about 250 to 170, since its brackets now hold, and KLU cut the cost of a cycle by about 13 % (design notes 19).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
@@ -136,6 +141,11 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   positive trim, hn for a negative one), so that the offset left once the half step is released at done lies
   within half a step, not a whole one. It then adds the nominal codes 10·(i-3), saturating and flagging any sum
   beyond +-63. Calibration ends 38 clock cycles after reset is released.
+- **The model** (hauvra/model.py): each comparator's threshold th0 + sgn(c)·(k±·ΔVs + k2±·ΔVs²), a k and k2 a side,
+  its noise and its delay; seven of them calibrated with five noisy votes a step, then a full-scale sine near
+  Nyquist for the SNDR. The model bench (benches/model.py) takes every parameter from its own runs on the extracted
+  slice at the corner: each bit's source shift read on s1 and s2, bisections at 0, +-32, +-63, delays at three
+  overdrives and the noise deck; it judges agreement at -48, -16, +16, +48, codes it did not fit.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -156,8 +166,8 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | design/spice | hauvra_slice and hauvra_quantizer, hand-written SPICE above the leaf cells |
 | design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
-| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
-| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
+| benches | quantizer (deck with d_cosim), tuning, carry, trim, qthresh and model (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone); design.toml with the step bench and the crossing corners, for design runs outside CI |
+| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search, the ramp analysis and the comparator model |
 | tests | pytest and the logic's Icarus bench; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |

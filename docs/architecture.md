@@ -120,10 +120,25 @@ The Python trim search (the `trim` bench) follows the same algorithm step for st
 since devices are silent in transient and five votes would be identical (R5); the RTL and its bench keep all five.
 
 ## 8. Model
-Per comparator and corner: th_i(c) = th0_i + sgn(c)·(k±·ΔVs(|c|) + k2±·ΔVs(|c|)²), a k and k2 a side (R6); the
-decision q = [vdiff(t_s + t_ap(c)) + n > th_i(c)], n ~ N(0, σn(c)); the delay t0(c) + τ·ln(V1/|vod|). Its
-parameters come from the model bench's own block runs on the extracted slice, never from the codes it is judged
-on (R14). Not built yet (signoff/pending).
+Per comparator and corner (hauvra/model.py): th_i(c) = th0_i + sgn(c)·(k±·ΔVs(|c|) + k2±·ΔVs(|c|)²), a k and k2 a
+side (R6); with both DACs shifted (a half step held during the search) th = th0 + g+(ΔVs2) - g-(ΔVs1), g±(v) = k±·v +
+k2±·v². ΔVs(|c|) is the sum of the shifts of the set bits. The decision q = [vdiff(t_s + t_ap(c)) + n > th_i(c)],
+n ~ N(0, σn(c)); the delay t0(c) + τ·ln(V1/|vod|), V1 = 1 mV; a decision with t_ap + delay past the half period
+leaves q at the last cycle's answer, as the SR latch does. σn, t_ap and t0 are straight in |c| between code 0 and
+±63.
+
+Its parameters come from the model bench's own block runs on the extracted slice, never from the codes it is
+judged on (R14, benches/model.py): ΔVs of each bit and half step read on s1 and s2 of the slice where integration
+starts (dres falling); th0, k±, k2± from bisections at 0, ±32 and ±63; t_ap (clock fall to dres), t0 and τ from the
+delay at 1, 10 and 50 mV at code 0 and at 1 mV at +63; σn from the noise deck's method. The plan read ΔVs before
+cmp_b falls, but on the drawn slice shift rises over about 0.3 ns and s is still falling there (50 to 80 % of the
+shift, a different share for each bit); where integration starts the plates have settled, and the pair's own
+draw on s since cmp_b fell takes a share of the reading that grows smoothly with it, which k and k2 take up (k ≈
+1.16 against these readings, where the schematic's design k is 0.99 against the settled shift). Agreement is judged
+at -48, -16, +16, +48. The quantizer of seven such comparators is calibrated with five noisy votes a step (the
+search of section 7), then converts a coherent full-scale sine, 2039 cycles in 4096 samples (49.8 MHz at 100 MS/s).
+An ideal 3-bit quantizer gives 19.52 dB there: 6.02·3 + 1.76 = 19.8 dB takes the error as uniform, which it is not
+on 8 levels. About 63 clock cycles of the whole quantizer a run.
 
 ## 9. Benches, figures and rows
 | bench | kind | circuit | prints (locked figures first) |
@@ -133,6 +148,7 @@ on (R14). Not built yet (signoff/pending).
 | tuning | command (Python) | the same | range_mv, step_mv, delay_ns, delay_ratio, gain_error_mv, timing_slack_ns, memory_mv |
 | qthresh | command (Python) | the whole quantizer with its calibrated trims | error_mv |
 | noise | deck | stage + latch at the integration point | noise_mv, noise_ratio |
+| model | command (Python) | as trim: block runs, then the model (section 8) | sndr_db, agreement_mv; k_plus, k_minus, k2_plus, k2_minus, th0_mv, sigma_n_mv, t0_ns, tau_ns, decisions |
 | step | command (Python), design runs only | as trim | norm_step_p, norm_step_m, memory_mv |
 
 The project's own rows in signoff/hauvra.toml: `quantizer_thresholds` (≤ 12 mV, R2), `gain_error` (≤ 4.5 mV, R3),
