@@ -6,7 +6,7 @@ The circuit is the trim bench's: the whole quantizer with the slice as drawn and
 test, the six others at their nominal codes on the shared input and phase lines (R2), inputs through 1 kOhm. Every
 parameter comes from this run at this corner, never from the codes that the model is judged on (R14):
 - dVs: single-bit reset-and-shift cycles, s1 (dp, hp) and s2 (dn, hn) of the slice under test read where the
-  stage starts to integrate (dres at the slice falling through vdd/2), less their levels in a cycle with no bit
+  stage starts to integrate (dres falling through vdd/2), less their levels in a cycle with no bit
   set. The plan reads them before cmp_b falls, but on the drawn slice shift rises over about 0.3 ns and the plates
   follow it, so that s is still falling when cmp_b falls: there the reading was 50 to 80 % of the shift, a
   different share for each bit (4.2, 6.0, 9.8, 18.3, 55.4, 130.0 mV for bits 0 to 5 at tt), and not the shift that
@@ -25,9 +25,10 @@ parameter comes from this run at this corner, never from the codes that the mode
   k from the schematic's design (0.99, design notes 13) is printed beside them (it relates the threshold to the
   settled shift, these k to the reading above, so they differ by the pair's share).
 - t_ap, t0, tau: decision delays with the opposite answer forced before (QuantizerBench.delay, R7) at 1, 10 and
-  50 mV of overdrive (the forced cycle sits 100 mV the other way) at code 0 (t0 and tau by least squares on ln(V1/vod)) and at 1 mV at code +63 (t0 there);
-  t_ap is the clock's fall to dres at the slice in the same cycles. Where the comparator's memory of the forced
-  cycle keeps the other answer at 1 mV, the input steps on by 1 mV, as in the tuning bench.
+  50 mV of overdrive at code 0 (t0 and tau by least squares on ln(V1/vod); the forced cycle sits 100 mV the other
+  way, so 100 mV itself would force nothing) and at 1 mV at code +63 (t0 there); t_ap is the clock's fall to dres
+  in the same cycles. Where the comparator's memory of the forced cycle keeps the other answer at 1 mV, the input
+  steps on by 1 mV, as in the tuning bench.
 - sigma_n: benches/noise.sp itself (the noise row's method: .noise on the stage frozen at its integration point
   and the latch referred through the stage's gain, schematic cells with the drawn slice's wiring on d and s), run
   by ngspice on this run's header: an estimate, since ngspice has no periodic noise analysis. Its code 0 and

@@ -210,5 +210,5 @@ def ideal(vdd):
     return Comparator(0.0, Side(1.0, 0.0), Side(1.0, 0.0), dac, dac)
 
 
-__all__ = ["Comparator", "Dac", "Quantizer", "Side", "between", "fit", "fit_side", "ideal", "noise_figures", "sine_input", "sine_sndr",
-           "sndr_db", "V1", "VOTES"]
+__all__ = ["BITS", "Comparator", "Dac", "Quantizer", "Side", "V1", "VOTES", "between", "fit", "fit_side", "ideal",
+           "noise_figures", "sine_input", "sine_sndr", "sndr_db"]

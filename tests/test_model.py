@@ -12,6 +12,7 @@ import pytest
 from hauvra.model import (Comparator, Dac, Quantizer, Side, fit, ideal, noise_figures, sine_input, sine_sndr,
                           sndr_db)
 from hauvra.ngspice import SimulationError
+from hauvra.qbench import stimulus
 from hauvra.trimsearch import nominal
 
 CASES = Path(__file__).parent / "cases"
@@ -137,3 +138,16 @@ def test_wrong_side_law_breaks_the_sndr(plus, minus, below):
     q = Quantizer([Comparator(0.0, plus, minus, dac, dac)] * 7, VDD)
     q.calibrate()
     assert sine_sndr(q)[0] < below
+
+
+def test_stimulus_sets_both_dacs_from_a_pair():
+    # the model bench's reading cycles: bit 0 of dp (s1) with bit 1 of dn (s2), and a trim code as before
+    out = stimulus({3: (1, 2), 4: -5}, 0.2, 0, VDD, {3: (0, 1)})
+    assert [out[f"vdp3_{b}"] for b in range(6)] == [VDD, 0, 0, 0, 0, 0]
+    assert [out[f"vdn3_{b}"] for b in range(6)] == [0, VDD, 0, 0, 0, 0]
+    assert (out["vhp3"], out["vhn3"]) == (0, VDD)
+    assert [out[f"vdp4_{b}"] for b in range(6)] == [VDD, 0, VDD, 0, 0, 0] and out["vdn4_0"] == 0
+    assert out["vp"] - out["vn"] == pytest.approx(0.2)
+    for bad in ((64, 0), (0, -1), (1.0, 0)):
+        with pytest.raises(ValueError):
+            stimulus({3: bad}, 0.0, 0, VDD)
