@@ -38,6 +38,9 @@ drawn slice's wiring on d and s added. The runs, on 2026-12-25 on 8 cores except
 - **F** — `signoff sim signoff/hauvra.toml cal_flow` of this change: the calibration logic (RTL) through the kit's stock
   OpenROAD flow, sky130hd, timed at its own slow and fast Liberty (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate on
   the routed block; on 2026-12-26, 7.4 CPU-minutes and 4.7 min on 2 cores.
+- **M** — `signoff sim signoff/hauvra.toml model --corner C`, one run a corner on one core each, on the model bench's
+  first version (its later brackets move its cost, not its figures beyond the 0.2 mV resolution). These figures are
+  the **model's**, with its parameters from the extracted slice in the whole quantizer (architecture, section 8).
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -62,7 +65,8 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | G | met |
 | carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
-| sndr, model_agreement | model.* | | not built | | | pending |
+| sndr | model.sndr_db | >= 17.5 dB | 18.93 dB (ff_cold) | 19.52 dB | M | met (ideal 3-bit on this sine: 19.52 dB) |
+| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.36 mV | M | met; 0.76, 0.11 and 1.64 mV at ff_cold, ss_cold, ss_hot (not judged there); fault_circuit_model caught at tt (8.94 mV) |
 | logic_bench | cal_rtl.failures | 0 | 0 (RTL, no corners) | 0 | L | met; fault_logic caught (12710) |
 | logic_reset | cal_rtl.reset_unknowns | 0 | 0 (RTL, no corners) | 0 | L | met |
 | flow_violations | cal_flow.violations | 0 | 0 (routing DRC, antenna, slew, capacitance) | runs once | F | met |
@@ -80,16 +84,18 @@ threshold_error at ff_cold); the search decides with the inputs tied and sees up
 the pass gates give (search_residual); the wiring switched each cycle raises the supply current from 477.6 uA
 (no wiring) to 815.8 uA at tt.
 
-**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the
-60 minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8
-cores, nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
+**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the 60
+minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8 cores,
+nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
 signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
 run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
 of one core alone: the quantizer bench's 7 runs (127 cycles each in run G, 134 since the logic's q flip-flop, with the logic co-simulated), the trim bench's 36
 runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
 delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
 straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
-KLU cut the cost of a cycle by about 13 % (design notes 19).
+KLU cut the cost of a cycle by about 13 % (design notes 19). The model bench adds 4 runs of 63 to 75 cycles (7.6 to
+8.4 CPU-minutes each in runs M, one core each beside one other run) and its fault one run of 111 cycles at tt (12
+CPU-minutes).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
@@ -150,6 +156,11 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
   beyond +-63. Each q is captured in one flip-flop at the clock's rise and counted from it a cycle later (R15), so a
   step takes six cycles and calibration ends 45 clock cycles after the first clock rise that follows the release of
   reset.
+- **The model** (hauvra/model.py): each comparator's threshold th0 + sgn(c)·(k±·ΔVs + k2±·ΔVs²), a k and k2 a side,
+  its noise and its delay; seven of them calibrated with five noisy votes a step, then a full-scale sine near
+  Nyquist for the SNDR. The model bench (benches/model.py) takes every parameter from its own runs on the extracted
+  slice at the corner: each bit's source shift read on s1 and s2, bisections at 0, +-32, +-63, delays at three
+  overdrives and the noise deck; it judges agreement at -48, -16, +16, +48, codes it did not fit.
 
 | signal | direction | domain | description |
 |---|---|---|---|
@@ -171,8 +182,8 @@ that failed is on the pending list (signoff/pending). Those rows still run, and 
 | design/layout | hauvra_slice.tcl (the slice in Magic), dac_tile.tcl (the array's two-row tile, extracted before the slice was drawn), render.py (the layout's picture) |
 | rtl | hauvra_cal.sv (the calibration logic) and its wrapper for ngspice's d_cosim |
 | flow | the logic's ORFS configuration (config.mk), its SDC, the repair after the clock tree, the timing session on the routed block (sta.tcl) and the one run script (run.sh, `make flow`) |
-| benches | quantizer (deck with d_cosim), tuning, carry, trim and qthresh (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone), cal_rtl (the logic's self-checking bench and reset test in Icarus, cal_rtl_tb.sv, run by cal_rtl.py); design.toml with the step bench and the crossing corners, for design runs outside CI |
-| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search and the ramp analysis |
+| benches | quantizer (deck with d_cosim), tuning, carry, trim, qthresh and model (Python command benches on the whole quantizer), noise (a .noise estimate), slice (the extracted slice alone), cal_rtl (the logic's self-checking bench and reset test in Icarus, cal_rtl_tb.sv, run by cal_rtl.py); design.toml with the step bench and the crossing corners, for design runs outside CI |
+| hauvra | Python product code: the ngspice session, decisions in one running transient, the bisection, the two-sided line that places its brackets, the trim search, the ramp analysis and the comparator model |
 | tests | pytest; tests/cases holds their inputs, tests/faults the planted faults |
 | signoff | hauvra.toml (the whole quantizer), slice.toml (the drawn slice), the locked hauvra.limits.toml, and pending |
 | docs | architecture, design memo, design notes, crossings, review table, plots |
