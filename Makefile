@@ -12,6 +12,8 @@
 #   make flow        the calibration logic through the kit's stock OpenROAD flow (flow/run.sh): build/flow
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
+FLOW_HOME   ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 XSCHEMRC    := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON      ?= python3
 CELLS       := $(basename $(notdir $(wildcard design/xschem/*.sch)))
