@@ -210,5 +210,23 @@ def ideal(vdd):
     return Comparator(0.0, Side(1.0, 0.0), Side(1.0, 0.0), dac, dac)
 
 
-__all__ = ["BITS", "Comparator", "Dac", "Quantizer", "Side", "V1", "VOTES", "between", "fit", "fit_side", "ideal",
-           "noise_figures", "sine_input", "sine_sndr", "sndr_db"]
+def from_printed(values):
+    """The comparator that the model bench fitted, from the figures it printed ({name: value}, mV and ns as
+    printed): for the datasheet's plots and the long records outside CI, which run the model on a sign-off run's
+    parameters. A missing figure is an error."""
+    try:
+        dacs = [Dac(tuple(values[f"dvs{s}_bit{b}_mv"] * 1e-3 for b in range(BITS)), values[f"dvs{s}_half_mv"] * 1e-3)
+                for s in (1, 2)]
+        return Comparator(
+            th0=values["th0_mv"] * 1e-3,
+            plus=Side(values["k_plus"], values["k2_plus"]), minus=Side(values["k_minus"], values["k2_minus"]),
+            dac1=dacs[0], dac2=dacs[1],
+            sigma_n=(values["sigma_n_mv"] * 1e-3, values["sigma_n_ext_mv"] * 1e-3),
+            t_ap=(values["t_ap_ns"] * 1e-9, values["t_ap_ext_ns"] * 1e-9),
+            t0=(values["t0_ns"] * 1e-9, values["t0_ext_ns"] * 1e-9), tau=values["tau_ns"] * 1e-9)
+    except KeyError as missing:
+        raise SimulationError(f"the model bench printed no {missing.args[0]}") from None
+
+
+__all__ = ["BITS", "Comparator", "Dac", "Quantizer", "Side", "V1", "VOTES", "between", "fit", "fit_side", "from_printed",
+           "ideal", "noise_figures", "sine_input", "sine_sndr", "sndr_db"]

@@ -151,3 +151,18 @@ def test_stimulus_sets_both_dacs_from_a_pair():
     for bad in ((64, 0), (0, -1), (1.0, 0)):
         with pytest.raises(ValueError):
             stimulus({3: bad}, 0.0, 0, VDD)
+
+
+def test_from_printed_rebuilds_the_fitted_comparator():
+    from hauvra.model import from_printed
+    values = {f"dvs1_bit{b}_mv": v * 1e3 for b, v in enumerate(DAC1.bit)} | {"dvs1_half_mv": DAC1.half * 1e3}
+    values |= {f"dvs2_bit{b}_mv": v * 1e3 for b, v in enumerate(DAC2.bit)} | {"dvs2_half_mv": DAC2.half * 1e3}
+    values |= {"th0_mv": TH0 * 1e3, "k_plus": PLUS.k, "k2_plus": PLUS.k2, "k_minus": MINUS.k, "k2_minus": MINUS.k2,
+               "sigma_n_mv": 0.7, "sigma_n_ext_mv": 0.6, "t_ap_ns": 1.7, "t_ap_ext_ns": 1.6, "t0_ns": 1.2,
+               "t0_ext_ns": 1.4, "tau_ns": 0.05}
+    rebuilt = from_printed(values)
+    for code in (-63, -17, 0, 5, 48):
+        assert rebuilt.threshold(code) == pytest.approx(known().threshold(code), abs=1e-12)
+    assert rebuilt.delay(0, 1e-3) == pytest.approx(1.2e-9)
+    with pytest.raises(SimulationError, match="k_minus"):
+        from_printed({k: v for k, v in values.items() if k != "k_minus"})

@@ -61,15 +61,7 @@ def bisections(values):
 
 def fitted(values):
     """The model bench's comparator at its corner, from what it printed."""
-    dac = [model.Dac(tuple(values[f"dvs{s}_bit{b}_mv"] * 1e-3 for b in range(model.BITS)),
-                     values[f"dvs{s}_half_mv"] * 1e-3) for s in (1, 2)]
-    return model.Comparator(
-        th0=values["th0_mv"] * 1e-3,
-        plus=model.Side(values["k_plus"], values["k2_plus"]), minus=model.Side(values["k_minus"], values["k2_minus"]),
-        dac1=dac[0], dac2=dac[1],
-        sigma_n=(values["sigma_n_mv"] * 1e-3, values["sigma_n_ext_mv"] * 1e-3),
-        t_ap=(values["t_ap_ns"] * 1e-9, values["t_ap_ext_ns"] * 1e-9),
-        t0=(values["t0_ns"] * 1e-9, values["t0_ext_ns"] * 1e-9), tau=values["tau_ns"] * 1e-9)
+    return model.from_printed(values)
 
 
 def thresholds(run, label):
