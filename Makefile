@@ -9,6 +9,8 @@
 #   make layout      the slice drawn by design/layout/hauvra_slice.tcl in Magic: build/layout/hauvra_slice.gds
 #   make layout-png  its picture, docs/plots/hauvra_slice_layout.png
 #   make crossings   outside CI, once: each block's shortest bench at the crossing corners (benches/design.toml)
+#   make records     outside CI: the model's long records from a sign-off run's fitted parameters (docs/records.md)
+#   make plots       the datasheet's plots from a sign-off run (docs/plots/*.png)
 #   make flow        the calibration logic through the kit's stock OpenROAD flow (flow/run.sh): build/flow
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -21,7 +23,8 @@ NETLISTS    := $(CELLS:%=build/xschem/%.spice)
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png flow
+.PHONY: all schematics netlist cosim sim test unit signoff crossings tile clean layout slice-netlist layout-png flow \
+        records plots
 all: netlist cosim layout
 
 # The schematics are typed out from their descriptions by design/xschem/schgen.py and committed beside them.
@@ -104,3 +107,15 @@ build/xschem/hauvra_slice.spice: design/spice/hauvra_slice.spice build/xschem/ha
 layout-png: build/layout/hauvra_slice.gds
 	@mkdir -p docs/plots
 	$${PYTHON_EXE:-$(PYTHON)} design/layout/render.py build/layout/hauvra_slice.gds docs/plots/hauvra_slice_layout.png
+
+# Outside CI, from a finished `signoff run signoff/hauvra.toml` (its run folders under RUN): the model's long records
+# (benches/records.py -> docs/records.md) and the datasheet's plots (docs/plots/plots.py, which needs matplotlib).
+# LABEL names the run in the docs and the plots' titles.
+RUN   ?= build/signoff/hauvra/spec
+LABEL ?= $(error name the run: make records LABEL="run A")
+records:
+	$(PYTHON) benches/records.py $(RUN) "$(LABEL)"
+
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib==3.10.0
+	$(PYTHON) docs/plots/plots.py $(RUN) "$(LABEL)"
