@@ -20,7 +20,7 @@ parameter comes from this run at this corner, never from the codes that the mode
 - th0, k+-, k2+-: thresholds bisected at codes 0, +-32, +-63 (0.2 mV resolution). th(0) in +-3.2 mV about 0;
   th(+32) in +-12.8 mV about th0 + 32 design steps VDD/360 (the step spreads by up to 8 % between corners);
   th(+63) in +-6.4 mV about th0 + k dVs(63), k from th(+32) (the readings' curvature put it 0.7 to 4.4 mV off in the
-  first runs); th(-32) and th(-63) in +-3.2 mV about the mirror of the side measured (0.1 to 0.6 mV off in those
+  first runs); th(-32) and th(-63) in +-3.2 mV about the mirror of the side measured (0.1 to 1.8 mV off in those
   runs: the slice is drawn mirrored about its axis). Two codes a side fix k and k2 of that side exactly;
   k from the schematic's design (0.99, design notes 13) is printed beside them (it relates the threshold to the
   settled shift, these k to the reading above, so they differ by the pair's share).

@@ -30,9 +30,10 @@ drawn slice's wiring on d and s added. The runs, all on 2026-12-25 on 8 cores:
 - **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
-- **M** — `signoff sim signoff/hauvra.toml model --corner C`, one run a corner on one core each, on the model bench's
-  first version (its later brackets move its cost, not its figures beyond the 0.2 mV resolution). These figures are
-  the **model's**, with its parameters from the extracted slice in the whole quantizer (architecture, section 8).
+- **M** — on 2026-12-26, `signoff sim signoff/hauvra.toml model --corner C` at each of the four corners, one run beside
+  one other run, with the model bench as committed. These figures are the **model's**, with its parameters from
+  the extracted slice in the whole quantizer (architecture, section 8); the fault's figure is from the same bench on
+  a scratch copy of the project with the patch applied and built as signoff builds it.
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
 samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
@@ -57,8 +58,8 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | G | met |
 | carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
-| sndr | model.sndr_db | >= 17.5 dB | 18.93 dB (ff_cold) | 19.52 dB | M | met (ideal 3-bit on this sine: 19.52 dB) |
-| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.36 mV | M | met; 0.76, 0.11 and 1.64 mV at ff_cold, ss_cold, ss_hot (not judged there); fault_circuit_model caught at tt (8.94 mV) |
+| sndr | model.sndr_db | >= 17.5 dB | 18.92 dB (ff_cold) | 19.52 dB | M | met (ideal 3-bit on this sine: 19.52 dB) |
+| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.29 mV | M | met; 0.76, 0.44 and 1.11 mV at ff_cold, ss_cold, ss_hot (not judged there); fault_circuit_model caught at tt (8.90 mV) |
 | logic_bench, logic_reset | cal_rtl.* | | not built | | | pending |
 | flow_violations, flow_setup_slack, flow_hold_slack | cal_flow.* | | not built | | | pending |
 
@@ -81,9 +82,10 @@ run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of
 one core alone: the quantizer bench's 7 runs (127 cycles each, with the logic co-simulated), the trim bench's 36 runs
 (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and delay
 ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The model bench adds 4
-runs of 63 to 75 cycles (7.6 to 8.4 CPU-minutes each in runs M, one core each beside one other run) and its fault one
-run of 111 cycles at tt (12 CPU-minutes). The DAC made straight (design notes 18) cut the tuning bench's decisions
-from about 250 to 170, since its brackets now hold, and KLU cut the cost of a cycle by about 13 % (design notes 19).
+runs of 64 to 71 cycles (6.8 to 9.0 CPU-minutes each in runs M) and its fault one run at tt (101 cycles, 12.5
+CPU-minutes), where the agreement codes' brackets miss. The DAC made straight (design notes 18) cut the tuning bench's
+decisions from about 250 to 170, since its brackets now hold, and KLU cut the cost of a cycle by about 13 % (design
+notes 19).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 

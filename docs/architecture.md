@@ -138,7 +138,7 @@ draw on s since cmp_b fell takes a share of the reading that grows smoothly with
 at -48, -16, +16, +48. The quantizer of seven such comparators is calibrated with five noisy votes a step (the
 search of section 7), then converts a coherent full-scale sine, 2039 cycles in 4096 samples (49.8 MHz at 100 MS/s).
 An ideal 3-bit quantizer gives 19.52 dB there: 6.02·3 + 1.76 = 19.8 dB takes the error as uniform, which it is not
-on 8 levels. About 63 clock cycles of the whole quantizer a run.
+on 8 levels. 64 to 71 clock cycles of the whole quantizer a run.
 
 ## 9. Benches, figures and rows
 | bench | kind | circuit | prints (locked figures first) |

@@ -398,3 +398,28 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
 - **Fix:** the order swapped in every series pull-down (the half step's too): the b-gated NMOS at the plate, the
   shift-gated one at vss. A group turned off is cut from its plate by its own b device at once; x then only ever
   meets vss. Same devices, same widths, same placement (the layout reads the nets from the description).
+
+## 23. The model's source shifts are still settling when cmp_b falls (the reading moved to the start of integration)
+- **Seen:** the model bench's first run at tt read s1 and s2 of comparator 3, 50 ps before cmp_b falls, as the
+  plan reads them (architecture, section 8): 4.2, 6.0, 9.8, 18.5, 55.8 and 130.0 mV for bits 0 to 5, 50 to 80 % of
+  the design's 5, 10, ... 160 mV, a different share for each bit. Against such readings no k could give the
+  thresholds of codes between the fitted ones.
+- **Cause:** a waveform of that cycle (code +32, extracted slice in the whole quantizer, tt): shift rises over
+  about 0.3 ns (11.67 to 11.95 ns) and s2 follows it down, still falling at 1.668 V when cmp_b crosses vdd/2 at
+  12.14 ns, then settling while the pair draws its current into the grounded d nodes until dres falls (12.7 ns).
+- **Measured** (design runs on that run's netlists, tt, one-sided codes, input +200 mV in the reading cycles and
+  the cycle with no bit; thresholds bisected to 0.1 mV): the threshold above th(0) over each bit's reading of s2
+
+  | read at | bit 0 | bit 1 | bit 2 | bit 3 | bit 4 | bit 5 |
+  |---|---|---|---|---|---|---|
+  | 50 ps before cmp_b falls | 1.23 | 1.77 | 2.05 | 2.18 | 1.43 | 1.21 |
+  | dres falling (integration starts) | 1.151 | 1.157 | 1.160 | 1.162 | 1.170 | 1.174 |
+  | 0.2 ns after dres falls | 1.224 | 1.209 | 1.205 | 1.200 | 1.226 | 1.227 |
+
+  (thresholds above th(0) = -1.43 mV: 5.18, 10.58, 20.08, 39.78, 79.18, 157.58 mV for codes 1 to 32).
+- **Taken:** the bench reads the sources where dres falls. There the plates have settled, and the pair's draw on s
+  since cmp_b fell takes a share of the reading that grows smoothly with the shift (the lower a source, the less
+  its device draws), which the model's k and k2 take up: k± 1.16 at tt against these readings (k = 0.99 of the
+  schematic relates the threshold to the settled shift). Agreement at -48, -16, +16, +48 is 0.29 mV rms at tt and
+  at most 1.11 mV at the other corners (README, runs M). A group plate that is still falling when integration
+  starts is then what the model cannot follow, and is what the planted fault fault_circuit_model makes.
