@@ -446,8 +446,11 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   signoff/hauvra.toml quantizer --corner tt --samples 0`, the extracted slice with the logic co-simulated:
   ramp_errors 0, idd_ua 815.79 (run G: 815.8), done at 481.5 ns. The planted fault fault_logic (the majority over
   four votes, tests/faults/majority_of_four.patch) on a patched copy: cal_rtl.failures 12710.
-- **Still owed (R15):** the setup slack at q_r, with q's input delay, from the logic's flow (cal_flow, not built);
-  the tuning bench's timing_slack counts a flat 0.3 ns for the logic's setup until then.
+- **Then (R15):** the logic's flow (cal_flow) gave q_r a setup slack of 0.010 ns at the slow corner with q's 9.33 ns
+  input delay, of which 0.33 ns went to the input buffer that the flow puts on every port; with port buffers on
+  the outputs only (flow/config.mk), q meets its flip-flop at the pin and the slack is 0.245 ns (hold 0.196 ns, no
+  violation; `signoff sim signoff/hauvra.toml cal_flow` of that change). The tuning bench's timing_slack takes the
+  flip-flop's setup from the same slow Liberty at the SDC's slews, 0.344 ns, instead of a flat 0.3 ns.
 
 ## 25. The model's source shifts are still settling when cmp_b falls (the reading moved to the start of integration)
 - **Seen:** the model bench's first run at tt read s1 and s2 of comparator 3, 50 ps before cmp_b falls, as the
