@@ -9,8 +9,8 @@ at each corner (hauvra.model.from_printed), for longer than CI can afford, and w
   error of the seven against (i - 3) VDD/36; the share of comparators within half a step, and of quantizers within
   the 12 mV limit;
 - static linearity over 100 seeds: each seed calibrates, then a slow ramp over +-4.5 LSB with 100 samples a code,
-  the input held through each decision; each comparator's transition (the mean input of its flips) gives DNL and
-  INL in LSB (VDD/36), the worst over the seeds;
+  the input held through each decision; each transition (between the highest input that gave a lower code and the
+  lowest that gave this one or more) gives DNL and INL in LSB (VDD/36), the worst over the seeds;
 - a longer spectrum: 65,536 samples of a coherent full-scale sine near Nyquist (32,749 cycles), its SNDR and SFDR.
 The model's comparators at a nominal corner are seven copies of the fitted one: no mismatch between them, so the
 statistics are those of the noise, the DAC's steps and the search. Failures are written as they come, never left
@@ -27,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from hauvra import model                    # noqa: E402
 from hauvra.ngspice import VALUE            # noqa: E402
-from hauvra.trimsearch import NO_HALF, nominal  # noqa: E402
+from hauvra.trimsearch import NO_HALF          # noqa: E402
 
 CORNERS = {"tt": 1.80, "ss_cold": 1.71, "ss_hot": 1.71, "ff_cold": 1.89}
 SEEDS_CAL, SEEDS_RAMP = 1000, 100
