@@ -420,6 +420,16 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   fifth (a third of those the dummy ring, which does nothing electrically), the extracted wiring an eighth. A longer
   step saves 18 % but moves near-threshold decisions (note 14); bypass saves nothing here. Side by side with three
   other runs a cycle costs about the same as alone (4 runs at once: 29 to 40 s for the 10 cycles).
+- **The quantizer bench's cycles cost about twice the decision deck's.** In the clean-clone sign-off of the model's
+  merge (README run A) its seven runs of 134 cycles took about 27 CPU-minutes each, about a third of the whole
+  run. Measured on its first 20 cycles at tt (design runs, scratch copies of the run's deck, `rusage`): 163 s of
+  transient with 6,214 accepted and 2,265 rejected time points; 69 s with 3,385 and 658 once the logic's
+  subcircuit is replaced by fixed sources. The logic's own activity is not the cause: with its outputs left on
+  dummy nodes, with its output bridges taken out, and with every input bridge but one on a static node, the count
+  stays at 6,100 and 2,219. One XSPICE event instance in a deck is enough: the decision deck above with a single
+  adc_bridge on vdd added goes from 2,800 and 180 to 3,993 and 1,036 time points (41 s to 101 s), and an RC test
+  deck moves far less (2,362 to 2,563). The mechanism inside ngspice's event-driven step control is not found;
+  the bench keeps the logic co-simulated, as the ramp rows ask.
 - **Taken here:** fewer cycles a threshold where the row's limit allows it: the trim bench bisects the outer roles
   to 1.6 mV and halves on only those that can hold the worst error, to 0.8 mV (benches/trim.py).
 - **Left:** the dummy ring and the layout's wiring come with the slice drawn again by hand (R20); merging the
