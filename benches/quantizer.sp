@@ -17,11 +17,10 @@
 .include $ROOT/design/spice/hauvra_quantizer.spice
 .include $ROOT/benches/hauvra_cal_cosim.spice
 
-*---- Options: output at 0.5 ns steps (interpolated); the solver keeps its own steps (at most 100 ps).
-* bypass skips re-evaluating a device whose terminals did not move; the ramp steps its input by 5.6 mV a cycle.
-* The decision benches run without it, since it moves decisions near a threshold (design notes 14). KLU solves the
-* sparse matrix (design notes 19).
-.options method=gear interp bypass=1 klu
+*---- Options: output at 0.5 ns steps (interpolated); the solver keeps its own steps, at most 40 ps and with no
+* device bypass, as in the decision benches, since the calibration decides near each threshold here too (design
+* notes 14). KLU solves the sparse matrix (design notes 19).
+.options method=gear interp klu
 
 *---- Parameters
 .param tcyc=10n lsb={vdd/36} vfs={4.5*lsb}
@@ -88,9 +87,13 @@ xcal clk rst_n q0 q1 q2 q3 q4 q5 q6 vdd vss cal done sat0 sat1 sat2 sat3 sat4 sa
 *---- Control
 .control
 set num_threads=1
+* ngspice lowers the truncation tolerance trtol from 7 to 1 for the whole circuit once any XSPICE instance is in it
+* (here the logic's bridges and d_cosim); xtrtol keeps the analog time-step control of the other benches
+* (design notes 23)
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 1.34u 0 100p
+tran 0.5n 1.34u 0 40p
 meas tran q_ramp0 find v(qdd) at=0.53u
 meas tran q_ramp1 find v(qdd) at=1.33u
 let idd = (q_ramp0 - q_ramp1) * 1n / 0.8u * 1e6

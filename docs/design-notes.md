@@ -428,8 +428,26 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   dummy nodes, with its output bridges taken out, and with every input bridge but one on a static node, the count
   stays at 6,100 and 2,219. One XSPICE event instance in a deck is enough: the decision deck above with a single
   adc_bridge on vdd added goes from 2,800 and 180 to 3,993 and 1,036 time points (41 s to 101 s), and an RC test
-  deck moves far less (2,362 to 2,563). The mechanism inside ngspice's event-driven step control is not found;
-  the bench keeps the logic co-simulated, as the ramp rows ask.
+  deck moves far less (2,362 to 2,563).
+- **The cause:** ngspice's log says it: "Reducing trtol to 1 for xspice 'A' devices". Once any XSPICE instance is in
+  the circuit, ngspice lowers the truncation-error tolerance trtol from 7 to 1 for the whole analysis, so every
+  analog node's local error is held seven times tighter; the control variable `xtrtol` sets the value it takes
+  instead. An inverter chain at tt (design run, 100 ns, largest step 40 ps, gear and KLU) takes 2,759 accepted and
+  59 rejected points alone, 2,993 and 189 with a static d_source or adc_bridge added, and 2,759 and 59 again with
+  the same instance and `set xtrtol=7`.
+- **Mended:** the quantizer bench sets xtrtol to 7, so its analog step control is the decision benches', and it
+  now steps at most 40 ps with no device bypass, as they do (note 14), where it stepped at most 100 ps with bypass.
+  Its first 20 cycles at tt (design runs on scratch copies of the bench's deck, four side by side, `rusage`):
+  | variant of the same 20 cycles | accepted / rejected points | transient (s) |
+  |---|---|---|
+  | as committed: xtrtol 7, 40 ps, no bypass | 5,592 / 364 | 111 |
+  | trtol left at 1, 40 ps | 8,015 / 2,031 | 181 |
+  | xtrtol 7, 100 ps | 3,412 / 720 | 97 |
+  | xtrtol 7, 40 ps, bypass on | 5,592 / 364 | 109 |
+  So a cycle now takes the decision deck's 280 points, and 38 % less time than with trtol at 1. The whole bench at
+  tt with no mismatch (`signoff sim signoff/hauvra.toml quantizer --corner tt --samples 0`, alone on the machine):
+  16.2 CPU-minutes, against 20.4 with trtol at 1, 100 ps and bypass (README run L); ramp_errors 0, the trims equal
+  to the nominal codes, idd_ua 817.76 against 815.79 (the finer step).
 - **Taken here:** fewer cycles a threshold where the row's limit allows it: the trim bench bisects the outer roles
   to 1.6 mV and halves on only those that can hold the worst error, to 0.8 mV (benches/trim.py).
 - **Left:** the dummy ring and the layout's wiring come with the slice drawn again by hand (R20); merging the
