@@ -10,11 +10,11 @@ mode, driven through 1 kOhm.
 ```
  inp ──1k──┐                      vip,vin                               q[6:0] (thermometer)
  inn ──1k──┤ hauvra_mux ───────────────────► 7 × hauvra_slice ─────────────────────► hauvra_cal ──► done, sat
- vcm ──────┘   ▲ cal                          ▲ rst_b shift cmp_b dres dres_b  ▲ dp/dn[5:0] ×7   (SystemVerilog)
+ vcm ──────┘   ▲ cal                          ▲ rst_b shift cmp_b dres dres_b  ▲ dp/dn[5:0], hp/hn ×7 (SystemVerilog)
                │                              │                                │
  clk ──────────┼──────────► hauvra_phasegen ──┘                                │
                └───────────────────────────────────────────────────────────────┘ cal, trim codes
- hauvra_slice = hauvra_stage1 + hauvra_latch + hauvra_dac on s1 (dp) + hauvra_dac on s2 (dn)
+ hauvra_slice = hauvra_stage1 + hauvra_latch + hauvra_dac on s1 (dp, hp) + hauvra_dac on s2 (dn, hn)
 ```
 
 ## Results

@@ -1,6 +1,6 @@
 # Hauvra: the project's review table
 
-The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R15 of
+The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R16 of
 the later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
 under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
 which names the run.
@@ -21,4 +21,5 @@ which names the run.
 | R12: the 12 mV budget does not close at ff_cold; the search leaves a whole step | the trim bench prints the residual th(c_off) beside error_mv (within +-step/2 at every corner and sample); the cal_rtl bench shows the residual centred | a half step in each DAC (hauvra_dac, two units in series), held by hauvra_cal against the trim's direction during the magnitude steps and released at done; the Python search follows it (hauvra/trimsearch.py). `trim` prints `residual_mv` and `residual_steps`; tests/test_trimsearch.py proves the bound on an ideal comparator; the cal_rtl bench (benches/cal_rtl_tb.sv, row logic_bench) checks the side every cycle and the residual (centred scenario: worst 2.5 mV of a 5 mV step). With two equal units the half step was 0.46 of a step on transistors (design notes, 11) | open: the half step is half a step on the drawn slice since its first unit is 2.1 um wide (0.50 and 0.51 at tt, design notes 21); residual_steps still reads up to 1.095 (ff_cold sample 4), since the search decides with the inputs tied and sees up to 2.5 mV another threshold than the pass gates give (signoff/pending, search_residual) |
 | R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted first (`make tile`); every whole-quantizer bench simulates the extracted slice; the `carry` bench prints the normalised step over 30 codes and the steps at 15|16 and 31|32 of both signs, the project's row `carry_step` (6 mV) at every corner, and runs again at the crossings (`make crossings`) | runs in CI at every corner: carry_step 4.92 mV worst (ss_hot), the carries short, not long (design notes 17, 18); the crossings ran before the DAC changes of design notes 18, 21 and 22 (docs/crossings.md) |
 | R14: once the slice is one extracted leaf, the model's k has no extracted source of its own | the model bench at tt prints the fitted k± beside the schematic's; the model-moving circuit fault moves sndr or agreement past its limit | benches/model.py reads each bit's source shift on s1 and s2 of the extracted slice in the whole quantizer, bisects the slice at 0, ±32, ±63 for th0, k±, k2±, times its delay and runs the noise deck, all in its own run at the corner; it judges agreement at -48, -16, +16, +48 only and prints k_plus, k_minus beside k_design = 0.99. The fault fault_circuit_model (tests/faults/dac_group4_slow_pulldown.patch: group 4's shift-gated pull-down at L = 1.5 um) | met in design runs: k+ 1.161, k- 1.152 at tt against the readings where integration starts (architecture, section 8); the fault read agreement_mv 8.90 mV and sndr_db 13.43 dB at tt (a scratch copy with the patch applied) |
-| R15: at ss_cold the vote logic sits between q and the trim flip-flops | cal_flow's setup slack at the q inputs with q's input delay (half a period, clk to dres, the delay at +-63 and 1 mV at the slowest corner) >= 0; the cal_rtl bench gives the same c_off with q delayed by the decision-delay law as with an instant q | rtl/hauvra_cal.sv captures each q in one plain flip-flop (q_r) at the clock's rise and counts the votes from it a cycle later, so a step takes six cycles and done rises at cycle 45 (architecture section 7, design notes 24); the cal_rtl bench (benches/cal_rtl_tb.sv, row logic_bench) repeats each calibration with q landing by the law (1.40 to 2.17 ns at 1 mV, cut at 10 ps before the edge) and compares c_off with the instant run | open: cal_rtl met (failures 0, README run L); the setup slack at q_r waits for cal_flow, and timing_slack still counts a flat 0.3 ns for the logic's setup (benches/tuning.py) |
+| R15: at ss_cold the vote logic sits between q and the trim flip-flops | cal_flow's setup slack at the q inputs with q's input delay (half a period, clk to dres, the delay at +-63 and 1 mV at the slowest corner) >= 0; the cal_rtl bench gives the same c_off with q delayed by the decision-delay law as with an instant q | rtl/hauvra_cal.sv captures each q in one plain flip-flop (q_r) at the clock's rise and counts the votes from it a cycle later, so a step takes six cycles and done rises at cycle 45 (architecture section 7, design notes 24); the cal_rtl bench (benches/cal_rtl_tb.sv, row logic_bench) repeats each calibration with q landing by the law (1.40 to 2.17 ns at 1 mV, cut at 10 ps before the edge) and compares c_off with the instant run | answered: cal_rtl met (failures 0, README run L); cal_flow's setup slack at q_r 0.245 ns at the slow corner (ss_100C_1v60), hold 0.196 ns, 0 violations, once the port buffers sit on the outputs only (design notes 24); `tuning` now takes the logic's setup from the kit's Liberty of that flip-flop (sky130_fd_sc_hd__dfrtp_1, hauvra/liberty.py, tests/test_liberty.py), not a flat 0.3 ns |
+| R16: the README's first command fails on a fresh clone | `make sim` in a fresh clone with an empty HOME, before each stop | the Makefile's `sim` target builds the layout, as `signoff` does | answered: see the README's run list for the fresh-clone run |
