@@ -16,8 +16,11 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
-SOURCE = {"model": "model (parameters from the extracted slice)", "cal_rtl": "RTL (Icarus)",
-          "cal_flow": "RTL through the flow (sky130hd)", "noise": "schematic estimate (.noise)"}
+SOURCE = {"model": "model (parameters from the extracted slice)",
+          "cal_rtl": "RTL (Icarus), run once: no corner bears on it, its figure in the tt column",
+          "cal_flow": "RTL through the flow (sky130hd), run once at the flow's own ss_100C_1v60 and ff_n40C_1v95",
+          "noise": "schematic estimate (.noise) with the drawn slice's wiring on d and s",
+          "slice": "extracted slice alone (slice.toml)"}
 
 
 def rows(*tomls):

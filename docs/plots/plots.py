@@ -152,7 +152,7 @@ def spectrum_plot(run, label):
     fig, ax = plt.subplots(figsize=(6, 4))
     ax.plot(freq, db, color="k", lw=0.6)
     ax.set(xlabel="frequency (MHz)", ylabel="dBFS", ylim=(-100, 5),
-           title=f"Model output, full-scale sine near Nyquist, tt: SNDR {sndr:.1f} dB ({label})")
+           title=f"Model output, sine near Nyquist, tt: SNDR {sndr:.1f} dB ({label})")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(OUT / "spectrum.png", dpi=110)

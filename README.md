@@ -19,60 +19,71 @@ mode, driven through 1 kOhm.
 
 ## Results
 
-Every figure below but the logic's (RTL in Icarus) is from the slice **as drawn and extracted**
-(design/layout/hauvra_slice.tcl, C only, Magic, nominal) in the whole quantizer, with the phase generator and the mux from their schematics (signoff's tables say
-"on the schematic" for that reason). The noise figure is an estimate from .noise on the schematic cells with the
-drawn slice's wiring on d and s added. The runs, on 2026-12-25 on 8 cores except F:
-- **G** — the in-tree `signoff run signoff/hauvra.toml` of this change (commit 6167ca6's circuits and benches):
-  SIGNOFF OPEN, every failure on the pending list; 47.5 min, with one short design run beside it for part of it.
-- **D** — `signoff run signoff/slice.toml` of this change: SIGNOFF PASS (DRC, LVS, extraction, slice_decides,
-  fault_layout caught).
-- **X** — `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
+The datasheet (docs/datasheet.md) has every row at each corner, the margins, the model's long records and the
+plots. Every figure below but the logic's (RTL in Icarus) and the model's is from the slice **as drawn and
+extracted** (design/layout/hauvra_slice.tcl, C only, Magic, nominal) in the whole quantizer, with the phase
+generator and the mux from their schematics (signoff's tables say "on the schematic" for that reason). The noise
+figure is an estimate from .noise on the schematic cells with the drawn slice's wiring on d and s added. The model's
+figures come from the model (hauvra/model.py) with its parameters fitted on the extracted slice at each corner.
+The runs:
+- **A**: the clean-clone `.ci/run` of commit b01757d on 2026-12-26 (empty HOME, 8 cores, nothing else running):
+  green; `signoff run signoff/hauvra.toml` SIGNOFF OPEN (every failure on the pending list, the three planted faults
+  caught), `signoff run signoff/slice.toml` SIGNOFF PASS (DRC, LVS, extraction, slice_decides, fault_layout
+  caught); 186 unit tests passed. Its time is under "Run time".
+- **S**: on 2026-12-26, `signoff sim signoff/hauvra.toml quantizer --corner tt --samples 0` alone on the machine
+  with the quantizer bench of b01757d (16.2 CPU-minutes): the same figures as run A's tt run.
+- **X**: `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
-- **CI** — the clean-clone `.ci/run` of commit 7a2c5bc: green, the same figures as run G; see "Run time".
-- **L** — on 2026-12-26, after the logic's q flip-flop (R15, design notes 24), one run at a time on one core of a
+- **R**: `make records` on run A's fitted parameters (docs/records.md): the model's long records.
+
+Earlier runs, which the design notes, the flow's SDC and the logic's bench cite:
+- **G**: on 2026-12-25, the in-tree `signoff run signoff/hauvra.toml` of commit 6167ca6's circuits and benches:
+  SIGNOFF OPEN, every failure on the pending list; 47.5 min on 8 cores.
+- **L**: on 2026-12-26, after the logic's q flip-flop (R15, design notes 24), one run at a time on one core of a
   shared machine: `signoff sim signoff/hauvra.toml cal_rtl` (RTL in Icarus, 3 s) and `signoff sim
-  signoff/hauvra.toml quantizer --corner tt --samples 0` (the extracted slice, the logic co-simulated, no mismatch;
-  20.4 min): ramp_errors 0, idd_ua 815.79, done at 481.5 ns, the trims equal to the nominal codes. fault_logic was
-  run by hand on a patched copy (`patch -p1`, then the bench's command): cal_rtl.failures 12710.
-- **F** — `signoff sim signoff/hauvra.toml cal_flow` of this change: the calibration logic (RTL) through the kit's stock
-  OpenROAD flow, sky130hd, timed at its own slow and fast Liberty (ss_100C_1v60, ff_n40C_1v95) with a 5 % derate on
-  the routed block; on 2026-12-26, 7.4 CPU-minutes and 4.7 min on 2 cores.
-- **M** — on 2026-12-26, `signoff sim signoff/hauvra.toml model --corner C` at each of the four corners, one run beside
-  one other run, with the model bench as committed. These figures are the **model's**, with its parameters from
-  the extracted slice in the whole quantizer (architecture, section 8); the fault's figure is from the same bench on
-  a scratch copy of the project with the patch applied and built as signoff builds it.
+  signoff/hauvra.toml quantizer --corner tt --samples 0` (the extracted slice, the logic co-simulated, no mismatch,
+  the bench then stepping at most 100 ps with bypass and ngspice's tightened tolerance; 20.4 min): ramp_errors 0,
+  idd_ua 815.79, done at 481.5 ns, the trims equal to the nominal codes. fault_logic was run by hand on a patched
+  copy (`patch -p1`, then the bench's command): cal_rtl.failures 12710.
+- **M**: on 2026-12-26, `signoff sim signoff/hauvra.toml model --corner C` at each of the four corners, one run
+  beside one other run, with the model bench as committed then; the fault's figure from the same bench on a scratch
+  copy of the project with the patch applied and built as signoff builds it. Run A printed the same figures
+  (agreement_mv 0.287, 0.439, 1.110, 0.760 mV at tt, ss_cold, ss_hot, ff_cold; the fault 8.90 mV).
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
-samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual).
+samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual). Every figure is run A's.
 
 | row | figure | limit | worst (where) | tt | from | state |
 |---|---|---|---|---|---|---|
-| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | G | met |
-| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | G | met |
-| supply_current | quantizer.idd_ua | <= 550 uA | 815.8 uA (tt) | 815.8 uA | G | pending: the drawn slice's switched wiring (design notes 20) |
-| threshold_error | trim.error_mv | <= 12 mV | 15.95 mV (ff_cold sample 4) | 6.95 mV (sample 7) | G | pending (R8) |
-| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 11.05 mV (ff_cold) | 2.55 mV | G | reported |
-| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.095 (ff_cold sample 4) | 0.89 (sample 7) | G | pending (design notes 21) |
-| tuning_range | tuning.range_mv | >= 250 mV | 296.9 mV (ss_cold) | 316.3 mV | G | met |
-| tuning_step | tuning.step_mv | <= 6 mV | 5.57 mV (ff_cold) | 5.42 mV | G | met |
-| decision_delay | tuning.delay_ns | <= 3 ns | 2.17 ns (ss_cold) | 1.40 ns | G | met |
-| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.19 (ss_cold) | 1.15 | G | met |
-| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.74 mV | G | met |
-| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | G | met |
-| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ff_cold) | 1.7 mV | G | met |
-| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ff_cold) | 0.20 mV | G | pending (R8) |
-| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.37 ns (ss_cold) | 1.62 ns | G | met |
-| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | G | met |
-| carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | G | met; fault_circuit caught at tt, ss_hot and ff_cold (8.5, 8.7, 7.9 mV), not at ss_cold (5.93 mV) |
-| slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | D | met |
-| sndr | model.sndr_db | >= 17.5 dB | 18.92 dB (ff_cold) | 19.52 dB | M | met (ideal 3-bit on this sine: 19.52 dB) |
-| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.29 mV | M | met; 0.76, 0.44 and 1.11 mV at ff_cold, ss_cold, ss_hot (not judged there); fault_circuit_model caught at tt (8.90 mV) |
-| logic_bench | cal_rtl.failures | 0 | 0 (RTL, no corners) | 0 | L | met; fault_logic caught (12710) |
-| logic_reset | cal_rtl.reset_unknowns | 0 | 0 (RTL, no corners) | 0 | L | met |
-| flow_violations | cal_flow.violations | 0 | 0 (routing DRC, antenna, slew, capacitance) | runs once | F | met |
-| flow_setup_slack | cal_flow.setup_slack_ns | >= 0 ns | -2.948 ns (slow; -0.590 fast), at a q input | runs once | F | pending: the votes still sit between q and the trim flip-flops (R15) |
-| flow_hold_slack | cal_flow.hold_slack_ns | >= 0 ns | 0.156 ns (fast; 0.362 slow) | runs once | F | met |
+| ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | extracted | met |
+| ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | extracted | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 817.8 uA (tt) | 817.8 uA | extracted | pending: the drawn slice's switched wiring (design notes 20) |
+| threshold_error | trim.error_mv | <= 12 mV | 15.75 mV (ff_cold sample 4) | 6.85 mV (sample 7) | extracted | pending (R8) |
+| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 11.25 mV (ff_cold) | 2.65 mV | extracted | reported |
+| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.095 (ff_cold sample 4) | 0.89 (sample 7) | extracted | pending (design notes 21, R19) |
+| tuning_range | tuning.range_mv | >= 250 mV | 296.9 mV (ss_cold) | 316.3 mV | extracted | met |
+| tuning_step | tuning.step_mv | <= 6 mV | 5.57 mV (ff_cold) | 5.42 mV | extracted | met |
+| decision_delay | tuning.delay_ns | <= 3 ns | 2.17 ns (ss_cold) | 1.40 ns | extracted | met |
+| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.19 (ss_cold) | 1.15 | extracted | met |
+| noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.74 mV | schematic + wiring | met |
+| noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | schematic + wiring | met |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ff_cold) | 1.7 mV | extracted | met |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ff_cold) | 0.20 mV | extracted | pending (R8, R18, R21) |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.324 ns (ss_cold) | 1.57 ns | extracted; the setup from the kit's Liberty | met |
+| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | extracted | met |
+| carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | extracted | met; fault_circuit caught |
+| slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | extracted slice alone | met; fault_layout caught |
+| sndr | model.sndr_db | >= 17.5 dB | 18.92 dB (ff_cold) | 19.52 dB | model | met (ideal 3-bit on this sine: 19.52 dB) |
+| model_agreement | model.agreement_mv | <= 3 mV rms | | 0.29 mV | model against the extracted slice | met; fault_circuit_model caught |
+| logic_bench | cal_rtl.failures | 0 | 0 (no corners) | 0 | RTL | met; fault_logic caught |
+| logic_reset | cal_rtl.reset_unknowns | 0 | 0 (no corners) | 0 | RTL | met |
+| flow_violations | cal_flow.violations | 0 | 0 (routing DRC, antenna, slew, capacitance) | runs once | RTL through the flow | met |
+| flow_setup_slack | cal_flow.setup_slack_ns | >= 0 ns | 0.245 ns (slow Liberty corner, at q_r) | runs once | RTL through the flow | met |
+| flow_hold_slack | cal_flow.hold_slack_ns | >= 0 ns | 0.196 ns (fast) | runs once | RTL through the flow | met |
+
+The planted faults in run A: fault_circuit (tests/faults/dac_group4_off_by_one.patch) is caught by carry_step at
+tt, ss_hot and ff_cold and not at ss_cold, where it reads 5.93 mV (its patch says so); fault_circuit_model,
+fault_logic and fault_layout are each caught.
 
 What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through
 their neighbours' drops, were still climbing back while the stage integrated, so the first codes stepped up to 20 %
@@ -83,20 +94,21 @@ plate in the next compare until each series pull-down put its b-gated device at 
 normalised step over 30 codes is 0.94 at ff_cold and 1.034 at ss_hot against tt (R8, the stage's k: gain_error and
 threshold_error at ff_cold); the search decides with the inputs tied and sees up to 2.5 mV another threshold than
 the pass gates give (search_residual); the wiring switched each cycle raises the supply current from 477.6 uA
-(no wiring) to 815.8 uA at tt.
+(no wiring) to 817.8 uA at tt.
 
-**Run time.** The in-tree run G took 47.5 min on 8 cores (its spec rows 2520 s, the circuit fault 328 s), under the 60
-minutes that R10 allows and over the 30 it aims at. The clean-clone `.ci/run` of commit 7a2c5bc (empty HOME, 8 cores,
-nothing else running) took **41.4 min** (2485 s): unit tests (123 passed) and builds about 1 min, `signoff run
-signoff/hauvra.toml` SIGNOFF OPEN with the figures of run G (its spec rows 2142 s, the circuit fault 322 s), `signoff
-run signoff/slice.toml` SIGNOFF PASS. What it costs: about 4,300 clock cycles of the whole quantizer, each 3 to 4 s
-of one core alone: the quantizer bench's 7 runs (127 cycles each in run G, 134 since the logic's q flip-flop, with the logic co-simulated), the trim bench's 36
-runs (42 decisions a sample run, about 63 a nominal one), the tuning bench's 4 (163 to 187 decisions, the memory and
-delay ones forced), the carry bench's 4 and the circuit fault's 4 (about 60), qthresh's 4 (about 35). The DAC made
-straight (design notes 18) cut the tuning bench's decisions from about 250 to 170, since its brackets now hold, and
-KLU cut the cost of a cycle by about 13 % (design notes 19). The model bench adds 4 runs of 64 to 71 cycles (6.8 to
-9.0 CPU-minutes each in runs M) and its fault one run at tt (101 cycles, 12.5 CPU-minutes), where the agreement
-codes' brackets miss.
+**Run time.** Run A took **107.8 min** on 8 cores and **711.7 CPU-minutes** (42,546 s user and 157 s system,
+660 % of a core on average): the unit tests and builds about 1 min, `signoff run signoff/hauvra.toml` its spec rows
+5,195 s and its faults 1,239 s, `signoff run signoff/slice.toml` about half a minute. That is over the 60 minutes
+that R10 allows and the 240 CPU-minutes that R26 asks, and both stand in signoff/pending. Where it goes, summed
+over each bench's run folders (wall time of each one-core run under the full machine's load): the trim bench's 36
+runs 228 min (42 to 63 decisions each), the quantizer bench's 7 runs 177 min (134 cycles each, the logic
+co-simulated), the tuning bench's 4 runs 137 min, the model bench's 4 runs 45 min, the carry bench's 4 runs 41
+min, qthresh's 4 runs 22 min, the three faults of the whole quantizer about 20 min of the faults' wall time. A
+cycle of the whole quantizer cost 8 to 11 s of a core under that load, against 4 to 7 s alone (design notes 23):
+the seven extracted slices are memory-bound, and eight runs at once share one 8 MB cache. The quantizer bench's
+cycles had cost twice the decision benches' because ngspice tightens its truncation tolerance for the whole circuit
+once an XSPICE instance is in it; the bench now keeps the analog tolerance (design notes 23). The 30 minutes that R10
+aims at and the 240 CPU-minutes wait on the cost of a cycle (the slice drawn again, R20, R26).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 

@@ -345,9 +345,10 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   solver (KLU breaks `.noise`).
 
 ## 20. The drawn slice's wiring draws 330 uA of the quantizer's 808 uA (found; the layout's next step)
-- **Seen:** supply_current 807.9 uA at tt on the extracted slice (run F) against the 550 uA limit; the drops 2.4 um
-  apart of note 18 gave 805.6 uA (`signoff sim signoff/hauvra.toml quantizer --corner tt --samples 0`, this
-  change): no help, since the longer routes add capacitance to ground what they take from the neighbours.
+- **Seen:** supply_current 807.9 uA at tt on the extracted slice (the in-tree `signoff run signoff/hauvra.toml` of the
+  circuits of commit 43157e6) against the 550 uA limit; the drops 2.4 um apart of note 18 gave 805.6 uA (`signoff sim
+  signoff/hauvra.toml quantizer --corner tt --samples 0`, this change): no help, since the longer routes add
+  capacitance to ground what they take from the neighbours.
 - **Split** (design runs outside the sign-off: the whole quantizer at tt, fixed codes 10 (i - 3), input held at
   +25 mV, mean over 10 cycles, the extracted netlist with groups of its wiring capacitors removed one after
   another): 810.3 uA as drawn, 477.6 uA with no wiring capacitance at all, so the wiring costs 332.7 uA:
