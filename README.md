@@ -104,8 +104,10 @@ over each bench's run folders (wall time of each one-core run under the full mac
 runs 228 min (42 to 63 decisions each), the quantizer bench's 7 runs 177 min (134 cycles each, the logic
 co-simulated), the tuning bench's 4 runs 137 min, the model bench's 4 runs 45 min, the carry bench's 4 runs 41
 min, qthresh's 4 runs 22 min, the three faults of the whole quantizer about 20 min of the faults' wall time. A
-cycle of the whole quantizer cost 8 to 11 s of a core under that load, against 4 to 7 s alone (design notes 23):
-the seven extracted slices are memory-bound, and eight runs at once share one 8 MB cache. The quantizer bench's
+cycle of the whole quantizer cost 8 to 11 s of a core under that load, against about 7 s alone (on 2026-12-26,
+alone on the machine: the trim bench at tt, `signoff sim signoff/hauvra.toml trim --corner tt --samples 0`, 391 s
+for the same 56 decisions that took 533 s in run A; the quantizer bench 970 s for its 134 cycles, run S). Eight
+runs at once slow each other by a third to a half; they share one 8 MB cache, which was not measured further. The quantizer bench's
 cycles had cost twice the decision benches' because ngspice tightens its truncation tolerance for the whole circuit
 once an XSPICE instance is in it; the bench now keeps the analog tolerance (design notes 23). The 30 minutes that R10
 aims at and the 240 CPU-minutes wait on the cost of a cycle (the slice drawn again, R20, R26).
