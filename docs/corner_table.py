@@ -51,7 +51,7 @@ def main():
         for corner in CORNERS:
             got = found[name].get(corner)
             every += got or []
-            cells.append(f"{worst(got):g}" if got else ("" if corner not in spec.get("corners", CORNERS) else "not run"))
+            cells.append(f"{worst(got):.4g}" if got else ("" if corner not in spec.get("corners", CORNERS) else "not run"))
         if every and "max" in spec:
             margin = f"{spec['max'] - max(every):.3g}"
         elif every and "min" in spec:
