@@ -35,6 +35,12 @@ The runs:
 - **X**: `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
   18, 21 and 22.
 - **R**: `make records` on run A's fitted parameters (docs/records.md): the model's long records.
+- **C**: `make sim` in a fresh clone of commit cc5e4ed with an empty HOME on 2026-12-26, beside run B: 36.1 min,
+  94.7 CPU-minutes (four runs); ramp_tt 0 in the three samples, ramp 0 and idd_ua 817.76 at tt (806.0 to 838.8 uA
+  in the samples), the nominal trims; exit status 1, since supply_current misses (pending).
+- **B**: the clean-clone `.ci/run` of commit cc5e4ed (empty HOME, 8 cores, run C beside it for its first 36 min):
+  green; the same SIGNOFF OPEN and SIGNOFF PASS, every figure in values.csv equal to run A's, the faults caught;
+  117.7 min and 716.6 CPU-minutes.
 
 Earlier runs, which the design notes, the flow's SDC and the logic's bench cite:
 - **G**: on 2026-12-25, the in-tree `signoff run signoff/hauvra.toml` of commit 6167ca6's circuits and benches:
@@ -121,8 +127,11 @@ On a fresh machine with the tools below, from the repository's root:
     make sim     # the main job: the whole quantizer at typical, calibration acting, then the slow ramp
     make test    # the unit tests, then `signoff run` on every configuration in signoff/ (CI runs .ci/run)
 
-`make test` ends with signoff's verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything
-that failed is on the pending list (signoff/pending). Those rows still run, and the list prints with them.
+`make sim` builds the netlists, the logic and the slice's layout, runs the quantizer bench at tt (nominal and the
+three mismatch samples of ramp_tt) and prints its figures and the rows it judges. It exits non-zero while one of
+those rows misses: today supply_current at tt, which is pending (run C). `make test` ends with signoff's verdict.
+Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(signoff/pending). Those rows still run, and the list prints with them.
 
 **Tools it needs:**
 - `signoff`, the machine's sign-off command. It runs the benches at every corner and holds each figure to the

@@ -22,5 +22,5 @@ which names the run.
 | R13: drawing the array adds capacitance on s that does not follow the MIM corners | on the extracted slice at ff_cold and ss_cold, the normalised step over 30 codes and step_mv at 31|32; again at the passive crossings | the array drawn as rows of one plate, each strap over its own plate, one spine a half, buses in met2 under their own plates (design/layout/hauvra_slice.tcl); the two-row tile extracted first (`make tile`); every whole-quantizer bench simulates the extracted slice; the `carry` bench prints the normalised step over 30 codes and the steps at 15|16 and 31|32 of both signs, the project's row `carry_step` (6 mV) at every corner, and runs again at the crossings (`make crossings`) | runs in CI at every corner: carry_step 4.92 mV worst in run A (ss_hot), the carries short, not long (design notes 17, 18); the crossings ran before the DAC changes of design notes 18, 21 and 22 (docs/crossings.md, run X) |
 | R14: once the slice is one extracted leaf, the model's k has no extracted source of its own | the model bench at tt prints the fitted k± beside the schematic's; the model-moving circuit fault moves sndr or agreement past its limit | benches/model.py reads each bit's source shift on s1 and s2 of the extracted slice in the whole quantizer, bisects the slice at 0, ±32, ±63 for th0, k±, k2±, times its delay and runs the noise deck, all in its own run at the corner; it judges agreement at -48, -16, +16, +48 only and prints k_plus, k_minus beside k_design = 0.99. The fault fault_circuit_model (tests/faults/dac_group4_slow_pulldown.patch: group 4's shift-gated pull-down at L = 1.5 um) | met in run A: k+ 1.161, k- 1.152 at tt against the readings where integration starts (architecture, section 8); fault_circuit_model caught, agreement_mv 8.90 mV and sndr_db 13.43 dB at tt |
 | R15: at ss_cold the vote logic sits between q and the trim flip-flops | cal_flow's setup slack at the q inputs with q's input delay (half a period, clk to dres, the delay at +-63 and 1 mV at the slowest corner) >= 0; the cal_rtl bench gives the same c_off with q delayed by the decision-delay law as with an instant q | rtl/hauvra_cal.sv captures each q in one plain flip-flop (q_r) at the clock's rise and counts the votes from it a cycle later, so a step takes six cycles and done rises at cycle 45 (architecture section 7, design notes 24); the cal_rtl bench (benches/cal_rtl_tb.sv, row logic_bench) repeats each calibration with q landing by the law (1.40 to 2.17 ns at 1 mV, cut at 10 ps before the edge) and compares c_off with the instant run | answered: cal_rtl met (failures 0, README run L); cal_flow's setup slack at q_r 0.245 ns at the slow corner (ss_100C_1v60), hold 0.196 ns, 0 violations, once the port buffers sit on the outputs only (design notes 24); `tuning` now takes the logic's setup from the kit's Liberty of that flip-flop (sky130_fd_sc_hd__dfrtp_1, hauvra/liberty.py, tests/test_liberty.py), not a flat 0.3 ns |
-| R16: the README's first command fails on a fresh clone | `make sim` in a fresh clone with an empty HOME, before each stop | the Makefile's `sim` target builds the layout, as `signoff` does | answered: see the README's run list for the fresh-clone run |
+| R16: the README's first command fails on a fresh clone | `make sim` in a fresh clone with an empty HOME, before each stop | the Makefile's `sim` target builds the layout, as `signoff` does | answered: run C (README): `make sim` in a fresh clone of cc5e4ed with an empty HOME built the layout and ran the quantizer bench at tt with its three samples (ramp_tt 0); it exits 1 while supply_current, which it judges, is pending |
 | R26: the sign-off costs 373 CPU-minutes | the whole CI under 240 CPU-minutes with every corner, sample and row kept; the clean-clone run's CPU time in the README | where a cycle's CPU goes measured (design notes 23); the quantizer bench's tolerance kept with the logic's XSPICE instances in the deck (xtrtol, design notes 23: 38 % less a cycle) | open: run A took 711.7 CPU-minutes (README, Run time; signoff/pending, run_cpu) |
