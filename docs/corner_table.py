@@ -52,12 +52,11 @@ def main():
             got = found[name].get(corner)
             every += got or []
             cells.append(f"{worst(got):.4g}" if got else ("" if corner not in spec.get("corners", CORNERS) else "not run"))
+        margin = ""
         if every and "max" in spec:
-            margin = f"{spec['max'] - max(every):.3g}"
+            margin = f"{spec['max'] - worst(every):.3g}"
         elif every and "min" in spec:
-            margin = f"{min(every) - spec['min']:.3g}"
-        else:
-            margin = ""
+            margin = f"{worst(every) - spec['min']:.3g}"
         bench = spec["figure"].split(".")[0]
         source = SOURCE.get(bench, "extracted slice in the whole quantizer")
         print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {spec.get('unit', '')} | {margin} | {source} |")
