@@ -1,8 +1,8 @@
 # Hauvra: the project's review table
 
-The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R16 and R26 of
-the later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench runs
-under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
+The findings R1 to R7 of the design review of the plan (Design review of the plan, one round), and R8 to R16 and R26
+of the later reviews, each with the run or test that answers it and its state. "Runs in CI" means that the bench
+runs under `signoff run signoff/hauvra.toml` at every corner named; the figures are in the README's results table,
 which names the run.
 
 | finding | what it owes | answered by | state |
