@@ -48,10 +48,12 @@ def main():
             limit += " (stretch)"
         worst = max if "min" not in spec else min
         cells, every = [], []
+        # a row with `at` runs at its corners with those settings changed (a crossing): say so beside its figure
+        at = "".join(f" ({k} {v})" for k, v in spec.get("at", {}).items())
         for corner in CORNERS:
             got = found[name].get(corner)
             every += got or []
-            cells.append(f"{worst(got):.4g}" if got else ("" if corner not in spec.get("corners", CORNERS) else "not run"))
+            cells.append(f"{worst(got):.4g}{at}" if got else ("" if corner not in spec.get("corners", CORNERS) else "not run"))
         margin = ""
         if every and "max" in spec:
             margin = f"{spec['max'] - worst(every):.3g}"

@@ -86,6 +86,32 @@ def worst_first(found, goals, fine):
         yield max(open_keys, key=lambda k: bounds[k][1])
 
 
+def step_bounds(lower, upper):
+    """(smallest, largest) |th_upper - th_lower| for two thresholds anywhere in their intervals (low, high)."""
+    least, most = upper[0] - lower[1], upper[1] - lower[0]
+    nearest = 0.0 if least <= 0.0 <= most else min(abs(least), abs(most))
+    return nearest, max(abs(least), abs(most))
+
+
+def largest_step_first(found, pairs, fine):
+    """Which thresholds to narrow so that the largest step |th(b) - th(a)| over the pairs (a, b) is known to within
+    fine. found: {key: (low, high)}, each threshold's interval, which the caller narrows to `fine` (refine) between
+    one key and the next. Yields, in turn, a key wider than `fine` of the pair whose step can be the largest (its
+    wider end first); a pair is passed over once its largest possible step is below the smallest step that some
+    pair is known to have, since it can't be the largest. Ends when no such pair is left."""
+    def wide(key):
+        return found[key][1] - found[key][0] > fine * (1 + 1e-9)
+
+    while True:
+        bounds = {pair: step_bounds(found[pair[0]], found[pair[1]]) for pair in pairs}
+        floor = max(lo for lo, _ in bounds.values())
+        open_pairs = [pair for pair in pairs if any(wide(k) for k in pair) and bounds[pair][1] > floor]
+        if not open_pairs:
+            return
+        pair = max(open_pairs, key=lambda p: bounds[p][1])
+        yield max((k for k in pair if wide(k)), key=lambda k: found[k][1] - found[k][0])
+
+
 def _checked(decide, check):
     """decide, where an unresolved decision at v ends the search at v once v -+ 1 mV decide 0 and 1."""
     def ask(v):

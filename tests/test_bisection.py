@@ -199,3 +199,33 @@ def test_worst_first_takes_each_close_rival():
         narrowed.append(k)
         found[k] = refine(comparator(truth[k][0]), *found[k], 0.4e-3)
     assert sorted(narrowed) == ["a", "b"]
+
+
+def test_largest_step_first_narrows_only_what_can_be_largest():
+    # Thresholds at four codes; the true steps are 5.0, 6.1 and 5.5 mV. Each threshold is known to 0.2 mV, then only
+    # those of steps that can be the largest are narrowed to 0.05 mV; the largest comes out within 0.05 mV of 6.1,
+    # whatever the pairs' order, and the 5.0 mV step is left alone.
+    from hauvra.bisection import interval, largest_step_first, refine
+    truth = {0: 1.03e-3, 1: 6.03e-3, 2: 12.13e-3, 3: 17.63e-3}
+    for pairs in ([(0, 1), (1, 2), (2, 3)], [(2, 3), (1, 2), (0, 1)]):
+        found = {k: interval(comparator(v), v + 0.7e-3, 1.6e-3, 0.2e-3) for k, v in truth.items()}
+        narrowed = []
+        for k in largest_step_first(found, pairs, 0.05e-3):
+            narrowed.append(k)
+            found[k] = refine(comparator(truth[k]), *found[k], 0.05e-3)
+        assert 0 not in narrowed and {1, 2} <= set(narrowed)
+        largest = max(abs(sum(found[b]) / 2 - sum(found[a]) / 2) for a, b in pairs)
+        assert abs(largest - 6.1e-3) <= 0.05e-3 + 1e-12
+
+
+def test_largest_step_first_takes_a_negative_step_by_its_size():
+    # A step down is judged by its size: -6.4 mV outranks +5.9 mV.
+    from hauvra.bisection import interval, largest_step_first, refine
+    truth = {0: 0.0, 1: 5.9e-3, 2: -0.5e-3}
+    found = {k: interval(comparator(v), v, 1.6e-3, 0.2e-3) for k, v in truth.items()}
+    pairs = [(0, 1), (1, 2)]
+    for k in largest_step_first(found, pairs, 0.05e-3):
+        found[k] = refine(comparator(truth[k]), *found[k], 0.05e-3)
+    steps = {p: abs(sum(found[p[1]]) / 2 - sum(found[p[0]]) / 2) for p in pairs}
+    assert max(steps, key=steps.get) == (1, 2)
+    assert abs(steps[(1, 2)] - 6.4e-3) <= 0.05e-3 + 1e-12
