@@ -263,9 +263,6 @@ foreach k {4 5 3 2 1} {
   set n [dict get $DACCAP C$k]
   lappend below [list [expr {$n / 2}] bot$k s]; lappend above [list [expr {$n - $n / 2}] bot$k s]
 }
-# half step: CH1 on s, CH2 on the middle plate, each as wide as its description says (they make up for the
-# middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given
-lappend above [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]; lappend below [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]
 set left $CFIX
 set i 0
 while {$left > 0} {
@@ -273,6 +270,13 @@ while {$left > 0} {
   if {$i % 2} { lappend above [list $n vdd s] } else { lappend below [list $n vdd s] }
   incr i
 }
+# half step: CH1 on s, CH2 on the middle plate, each as wide as its description says (they make up for the
+# middle plate's parasitic); a fourth entry of a row is its units' width, 1 um where none is given. Each sits one
+# Cfix row beyond group 1's, between two Cfix rows (plates on vdd, straps on s): the middle plate floats while the
+# stage integrates, so a falling plate beside it would shift s through CH1 as an extra part of that group (beside
+# group 1's rows it made group 1 about 0.12 of a unit heavy, design notes 26).
+set above [linsert $above 6 [list 1 hm s [dict get $CAPW hauvra_dac.CH1]]]
+set below [linsert $below 6 [list 1 hb hm [dict get $CAPW hauvra_dac.CH2]]]
 set ROWS [list [list [expr {$NR + 2}] vdd vdd]]
 foreach r [lreverse $below] { lappend ROWS $r }
 lappend ROWS [list [dict get $DACCAP C0] bot0 s]
@@ -281,8 +285,10 @@ lappend ROWS [list [expr {$NR + 2}] vdd vdd]
 set NROWS [llength $ROWS]
 
 # Drop order at each outer end, innermost first, and the x of every drop (the spines' included): their
-# terminals in channel A are known before the array's height is.
-set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
+# terminals in channel A are known before the array's height is. The middle plate's drop is innermost, beside hb's
+# alone, with vdd's between hb and the groups' drops: beside group 0's and 1's drops it gave each about 0.5 fF to
+# the floating middle plate, 0.2 to 0.3 fF this way (design notes 26).
+set DROPS {hm hb vdd bot0 bot1 bot2 bot3 bot4 bot5}
 set U0 [expr {$SG + $XS}]
 set UEND [expr {$U0 + ($NR + 1) * $PX + 1.0}]   ;# the outer dummy column
 set UDROP [expr {$UEND + 0.64 + 1.5 + 0.6 + 1.0}]
@@ -571,7 +577,7 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 puts "hauvra_slice: array $NROWS rows a half"
 
 # (the drop order of the array's plan above, set again)
-set DROPS {vdd hm hb bot0 bot1 bot2 bot3 bot4 bot5}
+set DROPS {hm hb vdd bot0 bot1 bot2 bot3 bot4 bot5}
 set YD [expr {$TOP(1) + 0.6 + $NT(A1) * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A1
 set YA [expr {$YD + $PY}]                          ;# the array's bottom row
 

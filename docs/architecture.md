@@ -180,6 +180,9 @@ One Magic Tcl script draws the slice:
 - Rows of one bottom plate each (one group, the half step, or Cfix a row), the rows placed common-centroid; each
   top-plate strap runs along its row over that row's own plate; one spine per half at the rows' ends; bottom-plate
   buses in met2 under their own plates (R13).
+- The half step's middle plate floats while the stage integrates, so no group's plate or drop lies beside it: its
+  two rows sit between Cfix rows, and its drop is innermost, beside the half step's own plate's alone (design
+  notes 26).
 - A two-row tile is extracted first; its capacitance per unit went into the schematic's wire loads until the slice
   was drawn. The whole-quantizer benches then simulate the slice's C-only extraction, and the drawn cells carry no
   estimated wire loads.

@@ -505,3 +505,37 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   schematic relates the threshold to the settled shift). Agreement at -48, -16, +16, +48 is 0.29 mV rms at tt and
   at most 1.11 mV at the other corners (README, runs M). A group plate that is still falling when integration
   starts is then what the model cannot follow, and is what the planted fault fault_circuit_model makes.
+
+## 26. The trim step passed 6 mV at the outer codes with fast devices at 1.89 V and 85 C (mended)
+- **Seen:** the four sign-off corners pair fast devices with -40 C only, and the tuning bench bisected only the
+  carries up to 31|32. Comparator 3 of the whole quantizer with fast devices at 1.89 V and 85 C (R and C low, as at
+  ff_cold), thresholds bisected to 0.1 mV, each decision one clock cycle as the tuning bench takes them (design
+  runs on the extracted slice, outside the sign-off): steps -62|-61 6.35, 53|54 6.55, 61|62 6.65 and -54|-53
+  6.65 mV, against 5.65 mV at 0|1 and the 6 mV limit. The carries from group 0 into group 1 (..01 to ..10) stepped
+  the most: the stage's k is highest with fast devices hot and grows toward the outer codes, and there that carry
+  moved the threshold about 1.1 units, where it should move one.
+- **Cause:** the half step's middle plate hm floats while the stage integrates (its reset device is off from the
+  clock's fall), and the half step's two rows lay beside group 1's two rows: the extraction gave hm 2.20 fF to
+  group 1's plate and 0.47 fF to group 0's. A falling plate pulls hm down, and hm pulls s down through CH1, so each
+  group carried an extra capacitance of about C(plate, hm) CH1 / C(hm) to s, group 1 about 0.12 of a unit.
+  Separated on the same extracted netlist (design runs): with every plate-to-hm coupling tied to vdd instead, the
+  four steps read 5.75, 5.75, 5.85 and 5.75 mV; with the couplings between plates tied to vdd instead (note 18's
+  mechanism), -62|-61 still read 6.35 mV.
+- **Fix,** in the layout alone (design/layout/hauvra_slice.tcl), in two attempts:
+  1. each half-step row moved one Cfix row further out, between two Cfix rows (plates on vdd, straps on s):
+     group 1 to hm 0.49 fF, group 0 0.50 fF. Steps at the crossing (design runs): -62|-61 5.75, 53|54 5.85 mV;
+     the tuning bench there (`signoff sim signoff/hauvra.toml tuning --corner ff_cold --at temp=85`, bench with
+     the outer carries at 0.2 mV): step_mv 6.021 mV at 57|58, memory_mv 0.60 mV at +-63. Half step at tt (th(0)
+     with hp and with hn held, bisected to 0.05 mV): 0.53 and 0.53 of a step. At the four corners (in-tree
+     `signoff sim ... tuning` and `... trim --corner ff_cold`): step_mv 5.375 (tt), 5.100 (ss_cold), 5.380
+     (ss_hot), 5.389 mV (ff_cold); gain_error 10.23 mV at ff_cold (9.72 in run A), 4.34 mV at ss_hot (4.99);
+     threshold_error at ff_cold 13.55 mV worst over the 8 samples (15.75), search_residual 0.676 step (1.095).
+  2. the drops at the array's outer end reordered so that hm's is innermost, beside hb's alone, with vdd's between
+     hb and the groups' drops: group 0 to hm 0.22 fF, group 1 0.27 fF, the others 0.13 to 0.28 fF. Half step at tt:
+     0.51 (hp) and 0.50 (hn) of a step. At the crossing the eight top codes of each side step 5.75 to 5.95 mV
+     (design runs), the mean step from 56 to 63 is 5.81 mV (+) and 5.82 mV (-), 1.11 VDD/360; the tuning bench
+     there read step_mv 6.02 mV at 57|58 with its steps at 0.2 mV, memory_mv 0.10 mV.
+- **The bench:** the tuning bench now bisects every carry from group 0 into group 1 past 32 as well (33|34 to
+  61|62, both signs), and narrows the thresholds of the steps that can be the largest on to 0.05 mV, so that
+  step_mv is known to within 0.05 mV: at 0.2 mV a step could read up to 0.2 mV off, and at the crossing the
+  largest sits within that of the limit. The project's row tuning_step_ff_hot holds tuning_step at the crossing.
