@@ -26,23 +26,26 @@ generator and the mux from their schematics (signoff's tables say "on the schema
 figure is an estimate from .noise on the schematic cells with the drawn slice's wiring on d and s added. The model's
 figures come from the model (hauvra/model.py) with its parameters fitted on the extracted slice at each corner.
 The runs:
-- **A**: the clean-clone `.ci/run` of commit b01757d on 2026-12-26 (empty HOME, 8 cores, nothing else running):
-  green; `signoff run signoff/hauvra.toml` SIGNOFF OPEN (every failure on the pending list, the three planted faults
-  caught), `signoff run signoff/slice.toml` SIGNOFF PASS (DRC, LVS, extraction, slice_decides, fault_layout
-  caught); 186 unit tests passed. Its time is under "Run time".
-- **S**: on 2026-12-26, `signoff sim signoff/hauvra.toml quantizer --corner tt --samples 0` alone on the machine
-  with the quantizer bench of b01757d (16.2 CPU-minutes): the same figures as run A's tt run.
+- **D**: the clean-clone `.ci/run` of commit cbac7e9 on 2026-12-26 (empty HOME, 8 cores, run E beside it for its
+  first 18 min): green; `signoff run signoff/hauvra.toml` SIGNOFF OPEN (every failure on the pending list, the
+  three planted faults caught), `signoff run signoff/slice.toml` SIGNOFF PASS (DRC, LVS, extraction,
+  slice_decides, fault_layout caught); 188 unit tests passed. Its time is under "Run time".
+- **E**: `make sim` in a fresh clone of commit cbac7e9 with an empty HOME on 2026-12-26, beside run D: 18.2 min,
+  44.9 CPU-minutes (four runs); ramp_tt 0 in the three samples, ramp 0 and idd_ua 819.82 at tt (821.1 to 842.0 uA
+  in the samples), the nominal trims; it exits non-zero (make's status 2), since supply_current misses (pending).
+- **V**: design runs of the half step's layout change on 2026-12-26 (design notes 26): `signoff sim
+  signoff/hauvra.toml tuning` in the tree, with fast devices at 1.89 V and 85 C (`--corner ff_cold --at
+  temp=85`), on each attempt, and scratch benches bisecting single codes there.
+- **R**: `make records` on run D's fitted parameters (docs/records.md): the model's long records.
 - **X**: `make crossings` (docs/crossings.md), on the slice before the DAC and half-step changes of design notes
-  18, 21 and 22.
-- **R**: `make records` on run A's fitted parameters (docs/records.md): the model's long records.
-- **C**: `make sim` in a fresh clone of commit cc5e4ed with an empty HOME on 2026-12-26, beside run B: 36.1 min,
-  94.7 CPU-minutes (four runs); ramp_tt 0 in the three samples, ramp 0 and idd_ua 817.76 at tt (806.0 to 838.8 uA
-  in the samples), the nominal trims; exit status 1, since supply_current misses (pending).
-- **B**: the clean-clone `.ci/run` of commit cc5e4ed (empty HOME, 8 cores, run C beside it for its first 36 min):
-  green; the same SIGNOFF OPEN and SIGNOFF PASS, every figure in values.csv equal to run A's, the faults caught;
-  117.7 min and 716.6 CPU-minutes.
+  18, 21, 22 and 26.
 
-Earlier runs, which the design notes, the flow's SDC and the logic's bench cite:
+Earlier runs, which the design notes, the review table, the flow's SDC and the logic's bench cite:
+- **A**: the clean-clone `.ci/run` of commit b01757d on 2026-12-26, before the change of design notes 26 (empty
+  HOME, 8 cores): green, SIGNOFF OPEN and SIGNOFF PASS, 107.8 min and 711.7 CPU-minutes. **B**: the same of commit
+  cc5e4ed, every figure equal to run A's, 117.7 min and 716.6 CPU-minutes. **C**: `make sim` in a fresh clone of
+  cc5e4ed, beside run B: 36.1 min. **S**: the quantizer bench at tt alone on the machine with the bench of b01757d
+  (16.2 CPU-minutes).
 - **G**: on 2026-12-25, the in-tree `signoff run signoff/hauvra.toml` of commit 6167ca6's circuits and benches:
   SIGNOFF OPEN, every failure on the pending list; 47.5 min on 8 cores.
 - **L**: on 2026-12-26, after the logic's q flip-flop (R15, design notes 24), one run at a time on one core of a
@@ -57,29 +60,30 @@ Earlier runs, which the design notes, the flow's SDC and the logic's bench cite:
   (agreement_mv 0.287, 0.439, 1.110, 0.760 mV at tt, ss_cold, ss_hot, ff_cold; the fault 8.90 mV).
 
 Corners: tt (1.80 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C), ff_cold (1.89 V, -40 C). Mismatch
-samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual). Every figure is run A's.
+samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residual). Every figure is run D's.
 
 | row | figure | limit | worst (where) | tt | from | state |
 |---|---|---|---|---|---|---|
 | ramp_tt | quantizer.ramp_errors | 0 | 0 (3 samples) | 0 | extracted | met |
 | ramp | quantizer.ramp_errors | 0 | 0 (every corner) | 0 | extracted | met |
-| supply_current | quantizer.idd_ua | <= 550 uA | 817.8 uA (tt) | 817.8 uA | extracted | pending: the drawn slice's switched wiring (design notes 20) |
-| threshold_error | trim.error_mv | <= 12 mV | 15.75 mV (ff_cold sample 4) | 6.85 mV (sample 7) | extracted | pending (R8) |
-| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 11.25 mV (ff_cold) | 2.65 mV | extracted | reported |
-| search_residual (project) | trim.residual_steps | <= 0.5 step | 1.095 (ff_cold sample 4) | 0.89 (sample 7) | extracted | pending (design notes 21, R19) |
-| tuning_range | tuning.range_mv | >= 250 mV | 296.9 mV (ss_cold) | 316.3 mV | extracted | met |
-| tuning_step | tuning.step_mv | <= 6 mV | 5.57 mV (ff_cold) | 5.42 mV | extracted | met |
-| decision_delay | tuning.delay_ns | <= 3 ns | 2.17 ns (ss_cold) | 1.40 ns | extracted | met |
-| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.19 (ss_cold) | 1.15 | extracted | met |
+| supply_current | quantizer.idd_ua | <= 550 uA | 819.8 uA (tt) | 819.8 uA | extracted | pending: the drawn slice's switched wiring (design notes 20) |
+| threshold_error | trim.error_mv | <= 12 mV | 13.55 mV (ff_cold sample 2) | 4.55 mV (sample 2) | extracted | pending (R8) |
+| threshold_error_uncal (stretch) | trim.uncal_error_mv | | 12.05 mV (ff_cold) | 3.05 mV | extracted | reported |
+| search_residual (project) | trim.residual_steps | <= 0.5 step | 0.75 (tt sample 2) | 0.75 (sample 2) | extracted | pending (design notes 21, R19) |
+| tuning_range | tuning.range_mv | >= 250 mV | 295.7 mV (ss_cold) | 314.8 mV | extracted | met |
+| tuning_step | tuning.step_mv | <= 6 mV | 5.63 mV (ss_hot) | 5.32 mV | extracted | met |
+| tuning_step_ff_hot (project) | tuning.step_mv, fast devices at 1.89 V and 85 C | <= 6 mV | 5.92 mV | | extracted | met (design notes 26) |
+| decision_delay | tuning.delay_ns: dres falling (start of integration) to q, 1 mV, code +-63 | <= 3 ns | 2.17 ns (ss_cold) | 1.40 ns | extracted | met |
+| delay_ratio (stretch) | tuning.delay_ratio | <= 1.5 | 1.20 (ss_cold) | 1.15 | extracted | met |
 | noise (estimate) | noise.noise_mv | <= 1.5 mV rms | 0.80 mV (ss_hot) | 0.74 mV | schematic + wiring | met |
 | noise_ratio (stretch) | noise.noise_ratio | <= 1.2 | 0.88 (ss_cold) | 0.84 | schematic + wiring | met |
-| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 10.7 mV (ff_cold) | 1.7 mV | extracted | met |
-| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 9.72 mV (ff_cold) | 0.20 mV | extracted | pending (R8, R18, R21) |
-| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.324 ns (ss_cold) | 1.57 ns | extracted; the setup from the kit's Liberty | met |
-| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.20 mV (ff_cold) | 0.10 mV | extracted | met |
-| carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.92 mV (ss_hot) | 3.60 mV | extracted | met; fault_circuit caught |
+| quantizer_thresholds (project) | qthresh.error_mv | <= 12 mV | 11.5 mV (ff_cold) | 1.9 mV | extracted | met |
+| gain_error (project) | tuning.gain_error_mv | <= 4.5 mV | 10.19 mV (ff_cold) | 1.06 mV | extracted | pending (R8, R18, R21) |
+| timing_slack (project) | tuning.timing_slack_ns | >= 0.3 ns | 0.316 ns (ss_cold) | 1.57 ns | extracted; the setup from the kit's Liberty | met |
+| memory (project) | tuning.memory_mv | <= 0.5 mV | 0.10 mV (tt, ff_cold) | 0.10 mV | extracted | met |
+| carry_step (project) | carry.carry_step_mv | <= 6 mV | 4.89 mV (ss_hot) | 4.17 mV | extracted | met; fault_circuit caught |
 | slice_decides (slice.toml) | slice.wrong | 0 | 0 (every corner) | 0 | extracted slice alone | met; fault_layout caught |
-| sndr | model.sndr_db | >= 17.5 dB | 18.92 dB (ff_cold) | 19.52 dB | model | met (ideal 3-bit on this sine: 19.52 dB) |
+| sndr | model.sndr_db | >= 17.5 dB | 18.68 dB (ff_cold) | 19.47 dB | model | met (ideal 3-bit on this sine: 19.52 dB) |
 | model_agreement | model.agreement_mv | <= 3 mV rms | | 0.29 mV | model against the extracted slice | met; fault_circuit_model caught |
 | logic_bench | cal_rtl.failures | 0 | 0 (no corners) | 0 | RTL | met; fault_logic caught |
 | logic_reset | cal_rtl.reset_unknowns | 0 | 0 (no corners) | 0 | RTL | met |
@@ -87,36 +91,39 @@ samples: 3 at tt (ramp_tt) and 8 at each corner (threshold_error, search_residua
 | flow_setup_slack | cal_flow.setup_slack_ns | >= 0 ns | 0.245 ns (slow Liberty corner, at q_r) | runs once | RTL through the flow | met |
 | flow_hold_slack | cal_flow.hold_slack_ns | >= 0 ns | 0.196 ns (fast) | runs once | RTL through the flow | met |
 
-The planted faults in run A: fault_circuit (tests/faults/dac_group4_off_by_one.patch) is caught by carry_step at
-tt, ss_hot and ff_cold and not at ss_cold, where it reads 5.93 mV (its patch says so); fault_circuit_model,
-fault_logic and fault_layout are each caught.
+The planted faults in run D: fault_circuit (tests/faults/dac_group4_off_by_one.patch) is caught by carry_step at
+every corner (8.92, 6.30, 9.03 and 8.47 mV at tt, ss_cold, ss_hot and ff_cold); fault_circuit_model
+(model_agreement 8.94 mV rms at tt), fault_logic (cal_rtl.failures 12710) and fault_layout (LVS) are each caught.
 
-What the drawn slice changed, and what mended it (design notes 15 to 22): the DAC's idle plates, kicked through
-their neighbours' drops, were still climbing back while the stage integrated, so the first codes stepped up to 20 %
-more than VDD/360; the b-gated NAND devices three times wider made threshold against code straight (tuning_step
-7.00 -> 5.42 mV and gain_error 5.00 -> 0.20 mV at tt). The half step's middle plate carries the drawn wiring, which
-made it 0.31 of a step until its first unit was drawn 2.1 um wide. A group turned off by a new code kicked its idle
-plate in the next compare until each series pull-down put its b-gated device at the plate. What is left: the
-normalised step over 30 codes is 0.94 at ff_cold and 1.034 at ss_hot against tt (R8, the stage's k: gain_error and
+What the drawn slice changed, and what mended it (design notes 15 to 22, 26): the DAC's idle plates, kicked
+through their neighbours' drops, were still climbing back while the stage integrated, so the first codes stepped up
+to 20 % more than VDD/360; the b-gated NAND devices three times wider made threshold against code straight
+(tuning_step 7.00 -> 5.42 mV and gain_error 5.00 -> 0.20 mV at tt). The half step's middle plate carries the drawn
+wiring, which made it 0.31 of a step until its first unit was drawn 2.1 um wide. A group turned off by a new code
+kicked its idle plate in the next compare until each series pull-down put its b-gated device at the plate. The
+half step's middle plate floats while the stage integrates, and its rows lay beside group 1's, so group 1 weighed
+about 0.12 of a unit more than its two and the outer codes stepped up to 6.65 mV with fast devices at 1.89 V and
+85 C; its rows now sit between Cfix rows and its drop away from the groups' (5.92 mV there). What is left: the
+normalised step over 30 codes is 0.94 at ff_cold and 1.03 at ss_hot against tt (R8, the stage's k: gain_error and
 threshold_error at ff_cold); the search decides with the inputs tied and sees up to 2.5 mV another threshold than
 the pass gates give (search_residual); the wiring switched each cycle raises the supply current from 477.6 uA
-(no wiring) to 817.8 uA at tt.
+(no wiring, design notes 20) to 819.8 uA at tt.
 
-**Run time.** Run A took **107.8 min** on 8 cores and **711.7 CPU-minutes** (42,546 s user and 157 s system,
-660 % of a core on average): the unit tests and builds about 1 min, `signoff run signoff/hauvra.toml` its spec rows
-5,195 s and its faults 1,239 s, `signoff run signoff/slice.toml` about half a minute. That is over the 60 minutes
-that R10 allows and the 240 CPU-minutes that R26 asks, and both stand in signoff/pending. Where it goes, summed
-over each bench's run folders (wall time of each one-core run under the full machine's load): the trim bench's 36
-runs 228 min (42 to 63 decisions each), the quantizer bench's 7 runs 177 min (134 cycles each, the logic
-co-simulated), the tuning bench's 4 runs 137 min, the model bench's 4 runs 45 min, the carry bench's 4 runs 41
-min, qthresh's 4 runs 22 min, the three faults of the whole quantizer about 20 min of the faults' wall time. A
-cycle of the whole quantizer cost 8 to 11 s of a core under that load, against about 7 s alone (on 2026-12-26,
-alone on the machine: the trim bench at tt, `signoff sim signoff/hauvra.toml trim --corner tt --samples 0`, 391 s
-for the same 56 decisions that took 533 s in run A; the quantizer bench 970 s for its 134 cycles, run S). Eight
-runs at once slow each other by a third to a half; they share one 8 MB cache, which was not measured further. The quantizer bench's
-cycles had cost twice the decision benches' because ngspice tightens its truncation tolerance for the whole circuit
-once an XSPICE instance is in it; the bench now keeps the analog tolerance (design notes 23). The 30 minutes that R10
-aims at and the 240 CPU-minutes wait on the cost of a cycle (the slice drawn again, R20, R26).
+**Run time.** Run D took **85.1 min** on 8 cores and **437.7 CPU-minutes** (26,161 s user and 102 s system,
+514 % of a core on average; run E ran beside it for its first 18 min): the unit tests and builds about 1 min,
+`signoff run signoff/hauvra.toml` its spec rows 4,415 s and its faults 672 s, `signoff run signoff/slice.toml`
+about 20 s. That is over the 60 minutes that R10 allows and the 240 CPU-minutes that R26 asks, and both stand in
+signoff/pending. Where it goes, summed over each bench's run folders (wall time of each one-core run under the
+machine's load): the tuning bench's 5 runs 153 min (304 to 349 decisions each; the fifth, with fast devices at
+1.89 V and 85 C, 27 min and the last to end), the trim bench's 36 runs 125 min, the quantizer bench's 7 runs 123
+min (134 cycles each, the logic co-simulated), the model bench's 4 runs 23 min, the carry bench's 4 runs 21 min,
+qthresh's 4 runs 10 min, the logic's flow 4 min. A decision cost about 5.7 s of a core in run D (the trim bench
+at tt: 312 s for 55 decisions; the tuning bench at tt: 1,873 s for 325), against 9.5 s in run A (533 s for 56
+decisions of the trim bench at tt) and about 7 s alone on the machine then: no change since run A makes a cycle
+cheaper, and what made run D's cycles cost less was not measured. The quantizer bench's cycles had cost twice the
+decision benches' because ngspice tightens its truncation tolerance for the whole circuit once an XSPICE instance
+is in it; the bench keeps the analog tolerance (design notes 23). The 30 minutes that R10 aims at and the 240
+CPU-minutes wait on the cost of a cycle (the slice drawn again, R20, R26).
 
 ![the slice's layout](docs/plots/hauvra_slice_layout.png)
 
@@ -129,7 +136,7 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make sim` builds the netlists, the logic and the slice's layout, runs the quantizer bench at tt (nominal and the
 three mismatch samples of ramp_tt) and prints its figures and the rows it judges. It exits non-zero while one of
-those rows misses: today supply_current at tt, which is pending (run C). `make test` ends with signoff's verdict.
+those rows misses: today supply_current at tt, which is pending (run E). `make test` ends with signoff's verdict.
 Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (signoff/pending). Those rows still run, and the list prints with them.
 
@@ -171,7 +178,8 @@ Only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that fai
   tile (`make tile`) gave the wire loads that the schematic carried until the slice was drawn.
 - **The slice's layout:** design/layout/hauvra_slice.tcl draws the slice in Magic (`make layout`) from the cells'
   descriptions: the two DACs as one array of rows of one bottom plate each, s1's DAC and s2's mirrored, each strap
-  over its own row, one spine a half, buses in met2 under their own plates, a ring of dummies on three sides; the
+  over its own row, one spine a half, buses in met2 under their own plates, a ring of dummies on three sides, the
+  half step's two rows between Cfix rows and its floating middle plate's drop beside its own plate's alone; the
   devices in one row mirrored about the slice's axis, the input pair as a common-centroid quad.
 - **hauvra_cal:** searches sign and six bits for all seven comparators at once, taking a five-vote majority at each
   step. While it searches the six magnitude bits it holds a half step against the trim's direction (hp for a

@@ -11,10 +11,11 @@ Every figure below names the run that made it and says whether it comes from the
 Magic, C-only extraction at nominal, simulated in the whole quantizer with the phase generator and the mux from
 their schematics), the **schematic**, the **model** (hauvra/model.py, with parameters fitted on the extracted
 slice at the same corner), or the **RTL**. The runs:
-- **A**: the clean-clone `.ci/run` of commit b01757d (empty HOME, 8 cores, 2026-12-26): `signoff run
-  signoff/hauvra.toml` (every row at every corner, with 8 mismatch samples where the row asks for them) and
-  `signoff run signoff/slice.toml` (DRC, LVS, extraction, the slice alone at four corners).
-- **R**: `make records LABEL="run A"` on run A's model parameters (docs/records.md): the model's long records.
+- **D**: the clean-clone `.ci/run` of commit cbac7e9 (empty HOME, 8 cores, 2026-12-26): `signoff run
+  signoff/hauvra.toml` (every row at every corner, with 8 mismatch samples where the row asks for them, and
+  tuning_step once more with fast devices at 1.89 V and 85 C) and `signoff run signoff/slice.toml` (DRC, LVS,
+  extraction, the slice alone at four corners).
+- **R**: `make records LABEL="run D"` on run D's model parameters (docs/records.md): the model's long records.
 
 ## Block diagram
 
@@ -59,6 +60,8 @@ and the half steps hp{i}, hn{i} of each slice; the trims change only in the rese
 The spans are the extracted slices' at ff_cold and ss_cold (architecture, section 4). Calibration: two settling
 cycles, seven search steps of six cycles (a sign and six magnitude bits, five votes and a majority each, with a half
 step held during the magnitude bits), one cycle to add the nominal codes 10·(i - 3): done at cycle 45 (0.45 us).
+The trims hold the thresholds at the temperature and supply where the calibration ran: calibrate again (release
+rst_n) once either has moved.
 
 ## Operating conditions
 
@@ -79,23 +82,24 @@ ff_cold (1.89 V, -40 C, low).
 ## Characteristics
 
 Every row of the specification and of the project (signoff/hauvra.limits.toml, signoff/hauvra.toml) and the slice's
-own row (signoff/slice.toml), from run A: the worst over the mismatch samples where a row has them, as the sign-off
+own row (signoff/slice.toml), from run D: the worst over the mismatch samples where a row has them, as the sign-off
 judges it; the margin is the limit less the worst figure (negative: missed). Typed out by docs/corner_table.py
 from the run's values.csv (a generated table). The quantizer's rows simulate the extracted slice with the phase
 generator and the mux from their schematics, so the sign-off's own tables call them "on the schematic".
+tuning_step_ff_hot is tuning_step with fast devices at 1.89 V and 85 C (R and C low): the ff_cold corner at 85 C.
 
-| row | limit | tt | ss_cold | ss_hot | ff_cold | unit | margin | from (run A) |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | unit | margin | from (run D) |
 |---|---|---|---|---|---|---|---|---|
 | ramp_tt | <= 0 | 0 |  |  |  | count | 0 | extracted slice in the whole quantizer |
 | ramp | <= 0 | 0 | 0 | 0 | 0 | count | 0 | extracted slice in the whole quantizer |
-| threshold_error | <= 12 | 6.85 | 5.55 | 8.75 | 15.75 | mV | -3.75 | extracted slice in the whole quantizer |
-| threshold_error_uncal | reported (stretch) | 2.65 | 4.25 | 6.05 | 11.25 | mV |  | extracted slice in the whole quantizer |
-| tuning_range | >= 250 | 316.3 | 296.9 | 311.9 | 313.2 | mV | 46.9 | extracted slice in the whole quantizer |
-| tuning_step | <= 6 | 5.422 | 5.213 | 5.301 | 5.571 | mV | 0.429 | extracted slice in the whole quantizer |
-| decision_delay | <= 3 | 1.403 | 2.165 | 1.966 | 0.992 | ns | 0.835 | extracted slice in the whole quantizer |
+| threshold_error | <= 12 | 4.55 | 6.15 | 6.95 | 13.55 | mV | -1.55 | extracted slice in the whole quantizer |
+| threshold_error_uncal | reported (stretch) | 3.05 | 5.05 | 6.05 | 12.05 | mV |  | extracted slice in the whole quantizer |
+| tuning_range | >= 250 | 314.8 | 295.7 | 310.6 | 311.8 | mV | 45.7 | extracted slice in the whole quantizer |
+| tuning_step | <= 6 | 5.316 | 5.112 | 5.63 | 5.208 | mV | 0.37 | extracted slice in the whole quantizer |
+| decision_delay | <= 3 | 1.402 | 2.174 | 1.962 | 0.99 | ns | 0.826 | extracted slice in the whole quantizer |
 | noise | <= 1.5 | 0.7371 | 0.4084 | 0.8002 | 0.6252 | mV rms | 0.7 | schematic estimate (.noise) with the drawn slice's wiring on d and s |
-| supply_current | <= 550 | 817.8 |  |  |  | uA | -268 | extracted slice in the whole quantizer |
-| sndr | >= 17.5 | 19.52 | 19.3 | 19.65 | 18.92 | dB | 1.42 | model (parameters from the extracted slice) |
+| supply_current | <= 550 | 819.8 |  |  |  | uA | -270 | extracted slice in the whole quantizer |
+| sndr | >= 17.5 | 19.47 | 19.23 | 19.59 | 18.68 | dB | 1.18 | model (parameters from the extracted slice) |
 | model_agreement | <= 3 | 0.287 |  |  |  | mV rms | 2.71 | model (parameters from the extracted slice) |
 | logic_bench | <= 0 | 0 |  |  |  | count | 0 | RTL (Icarus), run once: no corner bears on it, its figure in the tt column |
 | logic_reset | <= 0 | 0 |  |  |  | count | 0 | RTL (Icarus), run once: no corner bears on it, its figure in the tt column |
@@ -103,59 +107,61 @@ generator and the mux from their schematics, so the sign-off's own tables call t
 | flow_setup_slack | >= 0 | 0.245 |  |  |  | ns | 0.245 | RTL through the flow (sky130hd), run once at the flow's own ss_100C_1v60 and ff_n40C_1v95 |
 | flow_hold_slack | >= 0 | 0.196 |  |  |  | ns | 0.196 | RTL through the flow (sky130hd), run once at the flow's own ss_100C_1v60 and ff_n40C_1v95 |
 | noise_ratio | <= 1.2 (stretch) | 0.8364 | 0.8839 | 0.8373 | 0.8787 |  | 0.316 | schematic estimate (.noise) with the drawn slice's wiring on d and s |
-| delay_ratio | <= 1.5 (stretch) | 1.145 | 1.193 | 1.15 | 1.129 |  | 0.307 | extracted slice in the whole quantizer |
-| quantizer_thresholds | <= 12 | 1.7 | 3.7 | 7.1 | 10.7 | mV | 1.3 | extracted slice in the whole quantizer |
-| gain_error | <= 4.5 | 0.195 | 1.614 | 4.986 | 9.719 | mV | -5.22 | extracted slice in the whole quantizer |
-| timing_slack | >= 0.3 | 1.572 | 0.3244 | 0.5764 | 2.329 | ns | 0.0244 | extracted slice in the whole quantizer |
-| memory | <= 0.5 | 0.1 | 0.05 | 0.1 | 0.2 | mV | 0.3 | extracted slice in the whole quantizer |
-| carry_step | <= 6 | 3.595 | 4.878 | 4.915 | 3.148 | mV | 1.08 | extracted slice in the whole quantizer |
-| search_residual | <= 0.5 | 0.89 | 0.495 | 0.663 | 1.095 | step | -0.595 | extracted slice in the whole quantizer |
+| delay_ratio | <= 1.5 (stretch) | 1.145 | 1.198 | 1.148 | 1.128 |  | 0.302 | extracted slice in the whole quantizer |
+| quantizer_thresholds | <= 12 | 1.9 | 4.5 | 6.3 | 11.5 | mV | 0.5 | extracted slice in the whole quantizer |
+| gain_error | <= 4.5 | 1.062 | 1.629 | 4.043 | 10.19 | mV | -5.69 | extracted slice in the whole quantizer |
+| timing_slack | >= 0.3 | 1.573 | 0.3164 | 0.5804 | 2.331 | ns | 0.0164 | extracted slice in the whole quantizer |
+| memory | <= 0.5 | 0.1 | 0.05 | 0 | 0.1 | mV | 0.4 | extracted slice in the whole quantizer |
+| carry_step | <= 6 | 4.165 | 4.868 | 4.888 | 3.715 | mV | 1.11 | extracted slice in the whole quantizer |
+| tuning_step_ff_hot | <= 6 |  |  |  | 5.918 (temp 85) | mV | 0.082 | extracted slice in the whole quantizer |
+| search_residual | <= 0.5 | 0.75 | 0.621 | 0.537 | 0.676 | step | -0.25 | extracted slice in the whole quantizer |
 | slice_decides | <= 0 | 0 | 0 | 0 | 0 | count | 0 | extracted slice alone (slice.toml) |
 
 Samples: 3 at tt for ramp_tt, 8 at each corner for threshold_error and search_residual (with their stretch row
 threshold_error_uncal, judged in the nominal runs); every other row nominal. Not met: threshold_error,
 gain_error, search_residual and supply_current (see Not met).
 
-Key parameters (run A; extracted unless marked):
+Key parameters (run D; extracted unless marked):
 
 | quantity | tt | over the four corners | unit | how |
 |---|---|---|---|---|
 | LSB | 50.0 | 47.5 to 52.5 | mV | VDD/36 |
-| largest trim step between adjacent codes (every carry) | 5.42 | 5.21 to 5.57 | mV | tuning bench, nominal |
-| tuning range, code -63 to +63 | 316.3 | 296.9 to 316.3 | mV | tuning bench |
-| decision delay, 1 mV, code +-63 | 1.40 | 0.99 to 2.17 | ns | tuning bench |
+| largest trim step between adjacent codes (every binary carry, and every carry from group 0 into group 1 past 32) | 5.32 | 5.11 to 5.63; 5.92 with fast devices at 1.89 V and 85 C | mV | tuning bench, nominal |
+| tuning range, code -63 to +63 | 314.8 | 295.7 to 314.8 | mV | tuning bench |
+| decision delay from dres falling (start of integration) to q, 1 mV, code +-63 | 1.40 | 0.99 to 2.17 | ns | tuning bench |
+| clock fall to q, 1 mV, code +-63 | 3.08 | 2.33 to 4.34 | ns | tuning bench: clk_to_dres_ns + delay_ns. q is captured at the next clock rise, so the clock's low half must be longer than this time plus the capture flip-flop's setup |
 | input-referred noise (estimate) | 0.74 | 0.41 to 0.80 | mV rms | noise deck, .noise on the schematic with the slice's wiring |
 | worst transition of the calibrated ramp, nominal | 3.25 | 3.25 to 11.03 | mV | quantizer bench |
-| worst calibrated threshold, 8 samples | 6.85 | 5.55 to 15.75 | mV | trim bench |
-| supply current, 100 MS/s, after calibration | 817.8 | 773.3 to 848.5 (nominal runs) | uA | quantizer bench |
+| worst calibrated threshold, 8 samples | 4.55 | 4.55 to 13.55 | mV | trim bench |
+| supply current, 100 MS/s, after calibration | 819.8 | 775.2 to 850.8 (nominal runs) | uA | quantizer bench |
 | calibration | 45 | | clock cycles | the logic (RTL), from the first rise after rst_n |
-| fitted k+ / k- (threshold shift per volt of source shift) | 1.161 / 1.152 | 1.088 to 1.204 | | model bench, against the source readings at the start of integration |
+| fitted k+ / k- (threshold shift per volt of source shift) | 1.161 / 1.151 | 1.087 to 1.194 | | model bench, against the source readings at the start of integration |
 | fitted noise sigma_n | 0.737 | 0.408 to 0.800 | mV rms | model bench |
-| fitted delay law t0 / tau | 1.223 / 0.050 | t0 0.877 to 1.789 | ns | model bench, delay = t0 + tau ln(1 mV / vod) |
-| SNDR, full-scale sine near Nyquist | 19.52 | 18.92 to 19.65 | dB | model |
+| fitted delay law t0 / tau | 1.222 / 0.050 | t0 0.878 to 1.788 | ns | model bench, delay = t0 + tau ln(1 mV / vod) |
+| SNDR, full-scale sine near Nyquist | 19.47 | 18.68 to 19.59 | dB | model |
 | slice area (one of seven) | 202.2 x 162.1 | | um | layout's bounding box, 32,769 um2 (slice.toml) |
 
-The figures at the other corners and the supply current outside tt are printed by the same benches in run A;
+The figures at the other corners and the supply current outside tt are printed by the same benches in run D;
 the specification judges the supply current at tt only.
 
 ## Margins
 
-The smallest margins of the rows that are met (run A):
-- **timing_slack 0.324 ns at ss_cold** against 0.3 ns: half a period less clk to dres, the decision delay at +-63
+The smallest margins of the rows that are met (run D):
+- **timing_slack 0.316 ns at ss_cold** against 0.3 ns: half a period less clk to dres, the decision delay at +-63
   and 1 mV, and the q flip-flop's setup from the kit's Liberty. The kick's gap (R22) must not lengthen.
-- **tuning_step 5.571 mV at ff_cold** against 6 mV: 7 % margin; the step is VDD/360 by design, so it is the
-  largest at the highest supply.
-- **quantizer_thresholds 10.7 mV at ff_cold** against 12 mV, and the calibrated ramp's worst transition at ff_cold,
+- **tuning_step_ff_hot 5.918 mV** with fast devices at 1.89 V and 85 C against 6 mV (1.4 %): the outer codes step
+  about 1.11 VDD/360 there, where the stage's k is highest; **tuning_step 5.63 mV at ss_hot** at the four corners.
+- **quantizer_thresholds 11.5 mV at ff_cold** against 12 mV, and the calibrated ramp's worst transition at ff_cold,
   11.03 mV: the step's shortfall at ff_cold (gain_error) is most of both.
-- **carry_step 4.915 mV at ss_hot** against 6 mV; **decision_delay 2.165 ns at ss_cold** against 3 ns.
-- **sndr 18.92 dB at ff_cold** against 17.5 dB (model).
+- **carry_step 4.888 mV at ss_hot** against 6 mV; **decision_delay 2.174 ns at ss_cold** against 3 ns.
+- **sndr 18.68 dB at ff_cold** against 17.5 dB (model).
 - **flow_setup_slack 0.245 ns** at the slow Liberty corner (ss_100C_1v60), **flow_hold_slack 0.196 ns** at the fast.
-- tuning_range 296.9 mV at ss_cold against 250 mV; noise 0.80 mV at ss_hot against 1.5 mV; memory 0.2 mV
+- tuning_range 295.7 mV at ss_cold against 250 mV; noise 0.80 mV at ss_hot against 1.5 mV; memory 0.1 mV
   against 0.5 mV; model_agreement 0.29 mV at tt against 3 mV.
 
 ## Plots
 
-Each is drawn by docs/plots/plots.py from run A's folders (`make plots LABEL="run A"`); the layout by
+Each is drawn by docs/plots/plots.py from run D's folders (`make plots LABEL="run D"`); the layout by
 design/layout/render.py (`make layout-png`).
 
 ![threshold against trim code](plots/thresholds.png)
@@ -185,30 +191,30 @@ The slice as drawn (design/layout/hauvra_slice.tcl).
 
 ## Long records (model)
 
-From docs/records.md (run R: `make records` on run A's fitted parameters; the model, with no mismatch between its
+From docs/records.md (run R: `make records` on run D's fitted parameters; the model, with no mismatch between its
 seven comparators, so these are the statistics of the noise, the steps and the search):
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| comparators within half a step after the search (1,000 seeds) | 0.9991 | 0.9989 | 0.9997 | 0.9974 |
-| worst residual, steps | 0.73 | 0.61 | 0.80 | 0.66 |
-| worst calibrated threshold error, mV | 4.38 | 4.86 | 6.05 | 10.67 |
-| worst DNL / INL, LSB (100 seeds) | 0.061 / 0.063 | 0.059 / 0.098 | 0.091 / 0.103 | 0.134 / 0.157 |
-| SNDR / SFDR, 65,536 samples, dB | 19.53 / 27.2 | 19.32 / 25.8 | 19.64 / 28.0 | 18.92 / 24.0 |
+| comparators within half a step after the search (1,000 seeds) | 0.9979 | 0.9954 | 0.9997 | 0.9854 |
+| worst residual, steps | 0.72 | 0.60 | 0.79 | 0.63 |
+| worst calibrated threshold error, mV | 3.85 | 5.33 | 5.19 | 12.09 |
+| worst DNL / INL, LSB (100 seeds) | 0.099 / 0.068 | 0.089 / 0.108 | 0.091 / 0.083 | 0.199 / 0.217 |
+| SNDR / SFDR, 65,536 samples, dB | 19.47 / 26.8 | 19.25 / 25.4 | 19.58 / 27.7 | 18.68 / 23.1 |
 
-The records list as failures that some comparators end outside half a step (0.03 to 0.26 % of them): the noise
-the model's only random input, moves them.
+The records list as failures that some comparators end outside half a step (0.03 to 1.5 % of them), the noise,
+the model's only random input, moving them, and that 1.5 % of the calibrations at ff_cold end over 12 mV.
 
 ## Not met
 
-From signoff/pending (run A), each with its cause and the attempts made; the design notes and the review table
+From signoff/pending (run D), each with its cause and the attempts made; the design notes and the review table
 say more:
-- **threshold_error** 15.75 mV at ff_cold sample 4 (limit 12 mV): the step at ff_cold is 6 % short of tt's, so the
-  outer thresholds, 30 codes out, miss by about 9.5 mV before any offset; the search's residual adds to it.
-- **gain_error** 9.72 mV at ff_cold, 4.99 mV at ss_hot (limit 4.5 mV): the stage's k and the fixed share of the
+- **threshold_error** 13.55 mV at ff_cold sample 2 (limit 12 mV): the step at ff_cold is 6 % short of tt's, so the
+  outer thresholds, 30 codes out, miss by about 10 mV before any offset; the search's residual adds to it.
+- **gain_error** 10.19 mV at ff_cold (limit 4.5 mV; 4.04 mV at ss_hot): the stage's k and the fixed share of the
   capacitance on s over the corners.
-- **search_residual** 1.095 step at ff_cold sample 4 (limit 0.5): the search decides with the inputs tied, the
+- **search_residual** 0.75 step at tt sample 2 (limit 0.5): the search decides with the inputs tied, the
   quantizer through the pass gates, and the two see different thresholds.
-- **supply_current** 817.8 uA at tt (limit 550 uA): the drawn wiring switched each cycle costs about 333 uA.
-- The sign-off's own time: run A took 107.8 min and 711.7 CPU-minutes, over the 60 minutes and 240 CPU-minutes
+- **supply_current** 819.8 uA at tt (limit 550 uA): the drawn wiring switched each cycle costs about 333 uA.
+- The sign-off's own time: run D took 85.1 min and 437.7 CPU-minutes, over the 60 minutes and 240 CPU-minutes
   that the project holds it to (README, Run time).

@@ -539,3 +539,12 @@ notes 15 to 18 say where a figure is from the slice as drawn and extracted (C on
   61|62, both signs), and narrows the thresholds of the steps that can be the largest on to 0.05 mV, so that
   step_mv is known to within 0.05 mV: at 0.2 mV a step could read up to 0.2 mV off, and at the crossing the
   largest sits within that of the limit. The project's row tuning_step_ff_hot holds tuning_step at the crossing.
+  On the slice of attempt 2 at the crossing (`signoff sim signoff/hauvra.toml tuning --corner ff_cold --at
+  temp=85`, design run): step_mv 5.918 mV (57|58), 345 decisions, 19 thresholds narrowed; memory_mv 0.10 mV.
+  The clean-clone sign-off of that slice (README run D) read the same 5.918 mV for tuning_step_ff_hot; at the four
+  corners tuning_step 5.316 (tt) to 5.63 mV (ss_hot), gain_error 10.19 mV at ff_cold (9.72 before) and 4.04 mV at
+  ss_hot (4.99), threshold_error 13.55 mV worst (15.75), search_residual 0.75 step worst (1.095), supply_current
+  819.8 uA at tt (817.8): no pending figure worse by a tenth.
+- **Left:** at the crossing the outer codes step about 1.11 VDD/360 with the weights now even, so the row's margin
+  is the stage's: its k rises with temperature and toward the outer codes (R21), and the DAC cannot take that out
+  without shortening the step at ff_cold, where gain_error already misses.
