@@ -576,8 +576,6 @@ for {set r 1} {$r <= $NTROW} {incr r} {
 }
 puts "hauvra_slice: array $NROWS rows a half"
 
-# (the drop order of the array's plan above, set again)
-set DROPS {hm hb vdd bot0 bot1 bot2 bot3 bot4 bot5}
 set YD [expr {$TOP(1) + 0.6 + $NT(A1) * $TP + 2.6}]   ;# the d rows, 2.6 um above channel A1
 set YA [expr {$YD + $PY}]                          ;# the array's bottom row
 
